@@ -1,0 +1,151 @@
+# Kahsep measurement code: the figures made from DFT bins and runs (Kahsep architecture,
+# "Bench conventions").
+
+namespace eval ::kahsep::fig {}
+
+proc ::kahsep::fig::db20 {x} {
+    if {!($x > 0)} {
+        error "fig: the dB of a non-positive amplitude ($x)"
+    }
+    return [expr {20.0 * log10($x)}]
+}
+
+# The reference current that a run printed, within +-5% of its design value (R6).
+proc ::kahsep::fig::check_iref {iref_ua} {
+    set design $::kahsep::design::iref_ua
+    set tol $::kahsep::design::iref_tol
+    if {![string is double -strict $iref_ua]} {
+        error "iref_ua is not a number: '$iref_ua'"
+    }
+    if {abs($iref_ua / $design - 1.0) > $tol} {
+        error "iref_ua = $iref_ua is outside +-[expr {100 * $tol}]% of its design value $design uA"
+    }
+}
+
+# The worst of a list of values: the least for "min" (a floor is the limit), the greatest for
+# "max". Returns {value index}; the first such index where values tie.
+proc ::kahsep::fig::worst {values sense} {
+    if {[llength $values] == 0} {
+        error "worst: no values"
+    }
+    if {$sense ni {min max}} {
+        error "worst: sense must be min or max, got '$sense'"
+    }
+    set best [lindex $values 0]
+    set at 0
+    set i 0
+    foreach v $values {
+        if {![string is double -strict $v]} {
+            error "worst: '$v' is not a number"
+        }
+        if {($sense eq "min" && $v < $best) || ($sense eq "max" && $v > $best)} {
+            set best $v
+            set at $i
+        }
+        incr i
+    }
+    return [list $best $at]
+}
+
+# Differential waveform p - n on the same time points.
+proc ::kahsep::fig::diff {p n} {
+    if {[llength $p] != [llength $n]} {
+        error "diff: [llength $p] and [llength $n] points"
+    }
+    set out {}
+    foreach a $p b $n {
+        lappend out [expr {$a - $b}]
+    }
+    return $out
+}
+
+# Conversion gain, dB: the IF's differential amplitude at f_if over the RF source's EMF over 2.
+proc ::kahsep::fig::cg_db {t ifp ifn f_if t0 T vs} {
+    if {!($vs > 0)} {
+        error "cg: the source amplitude must be positive, got $vs"
+    }
+    set a [::kahsep::dft::amplitude $t [::kahsep::fig::diff $ifp $ifn] $f_if $t0 $T]
+    return [expr {[::kahsep::fig::db20 $a] - [::kahsep::fig::db20 [expr {$vs / 2.0}]]}]
+}
+
+# IF purity, dB: the line at f_if over the largest other line on the grid f_step, 2*f_step,
+# ... up to f_hi (the window is 1/f_step long, so each is a bin).
+proc ::kahsep::fig::purity_db {t x f_if f_step f_hi t0 T} {
+    set main [::kahsep::dft::amplitude $t $x $f_if $t0 $T]
+    set others {}
+    set nmax [expr {int(round($f_hi / $f_step))}]
+    for {set k 1} {$k <= $nmax} {incr k} {
+        set f [expr {$k * $f_step}]
+        if {abs($f - $f_if) < 1e-3 * $f_step} {
+            continue
+        }
+        lappend others [::kahsep::dft::amplitude $t $x $f $t0 $T]
+    }
+    if {[llength $others] == 0} {
+        error "purity: no other line between $f_step and $f_hi Hz"
+    }
+    lassign [::kahsep::fig::worst $others max] top
+    if {!($top > 0)} {
+        # No other line at all: the ratio is unbounded; report a large, finite value.
+        return 200.0
+    }
+    return [expr {[::kahsep::fig::db20 $main] - [::kahsep::fig::db20 $top]}]
+}
+
+# Mean of a waveform over [t0, t0+T] (the DFT's bin at 0 Hz).
+proc ::kahsep::fig::mean {t x t0 T} {
+    lassign [::kahsep::dft::bin $t $x 0 $t0 $T] re
+    return $re
+}
+
+# The remaining change of a figure, extrapolated from its last three windows' values
+# g1, g2, g3 as a geometric series: d1 = g2 - g1, d2 = g3 - g2, r = d2/d1,
+# rest = d2*r/(1 - r). Returns |rest|; a series that does not shrink (|r| >= 1) has no finite
+# rest, and that is an error, as is a list of fewer than three values.
+proc ::kahsep::fig::settle {values} {
+    if {[llength $values] < 3} {
+        error "settle: [llength $values] windows, three needed"
+    }
+    lassign [lrange $values end-2 end] g1 g2 g3
+    set d1 [expr {$g2 - $g1}]
+    set d2 [expr {$g3 - $g2}]
+    if {$d2 == 0.0} {
+        return 0.0
+    }
+    if {$d1 == 0.0} {
+        error "settle: the figure moved after standing still ($g1, $g2, $g3): not settling"
+    }
+    set r [expr {$d2 / $d1}]
+    if {abs($r) >= 1.0} {
+        error "settle: the figure is not settling ($g1, $g2, $g3; ratio $r)"
+    }
+    return [expr {abs($d2 * $r / (1.0 - $r))}]
+}
+
+# Input 1 dB compression point, dBm: steps is a list of {pin_dbm cg_db} in rising power order;
+# ref is the small-signal gain (the pre-roll's, at -45 dBm). The point is where the gain first
+# falls 1 dB below ref, by straight-line interpolation of gain against power between the two
+# steps around it. No crossing is an error: there is no figure.
+proc ::kahsep::fig::ip1db {steps ref} {
+    if {[llength $steps] < 2} {
+        error "ip1db: [llength $steps] steps, two or more needed"
+    }
+    set target [expr {$ref - 1.0}]
+    set prev {}
+    foreach step $steps {
+        lassign $step p g
+        if {$prev ne {}} {
+            lassign $prev p0 g0
+            if {!($p > $p0)} {
+                error "ip1db: input power does not rise ($p0, $p dBm)"
+            }
+            if {$g0 > $target && $g <= $target} {
+                return [expr {$p0 + ($g0 - $target) * ($p - $p0) / ($g0 - $g)}]
+            }
+        } elseif {$g <= $target} {
+            error "ip1db: the gain is already 1 dB compressed at the first step ($p dBm)"
+        }
+        set prev $step
+    }
+    error "ip1db: the gain never falls 1 dB below $ref dB up to [lindex $steps end 0] dBm"
+}
