@@ -15,6 +15,9 @@ proc ::kahsep::bench::run {bench dir figs} {
         frontend {
             ::kahsep::bench::frontend $dir $figs
         }
+        mixer {
+            ::kahsep::bench::mixer $dir $figs
+        }
         compression {
             ::kahsep::bench::compression $dir $figs
         }
@@ -47,4 +50,202 @@ proc ::kahsep::bench::startup {figs} {
     if {abs($ist) >= 1.0} {
         error "startup: the start-up branch still carries $ist uA at the end (limit 1 uA)"
     }
+}
+
+# Shared by the transient benches: the deck wrote tran.raw into the run folder.
+namespace eval ::kahsep::bench {
+    # Tones of the bench conventions: coherent on 10 ns.
+    variable f_rf 3.5e9
+    variable f_if 300e6
+    variable window 10e-9
+    # Transients settle at least 20 ns before the first window that counts.
+    variable settle_time 20e-9
+    # A figure that would still move by more than this is not settled: no figure.
+    variable settle_max_db 0.05
+}
+
+proc ::kahsep::bench::tran {dir} {
+    return [::kahsep::raw::read_plot [file join $dir tran.raw] "*transient*"]
+}
+
+# Windows [t, t + 10 ns] from the settle time to the end of the run, whole windows only.
+proc ::kahsep::bench::windows {tend} {
+    variable window
+    variable settle_time
+    set n [expr {int(floor(($tend - $settle_time) / $window + 1e-6))}]
+    if {$n < 3} {
+        error "the run ends at $tend s: [expr {max($n, 0)}] whole windows after the settle time, three needed"
+    }
+    set out {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend out [expr {$settle_time + $i * $window}]
+    }
+    return $out
+}
+
+proc ::kahsep::bench::need {figs names} {
+    foreach name $names {
+        if {![dict exists $figs $name]} {
+            error "the run printed no $name"
+        }
+    }
+}
+
+# The mean, over a window, of the sum of the named current vectors (A).
+proc ::kahsep::bench::sum_mean {plot t names t0 T} {
+    set total 0.0
+    foreach name $names {
+        set total [expr {$total + [::kahsep::fig::mean $t [::kahsep::raw::vec $plot $name] $t0 $T]}]
+    }
+    return $total
+}
+
+# frontend: cg_db, settle_db, if_purity_db, power_mw, i_quad_ma, if_cm_v from tran.raw, which
+# holds time, v(src) (the RF source's EMF), v(if_p), v(if_n), i(vdd) and the currents of T2's
+# two secondary halves (see tail_vectors). The deck prints vdd_v.
+proc ::kahsep::bench::frontend {dir figs} {
+    variable f_rf
+    variable f_if
+    variable window
+    variable settle_max_db
+    need $figs {vdd_v}
+    set plot [tran $dir]
+    set t [::kahsep::raw::vec $plot time]
+    set src [::kahsep::raw::vec $plot v(src)]
+    set ifp [::kahsep::raw::vec $plot v(if_p)]
+    set ifn [::kahsep::raw::vec $plot v(if_n)]
+    set cgs {}
+    set last {}
+    foreach t0 [windows [lindex $t end]] {
+        set vs [::kahsep::dft::amplitude $t $src $f_rf $t0 $window]
+        lappend cgs [::kahsep::fig::cg_db $t $ifp $ifn $f_if $t0 $window $vs]
+        set last $t0
+    }
+    set settle [::kahsep::fig::settle $cgs]
+    puts [format "settle_db = %.4f" $settle]
+    if {$settle > $settle_max_db} {
+        error "frontend: conversion gain not settled: $settle dB still to move (limit $settle_max_db dB)"
+    }
+    puts [format "cg_db = %.4f" [lindex $cgs end]]
+    set ifd [::kahsep::fig::diff $ifp $ifn]
+    puts [format "if_purity_db = %.3f" [::kahsep::fig::purity_db $t $ifd $f_if 100e6 1e9 $last $window]]
+    set idd [::kahsep::fig::mean $t [::kahsep::raw::vec $plot i(vdd)] $last $window]
+    # ngspice's source current flows into the source's positive node: the supply's is negative.
+    puts [format "power_mw = %.4f" [expr {-1e3 * [dict get $figs vdd_v] * $idd}]]
+    set tail [tail_vectors $plot]
+    puts [format "i_quad_ma = %.4f" [expr {1e3 * abs([sum_mean $plot $t $tail $last $window])}]]
+    set cm [expr {([::kahsep::fig::mean $t $ifp $last $window] + [::kahsep::fig::mean $t $ifn $last $window]) / 2.0}]
+    puts [format "if_cm_v = %.4f" $cm]
+}
+
+# The vectors whose sum is the quad's tail current: the two halves of T2's secondary, which
+# carry the quad's whole DC current to the centre tap.
+proc ::kahsep::bench::tail_vectors {plot} {
+    set out {}
+    foreach name [dict get $plot names] {
+        if {[string match -nocase "i(*xt2.ls?)" $name]} {
+            lappend out $name
+        }
+    }
+    if {[llength $out] != 2} {
+        error "tran.raw holds [llength $out] of T2's secondary half currents, two needed (has: [dict get $plot names])"
+    }
+    return $out
+}
+
+# mixer: the mixer alone, driven at gp/gn: mix_cg_db (IF differential at 300 MHz over gp-gn
+# differential at 3.5 GHz), settle_db, if_cm_v, i_quad_ma.
+proc ::kahsep::bench::mixer {dir figs} {
+    variable f_rf
+    variable f_if
+    variable window
+    variable settle_max_db
+    set plot [tran $dir]
+    set t [::kahsep::raw::vec $plot time]
+    set gd [::kahsep::fig::diff [::kahsep::raw::vec $plot v(gp)] [::kahsep::raw::vec $plot v(gn)]]
+    set ifp [::kahsep::raw::vec $plot v(if_p)]
+    set ifn [::kahsep::raw::vec $plot v(if_n)]
+    set cgs {}
+    set last {}
+    foreach t0 [windows [lindex $t end]] {
+        # cg_db divides by vs/2: pass twice the gp-gn amplitude to divide by that amplitude.
+        set a [::kahsep::dft::amplitude $t $gd $f_rf $t0 $window]
+        lappend cgs [::kahsep::fig::cg_db $t $ifp $ifn $f_if $t0 $window [expr {2.0 * $a}]]
+        set last $t0
+    }
+    set settle [::kahsep::fig::settle $cgs]
+    puts [format "settle_db = %.4f" $settle]
+    if {$settle > $settle_max_db} {
+        error "mixer: gain not settled: $settle dB still to move (limit $settle_max_db dB)"
+    }
+    puts [format "mix_cg_db = %.4f" [lindex $cgs end]]
+    set tail [tail_vectors $plot]
+    puts [format "i_quad_ma = %.4f" [expr {1e3 * abs([sum_mean $plot $t $tail $last $window])}]]
+    set cm [expr {([::kahsep::fig::mean $t $ifp $last $window] + [::kahsep::fig::mean $t $ifn $last $window]) / 2.0}]
+    puts [format "if_cm_v = %.4f" $cm]
+}
+
+# compression: the deck printed preroll_ns and step_ns; tran.raw holds time, v(src), v(if_p),
+# v(if_n). The pre-roll at -45 dBm gives the reference gain (windows 10-20, 20-30 and 30-40 ns
+# for its settle check when the pre-roll is 40 ns; always its last three whole windows); each
+# following step's gain is taken over its second half; the last step returns to the pre-roll's
+# level and must agree with it within 0.1 dB (review R7). Prints ip1db_dbm.
+proc ::kahsep::bench::compression {dir figs} {
+    variable f_rf
+    variable f_if
+    variable window
+    variable settle_max_db
+    need $figs {preroll_ns step_ns}
+    set pre [expr {[dict get $figs preroll_ns] * 1e-9}]
+    set step [expr {[dict get $figs step_ns] * 1e-9}]
+    if {$pre < 3 * $window || $step < 2 * $window} {
+        error "compression: pre-roll $pre s and steps $step s are too short for their windows"
+    }
+    set plot [tran $dir]
+    set t [::kahsep::raw::vec $plot time]
+    set src [::kahsep::raw::vec $plot v(src)]
+    set ifp [::kahsep::raw::vec $plot v(if_p)]
+    set ifn [::kahsep::raw::vec $plot v(if_n)]
+    set tend [lindex $t end]
+    # Pre-roll: its last three windows.
+    set cgs {}
+    foreach k {3 2 1} {
+        set t0 [expr {$pre - $k * $window}]
+        set vs [::kahsep::dft::amplitude $t $src $f_rf $t0 $window]
+        lappend cgs [::kahsep::fig::cg_db $t $ifp $ifn $f_if $t0 $window $vs]
+    }
+    set settle [::kahsep::fig::settle $cgs]
+    puts [format "settle_db = %.4f" $settle]
+    if {$settle > $settle_max_db} {
+        error "compression: pre-roll gain not settled: $settle dB still to move"
+    }
+    set ref [lindex $cgs end]
+    set ref_vs [::kahsep::dft::amplitude $t $src $f_rf [expr {$pre - $window}] $window]
+    puts [format "cg_ref_db = %.4f" $ref]
+    set nsteps [expr {int(floor(($tend - $pre) / $step + 1e-6))}]
+    if {$nsteps < 3} {
+        error "compression: the run ends at $tend s, with $nsteps steps after the pre-roll"
+    }
+    set steps {}
+    for {set k 0} {$k < $nsteps} {incr k} {
+        set t0 [expr {$pre + $k * $step + $step - $window}]
+        set vs [::kahsep::dft::amplitude $t $src $f_rf $t0 $window]
+        set p [expr {10.0 * log10($vs * $vs / (8.0 * 50.0) / 1e-3)}]
+        set g [::kahsep::fig::cg_db $t $ifp $ifn $f_if $t0 $window $vs]
+        lappend steps [list $p $g]
+        puts [format "step_%d_dbm = %.3f" $k $p]
+        puts [format "step_%d_cg_db = %.4f" $k $g]
+    }
+    # The return step: back at the pre-roll's level, same gain within 0.1 dB.
+    lassign [lindex $steps end] pret gret
+    set vs_ret [::kahsep::dft::amplitude $t $src $f_rf [expr {$pre + $nsteps * $step - $window}] $window]
+    if {abs($vs_ret / $ref_vs - 1.0) > 0.01} {
+        error "compression: the last step is not back at the pre-roll's level ($pret dBm)"
+    }
+    set moved [expr {$gret - $ref}]
+    puts [format "return_db = %.4f" $moved]
+    if {abs($moved) > 0.1} {
+        error "compression: the gain after the staircase moved $moved dB from the pre-roll's (limit 0.1 dB)"
+    }
+    puts [format "ip1db_dbm = %.3f" [::kahsep::fig::ip1db [lrange $steps 0 end-1] $ref]]
 }

@@ -28,6 +28,14 @@ proc ::kahsep::dft::bin {t x f t0 T} {
     if {$t0 < [lindex $t 0] - 1e-18 || $t1 > [lindex $t end] + 1e-18} {
         error "dft: window $t0 to $t1 s is not inside the waveform's [lindex $t 0] to [lindex $t end] s"
     }
+    set prevt [lindex $t 0]
+    for {set i 1} {$i < $n} {incr i} {
+        set ct [lindex $t $i]
+        if {!($ct > $prevt)} {
+            error "dft: time does not increase at point $i ($prevt, $ct)"
+        }
+        set prevt $ct
+    }
     set w [expr {2.0 * acos(-1.0) * $f}]
     set re 0.0
     set im 0.0
@@ -36,9 +44,6 @@ proc ::kahsep::dft::bin {t x f t0 T} {
     for {set i 1} {$i < $n} {incr i} {
         set ct [lindex $t $i]
         set cx [lindex $x $i]
-        if {!($ct > $prevt)} {
-            error "dft: time does not increase at point $i ($prevt, $ct)"
-        }
         # The part of this segment inside the window.
         set a [expr {max($prevt, $t0)}]
         set b [expr {min($ct, $t1)}]

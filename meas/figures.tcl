@@ -1,7 +1,10 @@
 # Kahsep measurement code: the figures made from DFT bins and runs (Kahsep architecture,
 # "Bench conventions").
 
-namespace eval ::kahsep::fig {}
+namespace eval ::kahsep::fig {
+    # Window-to-window changes under this are the noise of the integration and the DFT (dB).
+    variable settle_floor_db 1e-3
+}
 
 proc ::kahsep::fig::db20 {x} {
     if {!($x > 0)} {
@@ -100,8 +103,9 @@ proc ::kahsep::fig::mean {t x t0 T} {
 
 # The remaining change of a figure, extrapolated from its last three windows' values
 # g1, g2, g3 as a geometric series: d1 = g2 - g1, d2 = g3 - g2, r = d2/d1,
-# rest = d2*r/(1 - r). Returns |rest|; a series that does not shrink (|r| >= 1) has no finite
-# rest, and that is an error, as is a list of fewer than three values.
+# rest = d2*r/(1 - r). Returns |rest|; a series that does not shrink (|r| >= 0.999) has no finite
+# rest, and that is an error, as is a list of fewer than three values. Where both changes are
+# under settle_floor_db, the larger of them is returned: the ratio of two noise values is noise.
 proc ::kahsep::fig::settle {values} {
     if {[llength $values] < 3} {
         error "settle: [llength $values] windows, three needed"
@@ -109,14 +113,17 @@ proc ::kahsep::fig::settle {values} {
     lassign [lrange $values end-2 end] g1 g2 g3
     set d1 [expr {$g2 - $g1}]
     set d2 [expr {$g3 - $g2}]
-    if {$d2 == 0.0} {
-        return 0.0
+    # Below the noise floor of the integration and the DFT, the ratio of two differences means
+    # nothing: a figure whose last two moves are both under it has settled, to within them.
+    variable settle_floor_db
+    if {abs($d1) < $settle_floor_db && abs($d2) < $settle_floor_db} {
+        return [expr {max(abs($d1), abs($d2))}]
     }
     if {$d1 == 0.0} {
         error "settle: the figure moved after standing still ($g1, $g2, $g3): not settling"
     }
     set r [expr {$d2 / $d1}]
-    if {abs($r) >= 1.0} {
+    if {abs($r) >= 0.999} {
         error "settle: the figure is not settling ($g1, $g2, $g3; ratio $r)"
     }
     return [expr {abs($d2 * $r / (1.0 - $r))}]

@@ -1,0 +1,143 @@
+# The transient benches' post, on synthetic runs with known answers.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+proc runpost {bench dir} {
+    set ::env(SIGNOFF_DIR) $dir
+    set code [catch {exec [info nameofexecutable] [file join $::root meas post.tcl] $bench 2>@1} out]
+    return [list $code $out]
+}
+proc fig {out name} {
+    regexp -line "^$name = (\\S+)\$" $out -> v
+    return $v
+}
+
+# 60 ns at about 2 ps steps: the frontend's windows are 20-30 ... 50-60 ns.
+set t [uneven_grid 60e-9 30000]
+set vs 6.3246e-3
+set src [tone $t $vs 3.5e9 0.0]
+# IF: 8 times Vs/2 differential (18.06 dB), a spur 30 dB under it at 600 MHz, common mode 0.8 V.
+set a [expr {8.0 * $vs / 2.0 / 2.0}]
+set spur [expr {$a / pow(10, 1.5)}]
+set ifp [add [tone $t $a 300e6 0.3 0.8] [tone $t $spur 600e6 0.0]]
+set ifn [add [tone $t [expr {-$a}] 300e6 0.3 0.8] [tone $t [expr {-$spur}] 600e6 0.0]]
+# Supply current 12 mA (into the source: negative), tail halves 1.0 mA each.
+set idd [const $t -12e-3]
+set ls1 [const $t 1.0e-3]
+set ls2 [const $t 1.0e-3]
+
+test frontend-1 {conversion gain, purity, power, quad current and IF common mode of a known run} -setup {
+    set dir [makeDirectory fe]
+    write_raw [file join $dir tran.raw] {time v(src) v(if_p) v(if_n) i(vdd) i(l.xdut.xmix.xt2.ls1) i(l.xdut.xmix.xt2.ls2)} \
+        [list $t $src $ifp $ifn $idd $ls1 $ls2]
+    set fh [open [file join $dir run.log] w]
+    puts $fh "iref_ua = 50.2\nvdd_v = 1.2"
+    close $fh
+} -body {
+    lassign [runpost frontend $dir] code out
+    list $code [format %.2f [fig $out cg_db]] [format %.1f [fig $out if_purity_db]] \
+        [format %.2f [fig $out power_mw]] [format %.3f [fig $out i_quad_ma]] [format %.3f [fig $out if_cm_v]]
+} -cleanup {
+    removeDirectory fe
+} -result {0 18.06 30.0 14.40 2.000 0.800}
+
+test frontend-unsettled {a gain still rising 0.1 dB a window gives no figure} -setup {
+    set dir [makeDirectory fe2]
+    # The IF amplitude grows by a factor that halves its rise each window: about 0.2 dB to go.
+    set grow {}
+    foreach x $t {
+        lappend grow [expr {1.0 - 0.09 * pow(0.5, ($x - 20e-9) / 10e-9)}]
+    }
+    set ifp2 {}
+    set ifn2 {}
+    foreach g $grow p $ifp n $ifn {
+        lappend ifp2 [expr {0.8 + ($p - 0.8) * $g}]
+        lappend ifn2 [expr {0.8 + ($n - 0.8) * $g}]
+    }
+    write_raw [file join $dir tran.raw] {time v(src) v(if_p) v(if_n) i(vdd) i(l.xt2.ls1) i(l.xt2.ls2)} \
+        [list $t $src $ifp2 $ifn2 $idd $ls1 $ls2]
+    set fh [open [file join $dir run.log] w]
+    puts $fh "iref_ua = 50.2\nvdd_v = 1.2"
+    close $fh
+} -body {
+    runpost frontend $dir
+} -cleanup {
+    removeDirectory fe2
+} -match glob -result {1 *not settled*}
+
+test frontend-no-raw {a run that wrote no tran.raw fails} -setup {
+    set dir [makeDirectory fe3]
+    set fh [open [file join $dir run.log] w]
+    puts $fh "iref_ua = 50.2\nvdd_v = 1.2"
+    close $fh
+} -body {
+    runpost frontend $dir
+} -cleanup {
+    removeDirectory fe3
+} -match glob -result {1 *no such file*}
+
+# Compression: 40 ns pre-roll at -45 dBm, then 20 ns steps -36 ... -15 dBm, then -45 dBm.
+set levels {-36 -33 -30 -27 -24 -21 -18 -15 -45}
+set tc [uneven_grid 240e-9 60000]
+# The gain curve of figures.test: 1 dB down at -26 dBm (the curve's own point).
+set p0 [expr {-26.0 - 10 * log10(pow(10, 0.1) - 1)}]
+proc gain {p} {
+    global p0
+    expr {18.0 - 10 * log10(1 + pow(10, ($p - $p0) / 10.0))}
+}
+proc emf {p} {
+    expr {sqrt(8.0 * 50.0 * 1e-3 * pow(10, $p / 10.0))}
+}
+set srcc {}
+set ifpc {}
+set ifnc {}
+foreach x $tc {
+    if {$x < 40e-9} {
+        set p -45
+    } else {
+        set p [lindex $levels [expr {min(int(($x - 40e-9) / 20e-9), 8)}]]
+    }
+    set v [emf $p]
+    set w [expr {2.0 * acos(-1.0)}]
+    lappend srcc [expr {$v * cos($w * 3.5e9 * $x)}]
+    set amp [expr {$v / 2.0 * pow(10, [gain $p] / 20.0) / 2.0}]
+    lappend ifpc [expr {0.8 + $amp * cos($w * 300e6 * $x)}]
+    lappend ifnc [expr {0.8 - $amp * cos($w * 300e6 * $x)}]
+}
+
+test compression-1 {the staircase's 1 dB point is the straight line between -27 and -24 dBm} -setup {
+    set dir [makeDirectory cp]
+    write_raw [file join $dir tran.raw] {time v(src) v(if_p) v(if_n)} [list $tc $srcc $ifpc $ifnc]
+    set fh [open [file join $dir run.log] w]
+    puts $fh "iref_ua = 49.9\npreroll_ns = 40\nstep_ns = 20"
+    close $fh
+} -body {
+    lassign [runpost compression $dir] code out
+    set ref [gain -45]
+    set g0 [gain -27]
+    set g1 [gain -24]
+    set want [expr {-27 + ($g0 - ($ref - 1)) * 3.0 / ($g0 - $g1)}]
+    list $code [expr {abs([fig $out ip1db_dbm] - $want) < 0.01}] [format %.2f [fig $out return_db]]
+} -cleanup {
+    removeDirectory cp
+} -result {0 1 0.00}
+
+test compression-moved {a return step 0.3 dB off the pre-roll's gain gives no figure} -setup {
+    set dir [makeDirectory cp2]
+    set ifp2 {}
+    set ifn2 {}
+    foreach x $tc p $ifpc n $ifnc {
+        set g [expr {$x >= 220e-9 ? pow(10, -0.3 / 20) : 1.0}]
+        lappend ifp2 [expr {0.8 + ($p - 0.8) * $g}]
+        lappend ifn2 [expr {0.8 + ($n - 0.8) * $g}]
+    }
+    write_raw [file join $dir tran.raw] {time v(src) v(if_p) v(if_n)} [list $tc $srcc $ifp2 $ifn2]
+    set fh [open [file join $dir run.log] w]
+    puts $fh "iref_ua = 49.9\npreroll_ns = 40\nstep_ns = 20"
+    close $fh
+} -body {
+    runpost compression $dir
+} -cleanup {
+    removeDirectory cp2
+} -match glob -result {1 *moved*}
+
+cleanupTests

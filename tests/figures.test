@@ -1,0 +1,97 @@
+# Worst pick, settle extrapolation and compression point.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+test worst-min-1 {the least of unequal values, in one order} -body {
+    ::kahsep::fig::worst {14.2 12.9 15.1} min
+} -result {12.9 1}
+
+test worst-min-2 {the least of the same values, in the other order} -body {
+    ::kahsep::fig::worst {15.1 12.9 14.2} min
+} -result {12.9 1}
+
+test worst-max-1 {the greatest of unequal values, in one order} -body {
+    ::kahsep::fig::worst {-9.5 -12.1 -8.2} max
+} -result {-8.2 2}
+
+test worst-max-2 {the greatest of the same values, in the other order} -body {
+    ::kahsep::fig::worst {-8.2 -12.1 -9.5} max
+} -result {-8.2 0}
+
+test worst-bad {a value that is not a number is an error} -body {
+    ::kahsep::fig::worst {1.0 nan? 2.0} min
+} -returnCodes error -match glob -result "*not a number*"
+
+test worst-empty {no values is an error} -body {
+    ::kahsep::fig::worst {} max
+} -returnCodes error -match glob -result "*no values*"
+
+test settle-1 {a geometric approach: 18.0, 18.4, 18.6 leaves 0.2 dB to come} -body {
+    format %.4f [::kahsep::fig::settle {17.0 18.0 18.4 18.6}]
+} -result 0.2000
+
+test settle-2 {a figure falling the same way reads the same remaining change} -body {
+    format %.4f [::kahsep::fig::settle {18.6 18.2 18.0}]
+} -result 0.2000
+
+test settle-still {a figure that stopped moving has nothing left} -body {
+    ::kahsep::fig::settle {18.1 18.2 18.2}
+} -result 0.0
+
+test settle-drift {a straight drift of 0.02 dB a window does not settle: an error, not a small rest} -body {
+    ::kahsep::fig::settle {18.00 18.02 18.04}
+} -returnCodes error -match glob -result "*not settling*"
+
+test settle-noise {changes of a few 1e-5 dB in any direction are noise: settled, not an error} -body {
+    expr {[::kahsep::fig::settle {17.99209 17.99210 17.99203}] < 1e-3}
+} -result 1
+
+test settle-short {two windows are not enough} -body {
+    ::kahsep::fig::settle {18.0 18.1}
+} -returnCodes error -match glob -result "*three needed*"
+
+# A gain curve that compresses: g(p) = 18 - 10*log10(1 + 10^((p - p0)/10)), with p0 chosen
+# so that g = 17 at p = -26.0 dBm exactly: 10^((p-p0)/10) = 10^0.1 - 1.
+set p0 [expr {-26.0 - 10 * log10(pow(10, 0.1) - 1)}]
+proc gain {p} {
+    global p0
+    expr {18.0 - 10 * log10(1 + pow(10, ($p - $p0) / 10.0))}
+}
+set stair {}
+foreach p {-36 -33 -30 -27 -24 -21 -18 -15} {
+    lappend stair [list $p [gain $p]]
+}
+
+test ip1db-1 {the 1 dB point of a known curve: the straight line between -27 and -24 dBm} -body {
+    set ref [gain -45]
+    set r [::kahsep::fig::ip1db $stair $ref]
+    # The expected figure, worked out here by hand from the two steps around the crossing.
+    set g0 [gain -27]
+    set g1 [gain -24]
+    set want [expr {-27 + ($g0 - ($ref - 1)) * 3.0 / ($g0 - $g1)}]
+    # ... and the curve's own crossing (solved in closed form), which the 3 dB steps
+    # approach within a few tenths of a dB.
+    set true [expr {$p0 + 10 * log10(pow(10, (18.0 - ($ref - 1)) / 10.0) - 1)}]
+    list [expr {abs($r - $want) < 1e-9}] [expr {abs($r - $true) < 0.3}]
+} -result {1 1}
+
+test ip1db-none {a gain that never drops 1 dB gives no figure} -body {
+    ::kahsep::fig::ip1db {{-36 18.0} {-33 17.9} {-30 17.8}} 18.0
+} -returnCodes error -match glob -result "*never falls*"
+
+test ip1db-already {a gain already compressed at the first step gives no figure} -body {
+    ::kahsep::fig::ip1db {{-36 16.5} {-33 16.0}} 18.0
+} -returnCodes error -match glob -result "*already*"
+
+test ip1db-order {steps that do not rise in power are an error} -body {
+    ::kahsep::fig::ip1db {{-30 18.0} {-33 16.0}} 18.0
+} -returnCodes error -match glob -result "*does not rise*"
+
+test iref-in {a reference current inside +-5% of 50 uA passes} -body {
+    ::kahsep::fig::check_iref 52.0
+} -result {}
+
+test iref-out {a reference current at half its design value fails} -body {
+    ::kahsep::fig::check_iref 25.0
+} -returnCodes error -match glob -result "*outside*"
+
+cleanupTests

@@ -1,0 +1,52 @@
+# The `post` step: a void or wrong run gives no figure and a non-zero exit.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# Runs meas/post.tcl on a case folder; returns {exit-code output}.
+proc post {bench case} {
+    set env(SIGNOFF_DIR) [file join $::cases post $case]
+    set ::env(SIGNOFF_DIR) [file join $::cases post $case]
+    set code [catch {exec [info nameofexecutable] [file join $::root meas post.tcl] $bench 2>@1} out]
+    return [list $code $out]
+}
+
+test post-clean {a clean reference run passes} -body {
+    lindex [post reference clean] 0
+} -result 0
+
+test post-fallback {a run whose operating point fell back to a transient fails} -body {
+    post reference fallback
+} -match glob -result {1 *Transient op started*}
+
+test post-iref-low {a reference at a partial current fails} -body {
+    post reference iref_low
+} -match glob -result {1 *outside*}
+
+test post-no-iref {a run that printed no reference current fails} -body {
+    post lna no_iref
+} -match glob -result {1 *no iref_ua*}
+
+test post-error {a run with an ngspice error fails} -body {
+    post reference error
+} -match glob -result {1 *void*}
+
+test post-garbled {a figure that is not a number fails} -body {
+    post reference garbled_figure
+} -match glob -result {1 *not a number*}
+
+test post-startup-dead {a start-up run whose reference stayed dead gives no figure} -body {
+    post startup startup_dead
+} -match glob -result {1 *outside +-10%*}
+
+test post-startup-ok {a good start-up run passes} -body {
+    lindex [post startup startup_ok] 0
+} -result 0
+
+test post-unknown-bench {an unknown bench name fails} -body {
+    post nokit clean
+} -match glob -result {1 *unknown bench*}
+
+test post-no-dir {a missing run folder fails} -body {
+    post reference no_such_case
+} -match glob -result {1 *no such file*}
+
+cleanupTests
