@@ -42,7 +42,7 @@ proc ::kahsep::bench::startup {figs} {
         }
     }
     set ifin [dict get $figs iref_final_ua]
-    set design $::kahsep::design::iref_ua
+    set design [::kahsep::design::iref_for]
     if {abs($ifin / $design - 1.0) > 0.10} {
         error "startup: final reference current $ifin uA is outside +-10% of $design uA"
     }
@@ -91,18 +91,9 @@ proc ::kahsep::bench::need {figs names} {
     }
 }
 
-# The mean, over a window, of the sum of the named current vectors (A).
-proc ::kahsep::bench::sum_mean {plot t names t0 T} {
-    set total 0.0
-    foreach name $names {
-        set total [expr {$total + [::kahsep::fig::mean $t [::kahsep::raw::vec $plot $name] $t0 $T]}]
-    }
-    return $total
-}
-
 # frontend: cg_db, settle_db, if_purity_db, power_mw, i_quad_ma, if_cm_v from tran.raw, which
 # holds time, v(src) (the RF source's EMF), v(if_p), v(if_n), i(vdd) and the currents of T2's
-# two secondary halves (see tail_vectors). The deck prints vdd_v.
+# two secondary halves (see tail_current). The deck prints vdd_v.
 proc ::kahsep::bench::frontend {dir figs} {
     variable f_rf
     variable f_if
@@ -132,25 +123,31 @@ proc ::kahsep::bench::frontend {dir figs} {
     set idd [::kahsep::fig::mean $t [::kahsep::raw::vec $plot i(vdd)] $last $window]
     # ngspice's source current flows into the source's positive node: the supply's is negative.
     puts [format "power_mw = %.4f" [expr {-1e3 * [dict get $figs vdd_v] * $idd}]]
-    set tail [tail_vectors $plot]
-    puts [format "i_quad_ma = %.4f" [expr {1e3 * abs([sum_mean $plot $t $tail $last $window])}]]
+    puts [format "i_quad_ma = %.4f" [expr {1e3 * [tail_current $plot $t $last $window]}]]
     set cm [expr {([::kahsep::fig::mean $t $ifp $last $window] + [::kahsep::fig::mean $t $ifn $last $window]) / 2.0}]
     puts [format "if_cm_v = %.4f" $cm]
 }
 
-# The vectors whose sum is the quad's tail current: the two halves of T2's secondary, which
-# carry the quad's whole DC current to the centre tap.
-proc ::kahsep::bench::tail_vectors {plot} {
-    set out {}
-    foreach name [dict get $plot names] {
-        if {[string match -nocase "i(*xt2.ls?)" $name]} {
-            lappend out $name
+# The quad's tail current (A, mean over a window): the two halves of T2's secondary carry the
+# quad's whole DC current to the centre tap. In spice/coils.spice's xfmr_ct, LS1 runs from the
+# end s1 to the tap and LS2 from the tap to the end s2, so the current into the tap is
+# i(LS1) - i(LS2).
+proc ::kahsep::bench::tail_current {plot t t0 T} {
+    set found {}
+    foreach half {ls1 ls2} {
+        set names {}
+        foreach name [dict get $plot names] {
+            if {[string match -nocase "i(*xt2.$half)" $name]} {
+                lappend names $name
+            }
         }
+        if {[llength $names] != 1} {
+            error "tran.raw holds [llength $names] currents of T2's secondary half $half, one needed (has: [dict get $plot names])"
+        }
+        lappend found [::kahsep::fig::mean $t [::kahsep::raw::vec $plot [lindex $names 0]] $t0 $T]
     }
-    if {[llength $out] != 2} {
-        error "tran.raw holds [llength $out] of T2's secondary half currents, two needed (has: [dict get $plot names])"
-    }
-    return $out
+    lassign $found i1 i2
+    return [expr {$i1 - $i2}]
 }
 
 # mixer: the mixer alone, driven at gp/gn: mix_cg_db (IF differential at 300 MHz over gp-gn
@@ -179,8 +176,7 @@ proc ::kahsep::bench::mixer {dir figs} {
         error "mixer: gain not settled: $settle dB still to move (limit $settle_max_db dB)"
     }
     puts [format "mix_cg_db = %.4f" [lindex $cgs end]]
-    set tail [tail_vectors $plot]
-    puts [format "i_quad_ma = %.4f" [expr {1e3 * abs([sum_mean $plot $t $tail $last $window])}]]
+    puts [format "i_quad_ma = %.4f" [expr {1e3 * [tail_current $plot $t $last $window]}]]
     set cm [expr {([::kahsep::fig::mean $t $ifp $last $window] + [::kahsep::fig::mean $t $ifn $last $window]) / 2.0}]
     puts [format "if_cm_v = %.4f" $cm]
 }

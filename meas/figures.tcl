@@ -13,9 +13,9 @@ proc ::kahsep::fig::db20 {x} {
     return [expr {20.0 * log10($x)}]
 }
 
-# The reference current that a run printed, within +-5% of its design value (R6).
-proc ::kahsep::fig::check_iref {iref_ua} {
-    set design $::kahsep::design::iref_ua
+# The reference current that a run printed, within +-5% of its corner's design value (R6).
+proc ::kahsep::fig::check_iref {iref_ua {corner ""}} {
+    set design [::kahsep::design::iref_for $corner]
     set tol $::kahsep::design::iref_tol
     if {![string is double -strict $iref_ua]} {
         error "iref_ua is not a number: '$iref_ua'"

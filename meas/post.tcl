@@ -4,7 +4,7 @@
 #
 # Reads $SIGNOFF_DIR/run.log (ngspice's log of the run just made). Exits non-zero, printing no
 # figure, when the log shows a failed or fallback operating point or an error, or when the
-# printed iref_ua lies outside +-5% of its design value. Bench-specific figures are computed
+# printed iref_ua lies outside +-5% of its design value at the run's corner (meas/design.tcl). Bench-specific figures are computed
 # by the procedures in figures.tcl from the raw files that the deck wrote.
 
 set here [file dirname [file normalize [info script]]]

@@ -3,6 +3,8 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 proc runpost {bench dir} {
     set ::env(SIGNOFF_DIR) $dir
+    set ::env(SIGNOFF_CORNER) tt
+    set ::env(SIGNOFF_TEMP) 27
     set code [catch {exec [info nameofexecutable] [file join $::root meas post.tcl] $bench 2>@1} out]
     return [list $code $out]
 }
@@ -20,10 +22,11 @@ set a [expr {8.0 * $vs / 2.0 / 2.0}]
 set spur [expr {$a / pow(10, 1.5)}]
 set ifp [add [tone $t $a 300e6 0.3 0.8] [tone $t $spur 600e6 0.0]]
 set ifn [add [tone $t [expr {-$a}] 300e6 0.3 0.8] [tone $t [expr {-$spur}] 600e6 0.0]]
-# Supply current 12 mA (into the source: negative), tail halves 1.0 mA each.
+# Supply current 12 mA (into the source: negative); the tail's 2 mA splits into 1 mA from each
+# end of T2's secondary to its tap: +1 mA in LS1 (end to tap), -1 mA in LS2 (tap to end).
 set idd [const $t -12e-3]
 set ls1 [const $t 1.0e-3]
-set ls2 [const $t 1.0e-3]
+set ls2 [const $t -1.0e-3]
 
 test frontend-1 {conversion gain, purity, power, quad current and IF common mode of a known run} -setup {
     set dir [makeDirectory fe]
@@ -77,7 +80,7 @@ test frontend-no-raw {a run that wrote no tran.raw fails} -setup {
 
 # Compression: 40 ns pre-roll at -45 dBm, then 20 ns steps -36 ... -15 dBm, then -45 dBm.
 set levels {-36 -33 -30 -27 -24 -21 -18 -15 -45}
-set tc [uneven_grid 240e-9 60000]
+set tc [uneven_grid 220e-9 55000]
 # The gain curve of figures.test: 1 dB down at -26 dBm (the curve's own point).
 set p0 [expr {-26.0 - 10 * log10(pow(10, 0.1) - 1)}]
 proc gain {p} {
@@ -126,7 +129,7 @@ test compression-moved {a return step 0.3 dB off the pre-roll's gain gives no fi
     set ifp2 {}
     set ifn2 {}
     foreach x $tc p $ifpc n $ifnc {
-        set g [expr {$x >= 220e-9 ? pow(10, -0.3 / 20) : 1.0}]
+        set g [expr {$x >= 200e-9 ? pow(10, -0.3 / 20) : 1.0}]
         lappend ifp2 [expr {0.8 + ($p - 0.8) * $g}]
         lappend ifn2 [expr {0.8 + ($n - 0.8) * $g}]
     }

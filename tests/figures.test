@@ -86,12 +86,21 @@ test ip1db-order {steps that do not rise in power are an error} -body {
     ::kahsep::fig::ip1db {{-30 18.0} {-33 16.0}} 18.0
 } -returnCodes error -match glob -result "*does not rise*"
 
-test iref-in {a reference current inside +-5% of 50 uA passes} -body {
-    ::kahsep::fig::check_iref 52.0
+test iref-in {a reference current inside +-5% of 50 uA passes at tt} -body {
+    ::kahsep::fig::check_iref 52.0 tt
 } -result {}
 
 test iref-out {a reference current at half its design value fails} -body {
-    ::kahsep::fig::check_iref 25.0
+    ::kahsep::fig::check_iref 25.0 tt
 } -returnCodes error -match glob -result "*outside*"
+
+test iref-corner {the band is the corner's: 50 uA passes at tt and fails at slow, 39 uA the reverse} -body {
+    list [catch {::kahsep::fig::check_iref 50.0 tt}] [catch {::kahsep::fig::check_iref 50.0 slow}] \
+         [catch {::kahsep::fig::check_iref 39.0 tt}] [catch {::kahsep::fig::check_iref 39.0 slow}]
+} -result {0 1 1 0}
+
+test iref-unknown {a corner with no design current is an error, not a pass} -body {
+    ::kahsep::fig::check_iref 50.0 nokit
+} -returnCodes error -match glob -result "*no design reference current*"
 
 cleanupTests

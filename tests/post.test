@@ -2,9 +2,10 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # Runs meas/post.tcl on a case folder; returns {exit-code output}.
-proc post {bench case} {
-    set env(SIGNOFF_DIR) [file join $::cases post $case]
+proc post {bench case {corner tt} {temp 27}} {
     set ::env(SIGNOFF_DIR) [file join $::cases post $case]
+    set ::env(SIGNOFF_CORNER) $corner
+    set ::env(SIGNOFF_TEMP) $temp
     set code [catch {exec [info nameofexecutable] [file join $::root meas post.tcl] $bench 2>@1} out]
     return [list $code $out]
 }
@@ -40,6 +41,14 @@ test post-startup-dead {a start-up run whose reference stayed dead gives no figu
 test post-startup-ok {a good start-up run passes} -body {
     lindex [post startup startup_ok] 0
 } -result 0
+
+test post-corner {the clean run's 50.4 uA is a wrong current at the slow corner} -body {
+    post reference clean slow -40
+} -match glob -result {1 *outside*}
+
+test post-temperature {a run at a temperature the corner's design current does not know fails} -body {
+    post reference clean tt 85
+} -match glob -result {1 *known at 27 C only*}
 
 test post-unknown-bench {an unknown bench name fails} -body {
     post nokit clean

@@ -1,0 +1,54 @@
+* Kahsep enable bench: ref_cgm switched off by en for 5 us and back on
+*
+* Supply at {vdd}. en (CMOS level, from an ideal source with 10 ns edges) is high at the
+* operating point, falls at 2 us, stays low for 5 us and rises at 7 us; the transient runs to
+* 40 us. Each output is loaded by a unit NMOS diode, as in the reference bench. The reference
+* current is M1's drain current (@n.xref.xm1.nsg13_lv_nmos[ids]), saved as a waveform.
+*
+* Prints:
+*   iref_ua        M1's current at the first operating point (en high), uA
+*   ioff_ua        vdd's current with en low, averaged over 6 to 7 us (4 us after en fell), uA
+*   en_restart_us  from en rising (its mid-swing crossing) until M1's current last enters +-2% of
+*                  its value at 40 us; printed only when that value is within 2% of iref_ua, so a
+*                  reference that stays off, or comes back elsewhere, prints no figure
+* Post: tclsh meas/post.tcl enable (void run on a failed or fallback operating point, or on
+* iref_ua outside 47.5 to 52.5 uA).
+
+Xref en ib_lna1 ib_lna2 ib_gm ib_quad vdd 0 ref_cgm
+XD1 ib_lna1 ib_lna1 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XD2 ib_lna2 ib_lna2 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XD3 ib_gm ib_gm 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XD4 ib_quad ib_quad 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+Vdd vdd 0 {vdd}
+Ven en 0 pwl(0 {vdd} 2u {vdd} 2.01u 0 7u 0 7.01u {vdd})
+
+.control
+op
+let iref_op = @n.xref.xm1.nsg13_lv_nmos[ids]
+let iref_ua = iref_op * 1e6
+let en_mid = 0.5 * v(vdd)
+echo "iref_ua = $&iref_ua"
+* kept as variables: the operating point's vectors are not visible from the transient's plot
+set iref_op_v = $&iref_op
+set en_mid_v = $&en_mid
+save v(en) i(Vdd) @n.xref.xm1.nsg13_lv_nmos[ids]
+* 20 ns steps at most, as in the start-up bench
+tran 10n 40u 0 20n
+let iref = @n.xref.xm1.nsg13_lv_nmos[ids]
+let idd = -i(Vdd)
+meas tran t_en_rise when v(en)=$en_mid_v rise=1
+meas tran iref_end find iref at=40u
+meas tran idd_off avg idd from=6u to=6.99u
+let ioff_ua = idd_off * 1e6
+echo "ioff_ua = $&ioff_ua"
+let dev = abs(iref / iref_end - 1)
+meas tran t_settle when dev=0.02 cross=last
+let back = abs(iref_end / $iref_op_v - 1)
+if back < 0.02
+  let en_restart_us = (t_settle - t_en_rise) * 1e6
+  echo "en_restart_us = $&en_restart_us"
+else
+  echo "enable: the reference current at 40 us is not that of the operating point; no en_restart_us"
+end
+.endc
+.end

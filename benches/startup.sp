@@ -1,0 +1,46 @@
+* Kahsep start-up bench: ref_cgm from a 10 us supply ramp, en tied to vdd
+*
+* vdd rises from 0 at t = 0 to {vdd} at 10 us (en is the same net, so the reference is enabled
+* all along); the transient runs to 60 us (Kahsep architecture, bench conventions; design review
+* R5). Each output is loaded by a unit NMOS diode, as in the reference bench.
+*
+* Currents are device operating values saved as waveforms: M1's drain current
+* (@n.xref.xm1.nsg13_lv_nmos[ids], the reference current) and that of the start-up injector,
+* ref_cgm's M16 (@n.xref.xm16.nsg13_lv_nmos[ids], the NMOS that pulls the PMOS gates down while
+* the core is off). This ngspice (45, OSDI PSP) saves [ids] in a transient; the deck prints
+* nothing when it can't, because the measures below then fail and void the run.
+*
+* Prints:
+*   startup_us       from t = 0 until M1's current last enters +-2% of its value at 60 us
+*   iref_final_ua    M1's current at 60 us, uA
+*   istart_final_ua  the injector's (M16) current at 60 us, uA
+* Post: tclsh meas/post.tcl startup gives no figure unless iref_final_ua is within +-10% of
+* 50 uA and istart_final_ua is under 1 uA, so a reference left dead (or an injector left on)
+* fails instead of printing a start-up time.
+
+Xref vdd ib_lna1 ib_lna2 ib_gm ib_quad vdd 0 ref_cgm
+XD1 ib_lna1 ib_lna1 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XD2 ib_lna2 ib_lna2 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XD3 ib_gm ib_gm 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XD4 ib_quad ib_quad 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+Vdd vdd 0 pwl(0 0 10u {vdd})
+
+.control
+save v(vdd) @n.xref.xm1.nsg13_lv_nmos[ids] @n.xref.xm16.nsg13_lv_nmos[ids]
+* 20 ns steps at most: the core's loop crosses over near 4 MHz, so a step resolves it
+tran 10n 60u 0 20n
+let iref = @n.xref.xm1.nsg13_lv_nmos[ids]
+let istart = @n.xref.xm16.nsg13_lv_nmos[ids]
+meas tran iref_final find iref at=60u
+meas tran istart_final find istart at=60u
+* distance from the final current, as a share of it; the last crossing of 0.02 is the start-up
+let dev = abs(iref / iref_final - 1)
+meas tran t_settle when dev=0.02 cross=last
+let startup_us = t_settle * 1e6
+let iref_final_ua = iref_final * 1e6
+let istart_final_ua = istart_final * 1e6
+echo "startup_us = $&startup_us"
+echo "iref_final_ua = $&iref_final_ua"
+echo "istart_final_ua = $&istart_final_ua"
+.endc
+.end
