@@ -1,0 +1,102 @@
+* Kahsep supply bench: each stage's current over vdd 0.9 to 1.3 V at a fixed corner
+*
+* Design review R3: each stage's current moves at most +-5% over 0.9 to 1.3 V at a fixed
+* corner. The whole circuit (kahsep), enabled, no RF or LO (their sources at 0 V, through their
+* bench impedances), at the corner's process and temperature; its operating point at vdd = 0.9,
+* 1.2 and 1.3 V. Printed, for M1 (lna_cs1), M2 (lna_cs2), the gm pair's sink and the quad's tail
+* sink: the largest move from the current at 1.2 V, percent (dev_*_pct), and each current at
+* 1.2 V (i_*_ma). iref_ua is the reference's current at the corner's own supply.
+.include spice/coils.spice
+.include spice/lna.spice
+.include spice/mixer.spice
+.include spice/kahsep.spice
+
+Rrf rf_in 0 50
+Rlop lo_p 0 50
+Rlon lo_n 0 50
+XRif if_p if_n 0 rppd w=1u l=7.47u m=1 b=0
+XCifp if_p 0 cap_cmim w=11.5u l=11.5u m=1
+XCifn if_n 0 cap_cmim w=11.5u l=11.5u m=1
+
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Xdut rf_in lo_p lo_n if_p if_n en vdd 0 kahsep
+
+.control
+* Each op makes a new plot, so each current is kept in a control variable (set) and made a
+* vector again at the end.
+op
+let iref_ua = @n.xdut.xref.xm1.nsg13_lv_nmos[ids]*1e6
+echo "iref_ua = $&iref_ua"
+alter vdd dc = 0.9
+alter ven dc = 0.9
+op
+let i1a = @n.xdut.xlna.xs1.xm1.nsg13_lv_nmos[ids]
+set i1a_v = $&i1a
+let i2a = @n.xdut.xlna.xs2.xm2.nsg13_lv_nmos[ids]
+set i2a_v = $&i2a
+let iga = @n.xdut.xmix.xcore.xmgs.nsg13_lv_nmos[ids]
+set iga_v = $&iga
+let iqa = @n.xdut.xmix.xcore.xmt.nsg13_lv_nmos[ids]
+set iqa_v = $&iqa
+alter vdd dc = 1.2
+alter ven dc = 1.2
+op
+let i1b = @n.xdut.xlna.xs1.xm1.nsg13_lv_nmos[ids]
+set i1b_v = $&i1b
+let i2b = @n.xdut.xlna.xs2.xm2.nsg13_lv_nmos[ids]
+set i2b_v = $&i2b
+let igb = @n.xdut.xmix.xcore.xmgs.nsg13_lv_nmos[ids]
+set igb_v = $&igb
+let iqb = @n.xdut.xmix.xcore.xmt.nsg13_lv_nmos[ids]
+set iqb_v = $&iqb
+alter vdd dc = 1.3
+alter ven dc = 1.3
+op
+let i1c = @n.xdut.xlna.xs1.xm1.nsg13_lv_nmos[ids]
+set i1c_v = $&i1c
+let i2c = @n.xdut.xlna.xs2.xm2.nsg13_lv_nmos[ids]
+set i2c_v = $&i2c
+let igc = @n.xdut.xmix.xcore.xmgs.nsg13_lv_nmos[ids]
+set igc_v = $&igc
+let iqc = @n.xdut.xmix.xcore.xmt.nsg13_lv_nmos[ids]
+set iqc_v = $&iqc
+let i1a = $i1a_v
+let i2a = $i2a_v
+let iga = $iga_v
+let iqa = $iqa_v
+let i1b = $i1b_v
+let i2b = $i2b_v
+let igb = $igb_v
+let iqb = $iqb_v
+let i1c = $i1c_v
+let i2c = $i2c_v
+let igc = $igc_v
+let iqc = $iqc_v
+* the larger of two moves: max(a, b) = (a + b + |a - b|)/2
+let da = abs(i1a/i1b - 1)
+let dc = abs(i1c/i1b - 1)
+let dev_m1_pct = 50*(da + dc + abs(da - dc))
+let da = abs(i2a/i2b - 1)
+let dc = abs(i2c/i2b - 1)
+let dev_m2_pct = 50*(da + dc + abs(da - dc))
+let da = abs(iga/igb - 1)
+let dc = abs(igc/igb - 1)
+let dev_gm_pct = 50*(da + dc + abs(da - dc))
+let da = abs(iqa/iqb - 1)
+let dc = abs(iqc/iqb - 1)
+let dev_quad_pct = 50*(da + dc + abs(da - dc))
+let i_m1_ma = i1b*1e3
+let i_m2_ma = i2b*1e3
+let i_gm_ma = igb*1e3
+let i_quad_ma = iqb*1e3
+echo "dev_m1_pct = $&dev_m1_pct"
+echo "dev_m2_pct = $&dev_m2_pct"
+echo "dev_gm_pct = $&dev_gm_pct"
+echo "dev_quad_pct = $&dev_quad_pct"
+echo "i_m1_ma = $&i_m1_ma"
+echo "i_m2_ma = $&i_m2_ma"
+echo "i_gm_ma = $&i_gm_ma"
+echo "i_quad_ma = $&i_quad_ma"
+.endc
+.end
