@@ -1,0 +1,57 @@
+* Kahsep compression bench: the whole circuit, RF staircase at 3.5 GHz, LO 3.2 GHz at 0 dBm
+*
+* The RF source's available power (Kahsep architecture, Bench conventions; design review R7):
+* a pre-roll of 40 ns at -45 dBm (the reference gain, with its own settle check), then steps
+* of 20 ns at -36, -33, -30, -27, -24, -21, -18 and -15 dBm (each measured on its second half),
+* then 20 ns back at -45 dBm, which must agree with the pre-roll within 0.1 dB. meas/post.tcl
+* prints ip1db_dbm: where the gain falls 1 dB under the pre-roll's. Step changes fall on the
+* 10 ns grid, where the 3.5 GHz carrier crosses zero.
+.include spice/coils.spice
+.include spice/lna.spice
+.include spice/mixer.spice
+.include spice/kahsep.spice
+
+.func emf(p) {sqrt(8*50*1e-3*pow(10, p/10))}
+.param pre = 40n
+.param st = 20n
+.param e = 10p
+Vamp amp 0 pwl(
++ 0 {emf(-45)} {pre} {emf(-45)}
++ {pre+e} {emf(-36)} {pre+1*st} {emf(-36)}
++ {pre+1*st+e} {emf(-33)} {pre+2*st} {emf(-33)}
++ {pre+2*st+e} {emf(-30)} {pre+3*st} {emf(-30)}
++ {pre+3*st+e} {emf(-27)} {pre+4*st} {emf(-27)}
++ {pre+4*st+e} {emf(-24)} {pre+5*st} {emf(-24)}
++ {pre+5*st+e} {emf(-21)} {pre+6*st} {emf(-21)}
++ {pre+6*st+e} {emf(-18)} {pre+7*st} {emf(-18)}
++ {pre+7*st+e} {emf(-15)} {pre+8*st} {emf(-15)}
++ {pre+8*st+e} {emf(-45)} {pre+9*st} {emf(-45)})
+* The post reads the staircase's timing from these two measures.
+.meas tran preroll_ns param='pre*1e9'
+.meas tran step_ns param='st*1e9'
+Brf src 0 v = v(amp)*sin(2*3.141592653589793*3.5e9*time)
+Rrf src rf_in 50
+
+.param lo = 0.316
+Vlop lop_s 0 pwl(0 0 15p {lo} 141.25p {lo} 171.25p {-lo} 297.5p {-lo} 312.5p 0) r=0
+Vlon lon_s 0 pwl(0 0 15p {-lo} 141.25p {-lo} 171.25p {lo} 297.5p {lo} 312.5p 0) r=0
+Rlop lop_s lo_p 50
+Rlon lon_s lo_n 50
+
+XRif if_p if_n 0 rppd w=1u l=7.47u m=1 b=0
+XCifp if_p 0 cap_cmim w=11.5u l=11.5u m=1
+XCifn if_n 0 cap_cmim w=11.5u l=11.5u m=1
+
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Xdut rf_in lo_p lo_n if_p if_n en vdd 0 kahsep
+
+.control
+save v(src) v(if_p) v(if_n)
+op
+let iref_ua = @n.xdut.xref.xm1.nsg13_lv_nmos[ids]*1e6
+echo "iref_ua = $&iref_ua"
+tran 1p 220n 0 2p
+write tran.raw v(src) v(if_p) v(if_n)
+.endc
+.end

@@ -1,0 +1,47 @@
+* Kahsep frontend bench: the whole circuit, -40 dBm RF at 3.5 GHz, LO 3.2 GHz at 0 dBm
+*
+* Prints (Kahsep architecture, Bench conventions): cg_db, if_purity_db, power_mw, settle_db,
+* i_quad_ma and if_cm_v (computed by meas/post.tcl from tran.raw), and iref_ua and gmr (from the
+* operating point). The run fails on a failed or fallback operating point, on an iref_ua outside
+* +-5% of 50 uA, and on a conversion gain that has not settled.
+.include spice/coils.spice
+.include spice/lna.spice
+.include spice/mixer.spice
+.include spice/kahsep.spice
+
+* RF: 50 ohm source, EMF amplitude vs: available power vs^2/(8*50) = -40 dBm.
+.param vs = {sqrt(8*50*1e-3*pow(10, -40/10))}
+Vrf src 0 dc 0 sin(0 {vs} 3.5g)
+Rrf src rf_in 50
+
+* LO: each leg 50 ohm from a +-0.316 V square wave about 0 V, 30 ps edges, 3.2 GHz, legs in
+* antiphase, both starting at 0 V (their mean), so the operating point holds no LO offset.
+.param lo = 0.316
+Vlop lop_s 0 pwl(0 0 15p {lo} 141.25p {lo} 171.25p {-lo} 297.5p {-lo} 312.5p 0) r=0
+Vlon lon_s 0 pwl(0 0 15p {-lo} 141.25p {-lo} 171.25p {lo} 297.5p {lo} 312.5p 0) r=0
+Rlop lop_s lo_p 50
+Rlon lon_s lo_n 50
+
+* IF load, the next stage's input: 2 kohm rppd across, 200 fF cap_cmim from each side to vss.
+* rppd 1 um wide: 70 ohm of heads + 258.4 ohm/um; 7.47 um long gives 2.0 kohm.
+XRif if_p if_n 0 rppd w=1u l=7.47u m=1 b=0
+XCifp if_p 0 cap_cmim w=11.5u l=11.5u m=1
+XCifn if_n 0 cap_cmim w=11.5u l=11.5u m=1
+
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Xdut rf_in lo_p lo_n if_p if_n en vdd 0 kahsep
+
+.control
+save v(vdd) v(src) v(if_p) v(if_n) i(vdd) l.xdut.xmix.xt2.ls1#branch l.xdut.xmix.xt2.ls2#branch
+op
+let iref_ua = @n.xdut.xref.xm1.nsg13_lv_nmos[ids]*1e6
+let gmr = @n.xdut.xref.xm1.nsg13_lv_nmos[gm]*@n.xdut.xref.xr1.nr1[r_dc]
+let vdd_v = v(vdd)
+echo "iref_ua = $&iref_ua"
+echo "gmr = $&gmr"
+echo "vdd_v = $&vdd_v"
+tran 1p 60n 0 2p
+write tran.raw v(src) v(if_p) v(if_n) i(vdd) l.xdut.xmix.xt2.ls1#branch l.xdut.xmix.xt2.ls2#branch
+.endc
+.end
