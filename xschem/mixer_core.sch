@@ -25,7 +25,8 @@ transformer-isolated double-balanced mixer (T2, a coupled coil, is outside: spic
 Tail unit = sg13_lv_nmos W 16 um (4 fingers of 4 um), L 1 um, 50 uA: both sinks and both sink replicas.
 Long L for output resistance, wide W for weak inversion: it saturates at about 0.12 V, the Vds that
 headroom leaves: vb_gm 0.73 V and ib_quad 0.44 V at ss, 0.9 V, -40 C (mirror outputs below 0.75 V).
-One bias line (the ib_quad node) drives the gates of both sinks from one tail-unit replica, MTR.} -900 -900 0 0 0.2 0.2 {}
+One tail-unit replica, MTR, sets both sinks' gates: MT's directly on the ib_quad node, MGS's
+through RGF onto CGF (gsink): a held copy, so that the tail's swings on MT do not move the gm current.} -900 -900 0 0 0.2 0.2 {}
 T {gm pair, its sink, and the ib_gm replica (vb_gm, which is also the quad gate DC)} -900 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MG1 l=0.13u w=100u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=gp}
@@ -41,13 +42,14 @@ C {lab_pin.sym} 820 30 0 0 {name=l7 lab=cs}
 C {lab_pin.sym} 820 0 0 0 {name=l8 lab=vss}
 T {MG2, n side: as MG1; one matched pair, ABBA in layout} 740 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MGS l=1u w=912u ng=228 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 0 0 0 {name=l9 lab=ib_quad}
+C {lab_pin.sym} 1580 0 0 0 {name=l9 lab=gsink}
 C {lab_pin.sym} 1620 -30 0 0 {name=l10 lab=cs}
 C {lab_pin.sym} 1620 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 1620 0 0 0 {name=l12 lab=vss}
-T {MGS, gm sink: 57 tail units on the tail bias line (gate = ib_quad, as MT).
-At Vds = cs (0.11 V) a tail unit carries 0.88 of what the replica MTR does at
-0.23 V (same device, same gate: the ratio holds within 3% over corners): 2.5 mA.
+T {MGS, gm sink: 57 tail units; gate gsink, the ib_quad level held by RGF, CGF (no DC
+in RGF: the same gate voltage as MT and MTR). At Vds = cs (0.11 V) a tail unit carries
+0.88 of what the replica MTR does at 0.23 V (same device, same gate: the ratio holds
+within 3% over corners): 2.5 mA.
 Supply independence (R3): the pair current is the sink current; vdd moves
 only the pair Vgs, so cs, by about 13 mV from 0.9 to 1.3 V} 1540 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MGU l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -73,7 +75,24 @@ C {sg13g2_pr/cap_cmim.sym} 4800 0 0 0 {name=CGB model=cap_cmim w=26e-6 l=26e-6 m
 C {lab_pin.sym} 4800 -30 0 0 {name=l21 lab=vb_gm}
 C {lab_pin.sym} 4800 30 0 0 {name=l22 lab=vss}
 T {CGB: 1 pF, vb_gm bypass} 4740 50 0 0 0.2 0.2 {}
-T {switching quad, its tail sink, and the tail bias line ib_quad (gates of MT, MTR and MGS)} -900 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5600 0 0 0 {name=RGF w=0.5e-6 l=78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5600 -30 0 0 {name=l99 lab=ib_quad}
+C {lab_pin.sym} 5600 30 0 0 {name=l100 lab=gsink}
+T {RGF: 36 k (rppd 0.5 um x 78 um), the gm sink's gate feed from the tail
+bias line. No DC current: gate leakage leaves the gm current 0.02% low at tt,
+0.08% at fast. With CGF and MGS's gate, 17 pF in all, a 0.6 us hold. The
+tail's swings kick the ib_quad node through MT's gate-drain capacitance,
+and it relaxes in 9 ns (1.7 k on 5.5 pF): gsink sees such a kick divided by
+about 65 (0.6 us / 9 ns). Start-up: gm current within 1% 3.9 us after en rises} 5540 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 6400 0 0 0 {name=CGF model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 6400 -30 0 0 {name=l101 lab=gsink}
+C {lab_pin.sym} 6400 30 0 0 {name=l102 lab=vss}
+T {CGF: 9.6 pF gsink bypass (80 um x 80 um). A step of cs (up to 16 mV when
+a large RF level rectifies in the pair) moves gsink through MGS's
+gate-drain capacitance by about 1/13 of the step; held for 0.6 us,
+the kick on the way up and the kick on the way back cancel: 10 to
+20 ns after a -15 dBm burst the gm current is within 0.6%} 6340 50 0 0 0.2 0.2 {}
+T {switching quad, its tail sink, and the tail bias line ib_quad (gates of MT and MTR; MGS through RGF)} -900 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 420 0 0 {name=MQ1 l=0.13u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 420 0 0 {name=l23 lab=gq_p}
 C {lab_pin.sym} 20 390 0 0 {name=l24 lab=if_p}
@@ -216,3 +235,6 @@ C {lab_pin.sym} 2080 1290 0 0 {name=l96 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2240 1260 0 0 {name=CW15 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2240 1230 0 0 {name=l97 lab=vb_gm}
 C {lab_pin.sym} 2240 1290 0 0 {name=l98 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2400 1260 0 0 {name=CW16 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2400 1230 0 0 {name=l103 lab=gsink}
+C {lab_pin.sym} 2400 1290 0 0 {name=l104 lab=vss}

@@ -17,7 +17,9 @@ from 10 k to 2 k. Remaining: the tail bias line (10.6 pF of sink gates on the re
 takes a small kick through the tail sink's gate-drain capacitance when the tail rises with the
 LO, and relaxes in about 20 ns: settle_db = 0.015 (tt), 0.022 (slow), 0.018 (fast) with
 ref_cgm at 0 dBm, 0.032 at fast with a +3 dBm LO and 50 uA bias. Under the limit; a shorter tail
-unit would shorten it at the cost of the tail's output resistance.
+unit would shorten it at the cost of the tail's output resistance. That kick later broke the compression
+bench's return step; the gm sink's gate now sits on its own held node (see "Mixer: gm current
+moved by the tail's swings").
 
 **Run.** benches/mixer.sp (signoff sim, slow, ref_cgm), and a copy of its deck in /tmp that
 printed the 10 ns window averages of the bias nodes.
