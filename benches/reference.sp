@@ -11,6 +11,12 @@
 *   ib_*_ua      the current of each output, taken from its load diode, uA
 *   itotal_ua    the current drawn from vdd, outputs included, uA
 *   istart_ua    the start-up injector's current (ref_cgm instance M16), uA
+*   stage1_gmr   100 x gm of lna_cs1's replica (one unit) x RD1, its d1 load rppd
+*   stage2_gmr   50 x gm of lna_cs2's replica x RB, the balun's damping rppd
+*   gmpair_gmr   25 x gm of mixer_core's gm replica x RL1, its IF load rppd
+*                (design review R8: each stage's gm tracks 1/R_ref, so each of these holds
+*                within +-5% over the corners; taken from a second instance, the whole circuit
+*                xfe with its RF and LO sources idle, where each replica sits in its own stage)
 * Post: tclsh meas/post.tcl reference (void run on a failed or fallback operating point, or on
 * iref_ua outside 47.5 to 52.5 uA).
 
@@ -21,6 +27,21 @@ XD3 ib_gm ib_gm 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 XD4 ib_quad ib_quad 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
+
+* The whole circuit, RF and LO idle behind their bench impedances, IF loaded as in the frontend,
+* on a supply of its own (vddfe), so that itotal_ua stays the reference's.
+.include spice/coils.spice
+.include spice/lna.spice
+.include spice/mixer.spice
+.include spice/kahsep.spice
+Rrf rf_in 0 50
+Rlop lo_p 0 50
+Rlon lo_n 0 50
+XRif if_p if_n 0 rppd w=1u l=7.47u m=1 b=0
+XCifp if_p 0 cap_cmim w=11.5u l=11.5u m=1
+XCifn if_n 0 cap_cmim w=11.5u l=11.5u m=1
+Vddfe vddfe 0 {vdd}
+Xfe rf_in lo_p lo_n if_p if_n vddfe vddfe 0 kahsep
 
 .control
 op
@@ -42,5 +63,11 @@ echo "ib_gm_ua = $&ib_gm_ua"
 echo "ib_quad_ua = $&ib_quad_ua"
 echo "itotal_ua = $&itotal_ua"
 echo "istart_ua = $&istart_ua"
+let stage1_gmr = 100 * @n.xfe.xlna.xs1.xmr1.nsg13_lv_nmos[gm] * @n.xfe.xlna.xs1.xrd1.nr1[r_dc]
+let stage2_gmr = 50 * @n.xfe.xlna.xs2.xmr2.nsg13_lv_nmos[gm] * @n.xfe.xlna.xrb.nr1[r_dc]
+let gmpair_gmr = 25 * @n.xfe.xmix.xcore.xmgu.nsg13_lv_nmos[gm] * @n.xfe.xmix.xcore.xrl1.nr1[r_dc]
+echo "stage1_gmr = $&stage1_gmr"
+echo "stage2_gmr = $&stage2_gmr"
+echo "gmpair_gmr = $&gmpair_gmr"
 .endc
 .end

@@ -11,12 +11,15 @@
 * nothing when it can't, because the measures below then fail and void the run.
 *
 * Prints:
-*   startup_us       from t = 0 until M1's current last enters +-2% of its value at 60 us
+*   settle_us        from t = 0 until M1's current last enters +-2% of its value at 60 us
 *   iref_final_ua    M1's current at 60 us, uA
 *   istart_final_ua  the injector's (M16) current at 60 us, uA
-* Post: tclsh meas/post.tcl startup gives no figure unless iref_final_ua is within +-10% of
-* 50 uA and istart_final_ua is under 1 uA, so a reference left dead (or an injector left on)
-* fails instead of printing a start-up time.
+*   run_us           the run's length, us
+* Post: tclsh meas/post.tcl startup prints startup_us: settle_us when iref_final_ua is within
+* +-10% of the corner's design current and istart_final_ua is under 1 uA; otherwise the
+* reference has not started within the run (dead, wrong or still injecting), and startup_us
+* is the run's length, 60 us, a lower bound that fails the 20 us row. A dead reference never
+* reads as started (design review R5).
 
 Xref vdd ib_lna1 ib_lna2 ib_gm ib_quad vdd 0 ref_cgm
 XD1 ib_lna1 ib_lna1 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
@@ -36,10 +39,12 @@ meas tran istart_final find istart at=60u
 * distance from the final current, as a share of it; the last crossing of 0.02 is the start-up
 let dev = abs(iref / iref_final - 1)
 meas tran t_settle when dev=0.02 cross=last
-let startup_us = t_settle * 1e6
+let settle_us = t_settle * 1e6
 let iref_final_ua = iref_final * 1e6
 let istart_final_ua = istart_final * 1e6
-echo "startup_us = $&startup_us"
+let run_us = time[length(time) - 1] * 1e6
+echo "settle_us = $&settle_us"
+echo "run_us = $&run_us"
 echo "iref_final_ua = $&iref_final_ua"
 echo "istart_final_ua = $&istart_final_ua"
 .endc

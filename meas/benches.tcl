@@ -32,23 +32,30 @@ proc ::kahsep::bench::needs_iref {bench} {
     return [expr {$bench ni {startup}}]
 }
 
-# startup: the deck prints startup_us, iref_final_ua (the reference current at 60 us) and
-# istart_final_ua (the start-up branch's current at 60 us). No figure for a dead, wrong or
-# still-injecting reference (review finding R5): the run fails instead.
+# startup: the deck prints settle_us (when the reference current last entered +-2% of its
+# value at the end), iref_final_ua and istart_final_ua (the reference's and the start-up
+# injector's currents at the end) and run_us (the run's length). startup_us is settle_us only
+# for a reference that has started: its final current within +-10% of the corner's design
+# value and the injector under 1 uA (review finding R5). Otherwise the reference has not
+# started within the run, and startup_us is the run's length: a lower bound that fails the
+# row, never a start-up time read off a dead or still-injecting reference.
 proc ::kahsep::bench::startup {figs} {
-    foreach name {startup_us iref_final_ua istart_final_ua} {
-        if {![dict exists $figs $name]} {
-            error "startup: the run printed no $name"
-        }
-    }
+    need $figs {settle_us iref_final_ua istart_final_ua run_us}
     set ifin [dict get $figs iref_final_ua]
     set design [::kahsep::design::iref_for]
-    if {abs($ifin / $design - 1.0) > 0.10} {
-        error "startup: final reference current $ifin uA is outside +-10% of $design uA"
-    }
     set ist [dict get $figs istart_final_ua]
+    set why {}
+    if {abs($ifin / $design - 1.0) > 0.10} {
+        lappend why "final reference current $ifin uA is outside +-10% of $design uA"
+    }
     if {abs($ist) >= 1.0} {
-        error "startup: the start-up branch still carries $ist uA at the end (limit 1 uA)"
+        lappend why "the start-up branch still carries $ist uA at the end (limit 1 uA)"
+    }
+    if {[llength $why] == 0} {
+        puts [format "startup_us = %.4f" [dict get $figs settle_us]]
+    } else {
+        puts "startup: not started within the run: [join $why {; }]; startup_us is the run's length"
+        puts [format "startup_us = %.4f" [dict get $figs run_us]]
     }
 }
 

@@ -34,13 +34,24 @@ test post-garbled {a figure that is not a number fails} -body {
     post reference garbled_figure
 } -match glob -result {1 *not a number*}
 
-test post-startup-dead {a start-up run whose reference stayed dead gives no figure} -body {
-    post startup startup_dead
-} -match glob -result {1 *outside +-10%*}
+test post-startup-dead {a reference that stayed dead reads the run's length, 60 us, not its settle time} -body {
+    lassign [post startup startup_dead] code out
+    list $code [regexp -line {^startup_us = 60\.0000$} $out] [regexp {10\.2} $out]
+} -result {0 1 0}
 
-test post-startup-ok {a good start-up run passes} -body {
-    lindex [post startup startup_ok] 0
-} -result 0
+test post-startup-injecting {a reference whose injector still carries 3.4 uA has not started either} -body {
+    lassign [post startup startup_injecting] code out
+    list $code [regexp -line {^startup_us = 60\.0000$} $out]
+} -result {0 1}
+
+test post-startup-missing {a start-up run that printed no settle time fails} -body {
+    post startup clean
+} -match glob -result {1 *no settle_us*}
+
+test post-startup-ok {a good start-up run reads its settle time} -body {
+    lassign [post startup startup_ok] code out
+    list $code [regexp -line {^startup_us = 8\.7000$} $out]
+} -result {0 1}
 
 test post-corner {the clean run's 50.4 uA is a wrong current at the slow corner} -body {
     post reference clean slow -40

@@ -10,14 +10,18 @@ design targets, not results; results are in README.md with the run that made the
 - **RF unit**: `sg13_lv_nmos`, one finger, W = 4 um, L = 0.13 um. Every device whose gm sets a
   gain (M1, M2, the gm pair) and the reference's gm NMOS are whole numbers of this unit, in
   fingers (ng) or repeated instances, never m= on a subcircuit of our own.
-- **Unit current**: 50 uA per unit-device replica. This fixes the current density of every gm
-  device at 12.5 uA/um (Vgs about 0.54 V at tt, about 0.63 V at ss, -40 C; intrinsic fT about
-  75 GHz at tt), so each stage's gm is its number of units times the reference unit's gm.
-- **Reference outputs**: `ref_cgm` sources 50 uA out of each of `ib_lna1`, `ib_lna2`, `ib_gm`
-  and `ib_quad` (PMOS mirror drains, long L) into the block's replica at 0.3 V to vdd - 0.15 V.
-  The design value of the reference current printed as `iref_ua` is 50 uA (the current of the
-  reference's gm NMOS); every bench that needs the reference fails outside 47.5 to 52.5 uA.
-  Reference total, with its four outputs, at most 0.3 mA.
+- **Unit current**: 50 uA per unit-device replica at tt. This fixes the current density of
+  every gm device at 12.5 uA/um (Vgs about 0.54 V at tt, about 0.63 V at ss, -40 C; fT about
+  21 GHz at tt with the overlap capacitance, 4.8 fF a unit, from Y-parameters), so each stage's
+  gm is its number of units times the reference unit's gm.
+- **Reference outputs**: `ref_cgm` sources its current out of each of `ib_lna1`, `ib_lna2`,
+  `ib_gm` and `ib_quad` (PMOS mirror drains, long L) into the block's replica. A constant-gm
+  reference fixes gm*R, not the current: 50.0 uA at tt, 39.0 uA at slow and 63.2 uA at fast
+  (the reference bench). `iref_ua` is the current of the reference's gm NMOS; every bench that
+  needs the reference fails outside +-5% of its corner's value (meas/design.tcl). The outputs
+  hold +-2% of their unit-diode value up to about vdd - 0.19 V at slow and vdd - 0.34 V at 1.2 to
+  1.3 V, and down to about 0.41 V at slow (docs/notes/ref-output-compliance.md). Reference
+  total, with its four outputs, at most 0.3 mA (286 uA at tt).
 
 | Stage | Current (tt) | Units | Replica fed by |
 |---|---|---|---|
@@ -37,9 +41,9 @@ a fixed corner, leaving +-3% to each stage.
 
 ## Headroom at slow (ss, 0.9 V, -40 C)
 
-Vgs of a unit at 50 uA is about 0.63 V; the PMOS mirror outputs need about 0.15 V. Any node a
-mirror output feeds must stay below about 0.75 V at slow. Stacks are at most two devices plus a
-coil or resistor.
+Vgs of a unit at 50 uA is about 0.63 V; the PMOS mirror outputs need about 0.19 V there. Any
+node a mirror output feeds must stay between about 0.41 and 0.71 V at slow. Stacks are at most
+two devices plus a coil or resistor.
 
 ## Signal path targets (tt)
 
