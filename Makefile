@@ -47,3 +47,10 @@ check: netlist test signoff
 
 clean:
 	rm -rf build
+
+# Recorded runs outside CI (results in docs/review.md):
+# design review R7, the compression bench with its pre-roll doubled, at tt and slow.
+.PHONY: r7
+r7: netlist
+	signoff sim signoff/kahsep.toml compression --corner tt --samples 0 --at pre=80n
+	signoff sim signoff/kahsep.toml compression --corner slow --samples 0 --at pre=80n

@@ -46,12 +46,15 @@ Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Xdut rf_in lo_p lo_n if_p if_n en vdd 0 kahsep
 
+* The transient: the pre-roll, nine steps, 2 ps at most a step.
+.tran 1p {pre+9*st} 0 2p
+
 .control
 save v(src) v(if_p) v(if_n)
 op
 let iref_ua = @n.xdut.xref.xm1.nsg13_lv_nmos[ids]*1e6
 echo "iref_ua = $&iref_ua"
-tran 1p 220n 0 2p
+run
 write tran.raw v(src) v(if_p) v(if_n)
 .endc
 .end

@@ -1,0 +1,98 @@
+# Kahsep: a 3.5 GHz receive front end on IHP SG13G2
+
+Kahsep is the receive front end of a wireless microcontroller: a two-stage low-noise amplifier,
+a transformer balun and a transformer-isolated double-balanced mixer that turn a single-ended
+3.5 GHz input from 50 ohm into a 300 MHz differential IF, with a 3.2 GHz LO. A constant-gm
+reference biases every stage, so that the conversion gain holds within 3 dB from 0.9 to 1.3 V
+and -40 to 105 C. It is built on IHP SG13G2 from sg13_lv MOS, rppd resistors and cap_cmim
+capacitors; coils and transformers are lumped models (Q 10, coupling 0.7, whole windings).
+The requirements are the *Kahsep specification*; the blocks, ports and budgets the *Kahsep
+architecture*; the faults found in the plan the *Kahsep design review of the plan*.
+
+```
+         CDC  Lg        lna_cs1                 lna_cs2              balun           mixer_core                 IF load
+rf_in --||--LLL--[M1 + cascode, Ls]--d1--||--[M2 + cascode, RS2]--Lp ):( Ls|RB--[gm pair, sink]--T2 ):(--[quad]--RL--+-- if_p/if_n
+ 50 ohm                        Ld1 | RD1                            ct = vb_gm          pri ct = vdd   sec ct = tail sink   lo_p/lo_n
+ref_cgm (regulated beta multiplier, start-up, enable) --> ib_lna1, ib_lna2, ib_gm, ib_quad
+```
+
+## Results
+
+From the schematic: the four leaf cells as xschem netlists with estimated wire loads
+(cap_cpara) and the kit's junction areas; no layout is drawn or extracted yet. Every figure is
+from the sign-off run of 2026-12-23 (`signoff run signoff/kahsep.toml`, the circuit as of
+commit 1d9f6b6), whose benches print them; "worst" is over the three corners tt (1.2 V, 27 C),
+slow (ss, 0.9 V, -40 C, rppd and cmim wcs) and fast (ff, 1.3 V, 105 C, bcs).
+
+| Row (specification) | Limit | tt | Worst corner | Source | State |
+|---|---|---|---|---|---|
+| function_tt: IF purity, 300 MHz over other IF lines | >= 20 dB, tt | 72.74 dB | - | schematic | met |
+| function: the same at every corner | >= 20 dB | 72.74 dB | 71.92 dB (slow) | schematic | met |
+| conversion_gain | >= 12 dB | 19.89 dB | 17.81 dB (slow) | schematic | met |
+| conversion_gain_mismatch (8 samples, tt) | >= 12 dB | 3 of 8 samples measured: 19.45 to 20.71 dB | - | schematic | pending: 5 samples give no figure (reference current outside +-5%, R6) |
+| cg_spread_db (goal) | <= 3 dB | - | corners alone: 2.08 dB | schematic | pending, with the mismatch row |
+| s11 at 3.5 GHz | <= -8 dB | -26.51 dB | -22.95 dB (fast) | schematic | met |
+| lna_nf (.noise, source at 290 K) | <= 4.5 dB | 1.79 dB | 2.15 dB (fast) | schematic | met |
+| input_p1db | >= -30 dBm, tt and slow | -23.52 dBm | -26.44 dBm (slow) | schematic | met |
+| gmr_spread_pct (goal): gm*R of the reference | <= 10% | gm*R 1.778 | 2.10% | schematic | met |
+| startup from a 10 us ramp | <= 20 us | 9.08 us | 11.70 us (slow) | schematic | met |
+| power at 1.2 V | <= 18 mW, tt | 14.99 mW | - | schematic | met |
+| model_agreement | <= 1 dB | - | - | model | pending: the model is not built |
+| iip3 (stretch) | >= -20 dBm | - | - | extracted | not built |
+| cascade_nf (stretch, estimate) | <= 7 dB | - | - | schematic | not built |
+
+The project's own rows (review findings, budgets, the coil models) are in
+signoff/kahsep.toml; the review's findings and what answers each are in docs/review.md. What is
+not met or not built is in signoff/pending, which CI prints.
+
+## Commands
+
+Set-up and the main run (netlists from xschem, then the whole sign-off, about 2 minutes on 8
+cores):
+
+    make signoff
+
+Tests (what CI runs, `bash .ci/run` on a clean clone: netlists, the measurement code's tcltest
+suite, and the whole sign-off run):
+
+    make check
+
+The project needs the sign-off command `signoff` (with ngspice 45, xschem and the IHP SG13G2
+kit under PDK_ROOT, as this machine has them). Its last line is the verdict: only
+**SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the
+pending list; SIGNOFF FAIL, that something else failed. While working, one bench at one corner:
+`signoff sim signoff/kahsep.toml BENCH --corner tt --samples 0`.
+
+## Files
+
+| Cell | File | Ports (order) |
+|---|---|---|
+| `ref_cgm` | xschem/ref_cgm.sch | `en ib_lna1 ib_lna2 ib_gm ib_quad vdd vss` |
+| `lna_cs1` | xschem/lna_cs1.sch | `rf_in lg_a lg_b ls d1 ib vdd vss` |
+| `lna_cs2` | xschem/lna_cs2.sch | `d1 d2 ib vdd vss` |
+| `mixer_core` | xschem/mixer_core.sch | `gp gn vb_gm dp dn sp sn tail lo_p lo_n if_p if_n ib_gm ib_quad vdd vss` |
+| coils | spice/coils.spice | `coil a b`, `xfmr p1 p2 s1 s2`, `xfmr_ct p1 p2 pc s1 s2 sc` |
+| `lna` | spice/lna.spice | `rf_in gp gn vb_gm ib1 ib2 vdd vss` |
+| `mixer` | spice/mixer.spice | `gp gn vb_gm lo_p lo_n if_p if_n ib_gm ib_quad vdd vss` |
+| `kahsep` | spice/kahsep.spice | `rf_in lo_p lo_n if_p if_n en vdd vss` |
+
+Benches (plain ngspice decks in benches/): `frontend`, `compression`, `lna`, `reference`,
+`startup` (the specification's rows), and the project's own `enable`, `mixer`, `lna_ac`,
+`supply`, `coils`. Measurement code (Tcl, meas/): raw-file reading, single-bin DFT, conversion
+gain, compression point, worst pick, settle extrapolation, the operating-point checks; its tests
+in tests/ (`tclsh tests/all.tcl`), their inputs in tests/cases/. The shared design decisions
+(RF unit device, bias currents, headroom) are in docs/design.md; each design failure met on the
+way has a note in docs/notes/.
+
+## Run times (design review R9)
+
+Measured on this machine (8 cores), 2026-12-23, commit 1d9f6b6:
+
+| Run | Time |
+|---|---|
+| one `frontend` run at slow (`signoff sim ... frontend --corner slow --samples 0`, its nominal run) | 30 s |
+| one `compression` run at slow (`signoff sim ... compression --corner slow --samples 0`) | 95 s |
+| the whole `signoff run signoff/kahsep.toml` (50 runs: 14 frontend, 2 compression, the fault's 3) | 2 min 1 s |
+
+The benches' `minutes` are set from these: 5 for frontend and 15 for compression. On 2 cores
+the whole run should take about four times as long.
