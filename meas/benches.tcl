@@ -98,32 +98,46 @@ proc ::kahsep::bench::need {figs names} {
     }
 }
 
+# The gain in each whole window after the settle time: the IF's differential amplitude at f_if
+# over half of (scale times the amplitude of ref at f_rf). Returns {gains last-window-start}.
+proc ::kahsep::bench::gain_windows {t ref scale ifp ifn} {
+    variable f_rf
+    variable f_if
+    variable window
+    set cgs {}
+    set last {}
+    foreach t0 [windows [lindex $t end]] {
+        set a [expr {$scale * [::kahsep::dft::amplitude $t $ref $f_rf $t0 $window]}]
+        lappend cgs [::kahsep::fig::cg_db $t $ifp $ifn $f_if $t0 $window $a]
+        set last $t0
+    }
+    return [list $cgs $last]
+}
+
+# Print settle_db of a list of window gains, and fail a gain that has not settled.
+proc ::kahsep::bench::settled {what cgs} {
+    variable settle_max_db
+    set settle [::kahsep::fig::settle $cgs]
+    puts [format "settle_db = %.4f" $settle]
+    if {$settle > $settle_max_db} {
+        error "$what: gain not settled: $settle dB still to move (limit $settle_max_db dB)"
+    }
+}
+
 # frontend: cg_db, settle_db, if_purity_db, power_mw, i_quad_ma, if_cm_v from tran.raw, which
 # holds time, v(src) (the RF source's EMF), v(if_p), v(if_n), i(vdd) and the currents of T2's
 # two secondary halves (see tail_current). The deck prints vdd_v.
 proc ::kahsep::bench::frontend {dir figs} {
-    variable f_rf
     variable f_if
     variable window
-    variable settle_max_db
     need $figs {vdd_v}
     set plot [tran $dir]
     set t [::kahsep::raw::vec $plot time]
     set src [::kahsep::raw::vec $plot v(src)]
     set ifp [::kahsep::raw::vec $plot v(if_p)]
     set ifn [::kahsep::raw::vec $plot v(if_n)]
-    set cgs {}
-    set last {}
-    foreach t0 [windows [lindex $t end]] {
-        set vs [::kahsep::dft::amplitude $t $src $f_rf $t0 $window]
-        lappend cgs [::kahsep::fig::cg_db $t $ifp $ifn $f_if $t0 $window $vs]
-        set last $t0
-    }
-    set settle [::kahsep::fig::settle $cgs]
-    puts [format "settle_db = %.4f" $settle]
-    if {$settle > $settle_max_db} {
-        error "frontend: conversion gain not settled: $settle dB still to move (limit $settle_max_db dB)"
-    }
+    lassign [gain_windows $t $src 1.0 $ifp $ifn] cgs last
+    settled frontend $cgs
     puts [format "cg_db = %.4f" [lindex $cgs end]]
     set ifd [::kahsep::fig::diff $ifp $ifn]
     puts [format "if_purity_db = %.3f" [::kahsep::fig::purity_db $t $ifd $f_if 100e6 1e9 $last $window]]
@@ -160,28 +174,17 @@ proc ::kahsep::bench::tail_current {plot t t0 T} {
 # mixer: the mixer alone, driven at gp/gn: mix_cg_db (IF differential at 300 MHz over gp-gn
 # differential at 3.5 GHz), settle_db, if_cm_v, i_quad_ma.
 proc ::kahsep::bench::mixer {dir figs} {
-    variable f_rf
     variable f_if
     variable window
-    variable settle_max_db
     set plot [tran $dir]
     set t [::kahsep::raw::vec $plot time]
     set gd [::kahsep::fig::diff [::kahsep::raw::vec $plot v(gp)] [::kahsep::raw::vec $plot v(gn)]]
     set ifp [::kahsep::raw::vec $plot v(if_p)]
     set ifn [::kahsep::raw::vec $plot v(if_n)]
-    set cgs {}
-    set last {}
-    foreach t0 [windows [lindex $t end]] {
-        # cg_db divides by vs/2: pass twice the gp-gn amplitude to divide by that amplitude.
-        set a [::kahsep::dft::amplitude $t $gd $f_rf $t0 $window]
-        lappend cgs [::kahsep::fig::cg_db $t $ifp $ifn $f_if $t0 $window [expr {2.0 * $a}]]
-        set last $t0
-    }
-    set settle [::kahsep::fig::settle $cgs]
-    puts [format "settle_db = %.4f" $settle]
-    if {$settle > $settle_max_db} {
-        error "mixer: gain not settled: $settle dB still to move (limit $settle_max_db dB)"
-    }
+    # cg_db divides by half the reference's amplitude: twice the gp-gn amplitude makes the
+    # gain the IF's over the gm pair's differential input.
+    lassign [gain_windows $t $gd 2.0 $ifp $ifn] cgs last
+    settled mixer $cgs
     puts [format "mix_cg_db = %.4f" [lindex $cgs end]]
     puts [format "i_quad_ma = %.4f" [expr {1e3 * [tail_current $plot $t $last $window]}]]
     set cm [expr {([::kahsep::fig::mean $t $ifp $last $window] + [::kahsep::fig::mean $t $ifn $last $window]) / 2.0}]
