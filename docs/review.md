@@ -18,4 +18,4 @@ layout is extracted yet); the run that made each is named. "CI" means a row or g
 | R7: the compression reference was read before the circuit settled | LO legs start at 0 V; 40 ns pre-roll with its own settle check; return step within 0.1 dB | `compression` (row `input_p1db` at tt and slow, CI); synthetic cases in `benches.test` | ip1db -23.52 dBm at tt, -26.44 at slow, returns within 0.011 dB, pre-roll settled to 0.009 dB (CI). Pre-roll doubled to 80 ns (`make r7`, 2026-12-23): -23.50 dBm at tt (moved 0.018 dB) and -26.40 at slow (0.041 dB), under 0.2 dB. |
 | R8: constant gm fixed on a long device | Reference gm NMOS M1 is one RF unit (4 um, 0.13 um); PMOS mirrors 2 um long | `reference` bench: `gmr` and each stage replica's gm times its load rppd at every corner (goals `gmr_spread_pct`, `stage1_gmr_spread_pct`, `stage2_gmr_spread_pct`, `gmpair_gmr_spread_pct`, CI) | gm*R 1.778 / 1.792 / 1.741 (tt / slow / fast): 2.1% spread. Stage products within +0.4 / -2.6% (stage 1), -0.8 / -2.4% (stage 2), +0.2 / -1.8% (gm pair). The crossings are not run yet. |
 | R9: CI time | Benches' `minutes` set from timed runs | README, "Run times" | See README. |
-| R10: the second issue did not fit its session | The review's redesigns are in the first cut | CI green with only planned rows pending | See README's pending summary and `signoff/pending`. |
+| R10: the plan's second step (corners closed and the core drawn) did not fit its time | The review's redesigns are in the first cut, so the next step is closure and drawing | CI green with only planned rows pending | `signoff run` ends SIGNOFF OPEN: four open items, each in `signoff/pending` with its reason, and the parts not built yet (model, iip3, cascade_nf, the core's layout, the layout and model faults). |
