@@ -94,5 +94,7 @@ Measured on this machine (8 cores), 2026-12-23, commit 1d9f6b6:
 | one `compression` run at slow (`signoff sim ... compression --corner slow --samples 0`) | 95 s |
 | the whole `signoff run signoff/kahsep.toml` (40 bench runs, 13 of them frontend and 2 compression, then the fault's start-up runs), two runs | 2 min 1 s and 2 min 35 s |
 
+| `bash .ci/run` on a clean clone with an empty HOME (netlists, 65 tests, the whole sign-off run) | 2 min 15 s |
+
 The benches' `minutes` are set from these: 5 for frontend and 15 for compression. On 2 cores
 the whole run should take about four times as long.
