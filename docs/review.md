@@ -4,12 +4,13 @@ The *Kahsep design review of the plan* found ten faults (R1 to R10); each needs 
 This table names, for each, the test or run that answers it in the project, and its result.
 Figures are from the schematic (the leaves as xschem netlists with estimated wire loads; no
 layout is extracted yet); the run that made each is named. "CI" means a row or goal of
-`signoff run signoff/kahsep.toml`, run on every landing; a figure from a single
+`signoff run signoff/kahsep.toml`, run on every landing (figures here from its run of 2026-12-23 on
+commit aba5042, unless a line names another run); a figure from a single
 `signoff sim ... --corner C` run names it so.
 
 | Finding | Fix in the design | Test or run | Result |
 |---|---|---|---|
-| R1: the LO set the quad's current | NMOS tail sink MT at T2's secondary centre tap, bypassed by CT; RL 142 ohm | `mixer` bench at tt, LO -3, 0, +3 dBm (rows `mixer_quad_current`, `mixer_quad_current_lo_off`, CI); `frontend` prints `i_quad_ma` and `if_cm_v` at every corner (CI) | Tail 2.006 / 2.063 / 2.140 mA at -3 / 0 / +3 dBm and 1.902 mA with the LO off (tt): within +-10% of 2.0 mA; gain 2.89 / 3.26 / 3.55 dB (within 0.5 dB of 0 dBm). if_cm_v 0.78 V at slow, 1.05 V at tt, 1.12 V at fast (`mixer`). **Open:** at fast the gain at -3 dBm is 0.70 dB under 0 dBm's (scratch LO runs), and the LO runs at slow, fast and the (ff, 105 C, 0.9 V) crossing are not in CI: pending `r1_lo_corners`. |
+| R1: the LO set the quad's current | NMOS tail sink MT at T2's secondary centre tap, bypassed by CT; RL 142 ohm | `mixer` bench at tt, LO -3, 0, +3 dBm (rows `mixer_quad_current`, `mixer_quad_current_lo_off`, CI); `frontend` prints `i_quad_ma` and `if_cm_v` at every corner (CI) | Tail 2.003 / 2.058 / 2.132 mA at -3 / 0 / +3 dBm and 1.902 mA with the LO off (tt): within +-10% of 2.0 mA; gain 2.88 / 3.26 / 3.54 dB (within 0.5 dB of 0 dBm); from the sign-off run of 2026-12-23. if_cm_v 0.78 V at slow, 1.05 V at tt, 1.12 V at fast (`mixer`). **Open:** at fast the gain at -3 dBm is 0.70 dB under 0 dBm's (scratch LO runs), and the LO runs at slow, fast and the (ff, 105 C, 0.9 V) crossing are not in CI: pending `r1_lo_corners`. |
 | R2: the gain split failed the noise row at 105 C | Stage 1 carries 18.5 dB to d1 (97 ohm, Q 3.15); stage 2 cascoded and source-degenerated | `lna` bench (.noise with per-device parts: `stage1_share`; rows `lna_nf`, `lna_nf_budget`, `lna_nf_budget_hot`, `lna_stage1_share`, CI); `lna_ac` (`lna_stage1_gain`, CI) | NF 1.79 dB tt, 1.53 slow, 2.15 fast (105 C); stage 1 share 0.82 / 0.81 / 0.81. **Open:** stage 2's overdrive is 0.12 V at slow against 0.2 V (row `lna_stage2_overdrive`, pending): the unit density fixes it. Compression at slow: see R7. |
 | R3: diode replicas set devices at Vds = vdd | Cascode with a Vds-matched cascoded replica in each LNA stage; tail sinks under the gm pair and the quad; the reference's amplifier holds its loop NMOS drains equal | `supply` bench, each stage's current at vdd 0.9, 1.2, 1.3 V at every corner (rows `supply_*`, CI); `frontend` at tt, 0.9 and 1.3 V (goals `cg_supply_rise_db`, `cg_supply_fall_db`, CI) | At tt: M1 2.08%, M2 1.77%, gm pair 3.82%, quad 1.84% (limit 5%). Gain 19.12 / 19.90 / 20.07 dB at 0.9 / 1.2 / 1.3 V (`frontend`, tt). |
 | R4: transformers tuned as two tanks split | Balun: primary untuned, secondary tuned and damped by RB; T2: tuned across both windings as one network | `lna_ac` (`n_peaks`, `peak_ghz`; rows `lna_single_peak` at every corner, `lna_peak_low/high` at tt, CI); T2 from a scratch .ac of the mixer (not in CI) | Balun: one peak, 3.49 GHz at tt (3.37 / 3.63 GHz at slow / fast, the cap_cmim corners). T2: one peak at 3.49 GHz (scratch). **Open:** a +-10% cap_cmim shift costs 0.52 dB (balun) and 0.62 dB (T2) at 3.5 GHz against 0.5 dB (scratch runs): pending `r4_cap_shift`. |
