@@ -52,8 +52,17 @@ Xdut rf_in lo_p lo_n if_p if_n en vdd 0 kahsep
 .control
 save v(src) v(if_p) v(if_n)
 op
+* the reference's operating point, judged by post (meas/figures.tcl, check_op): gm*R of
+* ref_cgm's gm NMOS M1 with R_ref (R1), its regulating amplifier's inputs e - a, and the
+* start-up injector M16; the reference current is printed, not judged
 let iref_ua = @n.xdut.xref.xm1.nsg13_lv_nmos[ids]*1e6
+let gmr = @n.xdut.xref.xm1.nsg13_lv_nmos[gm]*@n.xdut.xref.xr1.nr1[r_dc]
+let ota_mv = (v(xdut.xref.e)-v(xdut.xref.a))*1e3
+let istart_ua = @n.xdut.xref.xm16.nsg13_lv_nmos[ids]*1e6
 echo "iref_ua = $&iref_ua"
+echo "gmr = $&gmr"
+echo "ota_mv = $&ota_mv"
+echo "istart_ua = $&istart_ua"
 run
 write tran.raw v(src) v(if_p) v(if_n)
 .endc

@@ -11,8 +11,8 @@
 *   en_restart_us  from en rising (its mid-swing crossing) until M1's current last enters +-2% of
 *                  its value at 40 us; printed only when that value is within 2% of iref_ua, so a
 *                  reference that stays off, or comes back elsewhere, prints no figure
-* Post: tclsh meas/post.tcl enable (void run on a failed or fallback operating point, or on
-* iref_ua outside 47.5 to 52.5 uA).
+* Post: tclsh meas/post.tcl enable (void run on a failed or fallback operating point, or on a
+* wrong operating point of the reference: gmr, ota_mv, istart_ua; meas/figures.tcl, check_op).
 
 Xref en ib_lna1 ib_lna2 ib_gm ib_quad vdd 0 ref_cgm
 XD1 ib_lna1 ib_lna1 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
@@ -25,9 +25,18 @@ Ven en 0 pwl(0 {vdd} 2u {vdd} 2.01u 0 7u 0 7.01u {vdd})
 .control
 op
 let iref_op = @n.xref.xm1.nsg13_lv_nmos[ids]
-let iref_ua = iref_op * 1e6
 let en_mid = 0.5 * v(vdd)
+* the reference's operating point, judged by post (meas/figures.tcl, check_op): gm*R of
+* ref_cgm's gm NMOS M1 with R_ref (R1), its regulating amplifier's inputs e - a, and the
+* start-up injector M16; the reference current is printed, not judged
+let iref_ua = @n.xref.xm1.nsg13_lv_nmos[ids]*1e6
+let gmr = @n.xref.xm1.nsg13_lv_nmos[gm]*@n.xref.xr1.nr1[r_dc]
+let ota_mv = (v(xref.e)-v(xref.a))*1e3
+let istart_ua = @n.xref.xm16.nsg13_lv_nmos[ids]*1e6
 echo "iref_ua = $&iref_ua"
+echo "gmr = $&gmr"
+echo "ota_mv = $&ota_mv"
+echo "istart_ua = $&istart_ua"
 * kept as variables: the operating point's vectors are not visible from the transient's plot
 set iref_op_v = $&iref_op
 set en_mid_v = $&en_mid

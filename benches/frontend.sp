@@ -35,11 +35,18 @@ Xdut rf_in lo_p lo_n if_p if_n en vdd 0 kahsep
 .control
 save v(vdd) v(src) v(if_p) v(if_n) i(vdd) l.xdut.xmix.xt2.ls1#branch l.xdut.xmix.xt2.ls2#branch
 op
+* the reference's operating point, judged by post (meas/figures.tcl, check_op): gm*R of
+* ref_cgm's gm NMOS M1 with R_ref (R1), its regulating amplifier's inputs e - a, and the
+* start-up injector M16; the reference current is printed, not judged
 let iref_ua = @n.xdut.xref.xm1.nsg13_lv_nmos[ids]*1e6
 let gmr = @n.xdut.xref.xm1.nsg13_lv_nmos[gm]*@n.xdut.xref.xr1.nr1[r_dc]
-let vdd_v = v(vdd)
+let ota_mv = (v(xdut.xref.e)-v(xdut.xref.a))*1e3
+let istart_ua = @n.xdut.xref.xm16.nsg13_lv_nmos[ids]*1e6
 echo "iref_ua = $&iref_ua"
 echo "gmr = $&gmr"
+echo "ota_mv = $&ota_mv"
+echo "istart_ua = $&istart_ua"
+let vdd_v = v(vdd)
 echo "vdd_v = $&vdd_v"
 tran 1p 60n 0 2p
 write tran.raw v(src) v(if_p) v(if_n) i(vdd) l.xdut.xmix.xt2.ls1#branch l.xdut.xmix.xt2.ls2#branch

@@ -37,8 +37,17 @@ Rs src rf_in 50 temp=16.85
 
 .control
 op
+* the reference's operating point, judged by post (meas/figures.tcl, check_op): gm*R of
+* ref_cgm's gm NMOS M1 with R_ref (R1), its regulating amplifier's inputs e - a, and the
+* start-up injector M16; the reference current is printed, not judged
 let iref_ua = @n.xref.xm1.nsg13_lv_nmos[ids]*1e6
+let gmr = @n.xref.xm1.nsg13_lv_nmos[gm]*@n.xref.xr1.nr1[r_dc]
+let ota_mv = (v(xref.e)-v(xref.a))*1e3
+let istart_ua = @n.xref.xm16.nsg13_lv_nmos[ids]*1e6
 echo "iref_ua = $&iref_ua"
+echo "gmr = $&gmr"
+echo "ota_mv = $&ota_mv"
+echo "istart_ua = $&istart_ua"
 
 ac lin 1 3.5e9 3.5e9
 let s11_db = db(2*v(rf_in)-1)

@@ -50,7 +50,17 @@ Id1 0 xl.d1 dc 0 ac 0
 
 .control
 op
+* the reference's operating point, judged by post (meas/figures.tcl, check_op): gm*R of
+* ref_cgm's gm NMOS M1 with R_ref (R1), its regulating amplifier's inputs e - a, and the
+* start-up injector M16; the reference current is printed, not judged
 let iref_ua = @n.xref.xm1.nsg13_lv_nmos[ids]*1e6
+let gmr = @n.xref.xm1.nsg13_lv_nmos[gm]*@n.xref.xr1.nr1[r_dc]
+let ota_mv = (v(xref.e)-v(xref.a))*1e3
+let istart_ua = @n.xref.xm16.nsg13_lv_nmos[ids]*1e6
+echo "iref_ua = $&iref_ua"
+echo "gmr = $&gmr"
+echo "ota_mv = $&ota_mv"
+echo "istart_ua = $&istart_ua"
 let i_m1_ma = @n.xl.xs1.xm1.nsg13_lv_nmos[ids]*1e3
 let i_m2_ma = @n.xl.xs2.xm2.nsg13_lv_nmos[ids]*1e3
 let vov2_v = @n.xl.xs2.xm2.nsg13_lv_nmos[vgs]-@n.xl.xs2.xm2.nsg13_lv_nmos[vth]
@@ -59,7 +69,6 @@ let vb1_v = v(ib_lna1)
 let vb2_v = v(ib_lna2)
 let vx1_v = v(xl.xs1.x)
 let vx2_v = v(xl.xs2.x2)
-echo "iref_ua = $&iref_ua"
 echo "i_m1_ma = $&i_m1_ma"
 echo "i_m2_ma = $&i_m2_ma"
 echo "vov2_v = $&vov2_v"

@@ -53,13 +53,22 @@ Xmix gp gn vb_gm lo_p lo_n if_p if_n ib_gm ib_quad vdd 0 mixer
 
 .control
 op
+* the reference's operating point, judged by post (meas/figures.tcl, check_op): gm*R of
+* ref_cgm's gm NMOS M1 with R_ref (R1), its regulating amplifier's inputs e - a, and the
+* start-up injector M16; the reference current is printed, not judged
 let iref_ua = @n.xref.xm1.nsg13_lv_nmos[ids]*1e6
+let gmr = @n.xref.xm1.nsg13_lv_nmos[gm]*@n.xref.xr1.nr1[r_dc]
+let ota_mv = (v(xref.e)-v(xref.a))*1e3
+let istart_ua = @n.xref.xm16.nsg13_lv_nmos[ids]*1e6
+echo "iref_ua = $&iref_ua"
+echo "gmr = $&gmr"
+echo "ota_mv = $&ota_mv"
+echo "istart_ua = $&istart_ua"
 let vdd_v = v(vdd)
 let i_gm_ma = @n.xmix.xcore.xmgs.nsg13_lv_nmos[ids]*1e3
 let i_quad_off_ma = @n.xmix.xcore.xmt.nsg13_lv_nmos[ids]*1e3
 let vb_gm_v = v(vb_gm)
 let ibq_v = v(ib_quad)
-echo "iref_ua = $&iref_ua"
 echo "vdd_v = $&vdd_v"
 echo "i_gm_ma = $&i_gm_ma"
 echo "i_quad_off_ma = $&i_quad_off_ma"

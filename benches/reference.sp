@@ -45,24 +45,29 @@ Xfe rf_in lo_p lo_n if_p if_n vddfe vddfe 0 kahsep
 
 .control
 op
-let iref_ua = @n.xref.xm1.nsg13_lv_nmos[ids] * 1e6
-let gmr = @n.xref.xm1.nsg13_lv_nmos[gm] * @n.xref.xr1.nr1[r_dc]
+* the reference's operating point, judged by post (meas/figures.tcl, check_op): gm*R of
+* ref_cgm's gm NMOS M1 with R_ref (R1), its regulating amplifier's inputs e - a, and the
+* start-up injector M16; the reference current is printed, not judged
+let iref_ua = @n.xref.xm1.nsg13_lv_nmos[ids]*1e6
+let gmr = @n.xref.xm1.nsg13_lv_nmos[gm]*@n.xref.xr1.nr1[r_dc]
+let ota_mv = (v(xref.e)-v(xref.a))*1e3
+let istart_ua = @n.xref.xm16.nsg13_lv_nmos[ids]*1e6
+echo "iref_ua = $&iref_ua"
+echo "gmr = $&gmr"
+echo "ota_mv = $&ota_mv"
+echo "istart_ua = $&istart_ua"
 let r1_ohm = @n.xref.xr1.nr1[r_dc]
 let ib_lna1_ua = @n.xd1.nsg13_lv_nmos[ids] * 1e6
 let ib_lna2_ua = @n.xd2.nsg13_lv_nmos[ids] * 1e6
 let ib_gm_ua = @n.xd3.nsg13_lv_nmos[ids] * 1e6
 let ib_quad_ua = @n.xd4.nsg13_lv_nmos[ids] * 1e6
 let itotal_ua = -i(Vdd) * 1e6
-let istart_ua = @n.xref.xm16.nsg13_lv_nmos[ids] * 1e6
-echo "gmr = $&gmr"
-echo "iref_ua = $&iref_ua"
 echo "r1_ohm = $&r1_ohm"
 echo "ib_lna1_ua = $&ib_lna1_ua"
 echo "ib_lna2_ua = $&ib_lna2_ua"
 echo "ib_gm_ua = $&ib_gm_ua"
 echo "ib_quad_ua = $&ib_quad_ua"
 echo "itotal_ua = $&itotal_ua"
-echo "istart_ua = $&istart_ua"
 let stage1_gmr = 100 * @n.xfe.xlna.xs1.xmr1.nsg13_lv_nmos[gm] * @n.xfe.xlna.xs1.xrd1.nr1[r_dc]
 let stage2_gmr = 50 * @n.xfe.xlna.xs2.xmr2.nsg13_lv_nmos[gm] * @n.xfe.xlna.xrb.nr1[r_dc]
 let gmpair_gmr = 25 * @n.xfe.xmix.xcore.xmgu.nsg13_lv_nmos[gm] * @n.xfe.xmix.xcore.xrl1.nr1[r_dc]

@@ -12,14 +12,17 @@
 *
 * Prints:
 *   settle_us        from t = 0 until M1's current last enters +-2% of its value at 60 us
-*   iref_final_ua    M1's current at 60 us, uA
-*   istart_final_ua  the injector's (M16) current at 60 us, uA
 *   run_us           the run's length, us
-* Post: tclsh meas/post.tcl startup prints startup_us: settle_us when iref_final_ua is within
-* +-10% of the corner's design current and istart_final_ua is under 1 uA; otherwise the
-* reference has not started within the run (dead, wrong or still injecting), and startup_us
-* is the run's length, 60 us, a lower bound that fails the 20 us row. A dead reference never
-* reads as started (design review R5).
+*   iref_final_ua    M1's current at 60 us, uA
+*   final_istart_ua  the injector's (M16) current at 60 us, uA
+*   final_gmr        gm of M1 times R1 (from R1's own V/I) at 60 us
+*   final_ota_mv     the regulating amplifier's input difference, e - a, at 60 us, mV
+* Post: tclsh meas/post.tcl startup prints startup_us: settle_us when the final state is a right
+* operating point (gm*R in its band, the amplifier balanced, the injector under 1 uA; the same
+* check as every bench's, meas/figures.tcl check_op); otherwise the reference has not started
+* within the run (dead, latched or still injecting), and startup_us is the run's length, 60 us,
+* a lower bound that fails the 20 us row. A dead reference never reads as started (design
+* review R5 and C2).
 
 Xref vdd ib_lna1 ib_lna2 ib_gm ib_quad vdd 0 ref_cgm
 XD1 ib_lna1 ib_lna1 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
@@ -29,7 +32,8 @@ XD4 ib_quad ib_quad 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 Vdd vdd 0 pwl(0 0 10u {vdd})
 
 .control
-save v(vdd) @n.xref.xm1.nsg13_lv_nmos[ids] @n.xref.xm16.nsg13_lv_nmos[ids]
+save v(vdd) v(xref.e) v(xref.a) v(xref.s) @n.xref.xm1.nsg13_lv_nmos[ids] @n.xref.xm1.nsg13_lv_nmos[gm]
++ @n.xref.xm2.nsg13_lv_nmos[ids] @n.xref.xm16.nsg13_lv_nmos[ids]
 * 20 ns steps at most: the core's loop crosses over near 4 MHz, so a step resolves it
 tran 10n 60u 0 20n
 let iref = @n.xref.xm1.nsg13_lv_nmos[ids]
@@ -41,11 +45,25 @@ let dev = abs(iref / iref_final - 1)
 meas tran t_settle when dev=0.02 cross=last
 let settle_us = t_settle * 1e6
 let iref_final_ua = iref_final * 1e6
-let istart_final_ua = istart_final * 1e6
+let final_istart_ua = istart_final * 1e6
 let run_us = time[length(time) - 1] * 1e6
+* the reference's state at the end, judged as every bench's operating point is: gm*R of M1
+* with R_ref (R1's resistance from its own V/I: M2's current through it), the regulating
+* amplifier's inputs e - a
+let gm1 = @n.xref.xm1.nsg13_lv_nmos[gm]
+let i2 = @n.xref.xm2.nsg13_lv_nmos[ids]
+let ota = (v(xref.e) - v(xref.a)) * 1e3
+meas tran final_gm1 find gm1 at=60u
+meas tran final_vs find v(xref.s) at=60u
+meas tran final_i2 find i2 at=60u
+meas tran ota_end find ota at=60u
+let final_ota_mv = ota_end
+let final_gmr = final_gm1 * final_vs / final_i2
 echo "settle_us = $&settle_us"
 echo "run_us = $&run_us"
 echo "iref_final_ua = $&iref_final_ua"
-echo "istart_final_ua = $&istart_final_ua"
+echo "final_istart_ua = $&final_istart_ua"
+echo "final_gmr = $&final_gmr"
+echo "final_ota_mv = $&final_ota_mv"
 .endc
 .end

@@ -27,35 +27,26 @@ proc ::kahsep::bench::run {bench dir figs} {
     }
 }
 
-# Whether a bench's operating point holds the reference, so that iref_ua is checked.
-proc ::kahsep::bench::needs_iref {bench} {
+# Whether a bench's operating point holds the reference, so that it is judged (check_op).
+# The start-up bench judges its final state instead (startup below).
+proc ::kahsep::bench::needs_op {bench} {
     return [expr {$bench ni {startup}}]
 }
 
 # startup: the deck prints settle_us (when the reference current last entered +-2% of its
-# value at the end), iref_final_ua and istart_final_ua (the reference's and the start-up
-# injector's currents at the end) and run_us (the run's length). startup_us is settle_us only
-# for a reference that has started: its final current within +-10% of the corner's design
-# value and the injector under 1 uA (review finding R5). Otherwise the reference has not
-# started within the run, and startup_us is the run's length: a lower bound that fails the
-# row, never a start-up time read off a dead or still-injecting reference.
+# value at the end of the run), run_us (the run's length) and the reference's state at the end:
+# final_gmr, final_ota_mv and final_istart_ua, the figures of check_op. startup_us is settle_us
+# only for a reference that has started: a right operating point at the end, judged as every
+# other bench's is (design review R5 and C2). Otherwise the reference has not started within
+# the run, and startup_us is the run's length: a lower bound that fails the row, never a
+# start-up time read off a dead, latched or still-injecting reference.
 proc ::kahsep::bench::startup {figs} {
-    need $figs {settle_us iref_final_ua istart_final_ua run_us}
-    set ifin [dict get $figs iref_final_ua]
-    set design [::kahsep::design::iref_for]
-    set ist [dict get $figs istart_final_ua]
-    set why {}
-    if {abs($ifin / $design - 1.0) > 0.10} {
-        lappend why "final reference current $ifin uA is outside +-10% of $design uA"
-    }
-    if {abs($ist) >= 1.0} {
-        lappend why "the start-up branch still carries $ist uA at the end (limit 1 uA)"
-    }
-    if {[llength $why] == 0} {
-        puts [format "startup_us = %.4f" [dict get $figs settle_us]]
-    } else {
-        puts "startup: not started within the run: [join $why {; }]; startup_us is the run's length"
+    need $figs {settle_us run_us final_gmr final_ota_mv final_istart_ua}
+    if {[catch {::kahsep::fig::check_op $figs final_} why]} {
+        puts "startup: not started within the run: $why; startup_us is the run's length"
         puts [format "startup_us = %.4f" [dict get $figs run_us]]
+    } else {
+        puts [format "startup_us = %.4f" [dict get $figs settle_us]]
     }
 }
 

@@ -1,36 +1,21 @@
-# Kahsep design values that the measurement code holds runs to (Kahsep design plan, "The RF
-# unit device and the bias currents"). They are the design's, not the specification's limits.
+# Kahsep design values that the measurement code holds runs to. They are the design's, not the
+# specification's limits, and none of them depends on the corner, the temperature, the supply or
+# the mismatch sample: a run's operating point is judged from what that run shows (design review
+# of the first cut, C2).
 
 namespace eval ::kahsep::design {
-    # The reference current (ref_cgm's M1) that the design gives at each corner, uA, with the
-    # corner's temperature. A constant-gm reference fixes gm*R, not the current, which moves
-    # with mobility, threshold, temperature and the rppd corner: these are ref_cgm's own values
-    # (the reference bench, schematic, at tt, slow and fast). A run that needs the reference
-    # gives no figure outside +-5% of its corner's value (review finding R6).
-    variable iref_ua [dict create \
-        tt   {ua 50.0 temp 27} \
-        slow {ua 39.0 temp -40} \
-        fast {ua 63.2 temp 105}]
-    variable iref_tol 0.05
-}
-
-# The design current for the corner of this run (SIGNOFF_CORNER and SIGNOFF_TEMP, set by
-# signoff), or for the corner named. A corner without a value, or a temperature other than its
-# corner's, is an error: the check never falls back to another corner's value.
-proc ::kahsep::design::iref_for {{corner ""}} {
-    variable iref_ua
-    if {$corner eq ""} {
-        if {![info exists ::env(SIGNOFF_CORNER)]} {
-            error "SIGNOFF_CORNER is not set: no corner to take the design current from"
-        }
-        set corner $::env(SIGNOFF_CORNER)
-    }
-    if {![dict exists $iref_ua $corner]} {
-        error "no design reference current for corner '$corner' (have: [dict keys $iref_ua])"
-    }
-    set row [dict get $iref_ua $corner]
-    if {[info exists ::env(SIGNOFF_TEMP)] && abs($::env(SIGNOFF_TEMP) - [dict get $row temp]) > 0.01} {
-        error "corner '$corner' at $::env(SIGNOFF_TEMP) C: the design current is known at [dict get $row temp] C only"
-    }
-    return [dict get $row ua]
+    # gm*R of the reference device (ref_cgm's gm NMOS times R_ref), the figure that a running
+    # constant-gm loop fixes. Its design value is the reference bench's at tt; a loop that runs
+    # gives it within a few percent anywhere in the range and in any mismatch sample, so a run
+    # outside +-10% of it (the specification's own bound on gm*R across corners) is not a running
+    # reference: a dead core, a partial current or a latched amplifier.
+    variable gmr 1.778
+    variable gmr_band 0.10
+    # The regulating amplifier's inputs (ref_cgm nodes e and a), mV. In regulation the loop holds
+    # them apart by the amplifier's input offset: a systematic 3 to 12 mV over the range and a
+    # mismatch part (about 5 mV one sigma in the first cut; -16 to +4 mV in its eight-sample
+    # run at tt). A railed or latched amplifier leaves them tens to hundreds of mV apart.
+    variable ota_max_mv 20.0
+    # The start-up injector's current once the core runs, uA (Kahsep architecture: under 1 uA).
+    variable istart_max_ua 1.0
 }

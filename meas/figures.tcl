@@ -13,15 +13,40 @@ proc ::kahsep::fig::db20 {x} {
     return [expr {20.0 * log10($x)}]
 }
 
-# The reference current that a run printed, within +-5% of its corner's design value (R6).
-proc ::kahsep::fig::check_iref {iref_ua {corner ""}} {
-    set design [::kahsep::design::iref_for $corner]
-    set tol $::kahsep::design::iref_tol
-    if {![string is double -strict $iref_ua]} {
-        error "iref_ua is not a number: '$iref_ua'"
+# The reference's operating point, judged from what the run printed (design review C2):
+# gmr (gm*R of the reference device), ota_mv (the regulating amplifier's input difference) and
+# istart_ua (the start-up injector's current). Each must be a number; gm*R within the band
+# about its design value, the amplifier balanced, the injector off. Returns nothing; an error
+# names every way in which the point is wrong. The reference current itself is not judged: it
+# moves with process, temperature and mismatch, as a constant-gm reference's must.
+proc ::kahsep::fig::check_op {figs {prefix ""}} {
+    set why {}
+    foreach name {gmr ota_mv istart_ua} {
+        set key $prefix$name
+        if {![dict exists $figs $key]} {
+            error "the run printed no $key: its operating point can't be judged"
+        }
+        set v [dict get $figs $key]
+        if {![string is double -strict $v]} {
+            error "$key is not a number: '$v'"
+        }
+        set val($name) $v
     }
-    if {abs($iref_ua / $design - 1.0) > $tol} {
-        error "iref_ua = $iref_ua is outside +-[expr {100 * $tol}]% of its design value $design uA"
+    set g0 $::kahsep::design::gmr
+    set band $::kahsep::design::gmr_band
+    if {abs($val(gmr) / $g0 - 1.0) > $band} {
+        lappend why "${prefix}gmr = $val(gmr) is outside +-[expr {100 * $band}]% of its design value $g0 (the reference is not running)"
+    }
+    set omax $::kahsep::design::ota_max_mv
+    if {abs($val(ota_mv)) > $omax} {
+        lappend why "${prefix}ota_mv = $val(ota_mv): the regulating amplifier's inputs differ by more than $omax mV (it is not regulating)"
+    }
+    set imax $::kahsep::design::istart_max_ua
+    if {abs($val(istart_ua)) >= $imax} {
+        lappend why "${prefix}istart_ua = $val(istart_ua): the start-up injector still carries $imax uA or more"
+    }
+    if {[llength $why] > 0} {
+        error "wrong operating point: [join $why {; }]"
     }
 }
 

@@ -4,8 +4,10 @@
 #
 # Reads $SIGNOFF_DIR/run.log (ngspice's log of the run just made). Exits non-zero, printing no
 # figure, when the log shows a failed or fallback operating point or an error, or when the
-# printed iref_ua lies outside +-5% of its design value at the run's corner (meas/design.tcl). Bench-specific figures are computed
-# by the procedures in figures.tcl from the raw files that the deck wrote.
+# reference's operating point is wrong by what the run printed: gm*R of the reference device
+# out of its band, the regulating amplifier not balanced, or the start-up injector still on
+# (::kahsep::fig::check_op; design review C2). No corner's table is consulted. Bench-specific
+# figures are computed by the procedures in figures.tcl from the raw files that the deck wrote.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here design.tcl]
@@ -36,11 +38,8 @@ if {[catch {
         error "the run is void: [join $bad {; }]"
     }
     set figs [::kahsep::log::figures $text]
-    if {[::kahsep::bench::needs_iref $bench]} {
-        if {![dict exists $figs iref_ua]} {
-            error "the run printed no iref_ua"
-        }
-        ::kahsep::fig::check_iref [dict get $figs iref_ua]
+    if {[::kahsep::bench::needs_op $bench]} {
+        ::kahsep::fig::check_op $figs
     }
     ::kahsep::bench::run $bench $dir $figs
 } msg]} {

@@ -33,7 +33,7 @@ test frontend-1 {conversion gain, purity, power, quad current and IF common mode
     write_raw [file join $dir tran.raw] {time v(src) v(if_p) v(if_n) i(vdd) i(l.xdut.xmix.xt2.ls1) i(l.xdut.xmix.xt2.ls2)} \
         [list $t $src $ifp $ifn $idd $ls1 $ls2]
     set fh [open [file join $dir run.log] w]
-    puts $fh "iref_ua = 50.2\nvdd_v = 1.2"
+    puts $fh "iref_ua = 50.2\ngmr = 1.7783\nota_mv = -5.1\nistart_ua = 1.4e-05\nvdd_v = 1.2"
     close $fh
 } -body {
     lassign [runpost frontend $dir] code out
@@ -59,7 +59,7 @@ test frontend-unsettled {a gain still rising 0.1 dB a window gives no figure} -s
     write_raw [file join $dir tran.raw] {time v(src) v(if_p) v(if_n) i(vdd) i(l.xt2.ls1) i(l.xt2.ls2)} \
         [list $t $src $ifp2 $ifn2 $idd $ls1 $ls2]
     set fh [open [file join $dir run.log] w]
-    puts $fh "iref_ua = 50.2\nvdd_v = 1.2"
+    puts $fh "iref_ua = 50.2\ngmr = 1.7783\nota_mv = -5.1\nistart_ua = 1.4e-05\nvdd_v = 1.2"
     close $fh
 } -body {
     runpost frontend $dir
@@ -70,7 +70,7 @@ test frontend-unsettled {a gain still rising 0.1 dB a window gives no figure} -s
 test frontend-no-raw {a run that wrote no tran.raw fails} -setup {
     set dir [makeDirectory fe3]
     set fh [open [file join $dir run.log] w]
-    puts $fh "iref_ua = 50.2\nvdd_v = 1.2"
+    puts $fh "iref_ua = 50.2\ngmr = 1.7783\nota_mv = -5.1\nistart_ua = 1.4e-05\nvdd_v = 1.2"
     close $fh
 } -body {
     runpost frontend $dir
@@ -111,7 +111,7 @@ test compression-1 {the staircase's 1 dB point is the straight line between -27 
     set dir [makeDirectory cp]
     write_raw [file join $dir tran.raw] {time v(src) v(if_p) v(if_n)} [list $tc $srcc $ifpc $ifnc]
     set fh [open [file join $dir run.log] w]
-    puts $fh "iref_ua = 49.9\npreroll_ns = 40\nstep_ns = 20"
+    puts $fh "iref_ua = 49.9\ngmr = 1.7783\nota_mv = -5.1\nistart_ua = 1.4e-05\npreroll_ns = 40\nstep_ns = 20"
     close $fh
 } -body {
     lassign [runpost compression $dir] code out
@@ -135,7 +135,7 @@ test compression-moved {a return step 0.3 dB off the pre-roll's gain gives no fi
     }
     write_raw [file join $dir tran.raw] {time v(src) v(if_p) v(if_n)} [list $tc $srcc $ifp2 $ifn2]
     set fh [open [file join $dir run.log] w]
-    puts $fh "iref_ua = 49.9\npreroll_ns = 40\nstep_ns = 20"
+    puts $fh "iref_ua = 49.9\ngmr = 1.7783\nota_mv = -5.1\nistart_ua = 1.4e-05\npreroll_ns = 40\nstep_ns = 20"
     close $fh
 } -body {
     runpost compression $dir

@@ -86,21 +86,35 @@ test ip1db-order {steps that do not rise in power are an error} -body {
     ::kahsep::fig::ip1db {{-30 18.0} {-33 16.0}} 18.0
 } -returnCodes error -match glob -result "*does not rise*"
 
-test iref-in {a reference current inside +-5% of 50 uA passes at tt} -body {
-    ::kahsep::fig::check_iref 52.0 tt
+test op-right {a right operating point passes: gm*R in band, amplifier balanced, injector off} -body {
+    ::kahsep::fig::check_op {gmr 1.7783 ota_mv -5.1 istart_ua 1.4e-05 iref_ua 50.0}
 } -result {}
 
-test iref-out {a reference current at half its design value fails} -body {
-    ::kahsep::fig::check_iref 25.0 tt
-} -returnCodes error -match glob -result "*outside*"
+test op-band-edges {gm*R 9% off its design value passes on either side; 11% off fails on either side} -body {
+    set g0 $::kahsep::design::gmr
+    set r {}
+    foreach f {0.91 1.09 0.89 1.11} {
+        lappend r [catch {::kahsep::fig::check_op [list gmr [expr {$f * $g0}] ota_mv 0 istart_ua 0]}]
+    }
+    set r
+} -result {0 0 1 1}
 
-test iref-corner {the band is the corner's: 50 uA passes at tt and fails at slow, 39 uA the reverse} -body {
-    list [catch {::kahsep::fig::check_iref 50.0 tt}] [catch {::kahsep::fig::check_iref 50.0 slow}] \
-         [catch {::kahsep::fig::check_iref 39.0 tt}] [catch {::kahsep::fig::check_iref 39.0 slow}]
-} -result {0 1 1 0}
+test op-ota-sign {an unbalanced amplifier fails whichever input is high} -body {
+    list [catch {::kahsep::fig::check_op {gmr 1.7783 ota_mv 25 istart_ua 0}}] \
+         [catch {::kahsep::fig::check_op {gmr 1.7783 ota_mv -25 istart_ua 0}}]
+} -result {1 1}
 
-test iref-unknown {a corner with no design current is an error, not a pass} -body {
-    ::kahsep::fig::check_iref 50.0 nokit
-} -returnCodes error -match glob -result "*no design reference current*"
+test op-all-reasons {every wrong part of a point is named} -body {
+    catch {::kahsep::fig::check_op {gmr 0.5 ota_mv 200 istart_ua 5}} msg
+    list [string match *gmr* $msg] [string match *ota_mv* $msg] [string match *istart_ua* $msg]
+} -result {1 1 1}
+
+test op-prefix {the start-up bench's final figures are read under their prefix} -body {
+    ::kahsep::fig::check_op {final_gmr 1.78 final_ota_mv -5 final_istart_ua 0.1} final_
+} -result {}
+
+test op-missing {a missing figure is an error, not a pass} -body {
+    ::kahsep::fig::check_op {gmr 1.7783 ota_mv -5.1}
+} -returnCodes error -match glob -result {*no istart_ua*}
 
 cleanupTests

@@ -18,14 +18,6 @@ test post-fallback {a run whose operating point fell back to a transient fails} 
     post reference fallback
 } -match glob -result {1 *Transient op started*}
 
-test post-iref-low {a reference at a partial current fails} -body {
-    post reference iref_low
-} -match glob -result {1 *outside*}
-
-test post-no-iref {a run that printed no reference current fails} -body {
-    post lna no_iref
-} -match glob -result {1 *no iref_ua*}
-
 test post-error {a run with an ngspice error fails} -body {
     post reference error
 } -match glob -result {1 *void*}
@@ -33,6 +25,42 @@ test post-error {a run with an ngspice error fails} -body {
 test post-garbled {a figure that is not a number fails} -body {
     post reference garbled_figure
 } -match glob -result {1 *not a number*}
+
+# The operating point judged from the run itself (design review C2): one case for each way
+# that it is wrong, and right points off the corners and under mismatch that must pass.
+test post-partial {a reference at a partial current (gm*R at 0.81) fails} -body {
+    post reference partial
+} -match glob -result {1 *gmr = 0.81 is outside*}
+
+test post-dead {a reference in its zero-current state fails, though its amplifier reads balanced} -body {
+    post lna dead
+} -match glob -result {1 *gmr = 3.2e-04 is outside*}
+
+test post-latched {a reference latched through its amplifier (inputs 131 mV apart) fails, though its gm*R is in band} -body {
+    lassign [post frontend latched] code out
+    list $code [string match {*ota_mv = 131*not regulating*} $out] [string match {*gmr*outside*} $out]
+} -result {1 1 0}
+
+test post-injecting {a reference whose injector still carries 3.4 uA fails} -body {
+    post reference injecting
+} -match glob -result {1 *istart_ua = 3.4*injector*}
+
+test post-no-gmr {a run that printed no gm*R fails} -body {
+    post lna no_gmr
+} -match glob -result {1 *no gmr*}
+
+test post-no-ota {a run that printed no amplifier balance fails} -body {
+    post reference no_ota
+} -match glob -result {1 *no ota_mv*}
+
+test post-mismatch-right {a mismatch sample whose reference runs at 55.4 uA, 11% over nominal, with gm*R in band passes} -body {
+    lindex [post reference mismatch_right] 0
+} -result 0
+
+test post-any-corner {the same clean run passes at any corner and temperature: no corner's table is consulted} -body {
+    list [lindex [post reference clean slow 105] 0] [lindex [post reference clean fast -40] 0] \
+         [lindex [post reference clean nokit 60] 0]
+} -result {0 0 0}
 
 test post-startup-dead {a reference that stayed dead reads the run's length, 60 us, not its settle time} -body {
     lassign [post startup startup_dead] code out
@@ -44,22 +72,23 @@ test post-startup-injecting {a reference whose injector still carries 3.4 uA has
     list $code [regexp -line {^startup_us = 60\.0000$} $out]
 } -result {0 1}
 
+test post-startup-latched {a reference that ended latched (amplifier inputs 131 mV apart) has not started} -body {
+    lassign [post startup startup_latched] code out
+    list $code [regexp -line {^startup_us = 60\.0000$} $out]
+} -result {0 1}
+
 test post-startup-missing {a start-up run that printed no settle time fails} -body {
     post startup clean
 } -match glob -result {1 *no settle_us*}
+
+test post-startup-no-injector {a start-up run that printed no injector figure fails, never reads as started} -body {
+    post startup startup_no_injector
+} -match glob -result {1 *no final_istart_ua*}
 
 test post-startup-ok {a good start-up run reads its settle time} -body {
     lassign [post startup startup_ok] code out
     list $code [regexp -line {^startup_us = 8\.7000$} $out]
 } -result {0 1}
-
-test post-corner {the clean run's 50.4 uA is a wrong current at the slow corner} -body {
-    post reference clean slow -40
-} -match glob -result {1 *outside*}
-
-test post-temperature {a run at a temperature the corner's design current does not know fails} -body {
-    post reference clean tt 85
-} -match glob -result {1 *known at 27 C only*}
 
 test post-unknown-bench {an unknown bench name fails} -body {
     post nokit clean
