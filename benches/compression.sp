@@ -50,7 +50,7 @@ Xdut rf_in lo_p lo_n if_p if_n en vdd 0 kahsep
 .tran 1p {pre+9*st} 0 2p
 
 .control
-save v(src) v(if_p) v(if_n)
+save v(src) v(if_p) v(if_n) v(xdut.xref.e) v(xdut.xref.a)
 op
 * the reference's operating point, judged by post (meas/figures.tcl, check_op): gm*R of
 * ref_cgm's gm NMOS M1 with R_ref (R1), its regulating amplifier's inputs e - a, and the

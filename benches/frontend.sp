@@ -33,7 +33,7 @@ Ven en 0 {vdd}
 Xdut rf_in lo_p lo_n if_p if_n en vdd 0 kahsep
 
 .control
-save v(vdd) v(src) v(if_p) v(if_n) i(vdd) l.xdut.xmix.xt2.ls1#branch l.xdut.xmix.xt2.ls2#branch
+save v(vdd) v(src) v(if_p) v(if_n) v(xdut.xref.e) v(xdut.xref.a) i(vdd) l.xdut.xmix.xt2.ls1#branch l.xdut.xmix.xt2.ls2#branch
 op
 * the reference's operating point, judged by post (meas/figures.tcl, check_op): gm*R of
 * ref_cgm's gm NMOS M1 with R_ref (R1), its regulating amplifier's inputs e - a, and the
