@@ -1,0 +1,120 @@
+# Known-answer cases for the six slips of the measurement code that its first suite let through
+# (Kahsep design review of the first cut, C7): each case has a known answer that the slip would
+# change, or a run that the slip would let through.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+proc runpost {bench dir} {
+    set ::env(SIGNOFF_DIR) $dir
+    set ::env(SIGNOFF_CORNER) tt
+    set ::env(SIGNOFF_TEMP) 27
+    set code [catch {exec [info nameofexecutable] [file join $::root meas post.tcl] $bench 2>@1} out]
+    return [list $code $out]
+}
+proc fig {out name} {
+    if {![regexp -line "^$name = (\\S+)\$" $out -> v]} {
+        return "(no $name)"
+    }
+    return $v
+}
+proc writelog {dir text} {
+    set fh [open [file join $dir run.log] w]
+    puts $fh "iref_ua = 50.0\ngmr = 1.7783\nota_mv = -5.1\nistart_ua = 1.4e-05\n$text"
+    close $fh
+}
+set w [expr {2.0 * acos(-1.0)}]
+set t [uneven_grid 60e-9 30000]
+
+# 1. The mixer bench's scale: gp-gn of 4 mV amplitude and an IF of 4 mV * 10^(3/20) is a
+# 3.00 dB mixer (a slip in the reference's scale read 9.02).
+test slip-mixer-scale {a 3.00 dB mixer reads 3.00 dB} -setup {
+    set dir [makeDirectory mx]
+    set a 4e-3
+    set b [expr {$a * pow(10, 3.0 / 20)}]
+    set gp {}; set gn {}; set ifp {}; set ifn {}
+    foreach x $t {
+        lappend gp [expr {0.6 + $a / 2 * sin($w * 3.5e9 * $x)}]
+        lappend gn [expr {0.6 - $a / 2 * sin($w * 3.5e9 * $x)}]
+        lappend ifp [expr {1.0 + $b / 2 * cos($w * 300e6 * $x + 0.4)}]
+        lappend ifn [expr {1.0 - $b / 2 * cos($w * 300e6 * $x + 0.4)}]
+    }
+    write_raw [file join $dir tran.raw] {time v(if_p) v(if_n) v(gp) v(gn) i(vdd) i(l.xmix.xt2.ls1) i(l.xmix.xt2.ls2)} \
+        [list $t $ifp $ifn $gp $gn [const $t -5e-3] [const $t 1e-3] [const $t -1e-3]]
+    writelog $dir "vdd_v = 1.2"
+} -body {
+    lassign [runpost mixer $dir] code out
+    list $code [format %.2f [fig $out mix_cg_db]]
+} -cleanup {
+    removeDirectory mx
+} -result {0 3.00}
+
+# 2. The frontend's gain is the last window's: the IF steps up at each window edge, 17.65,
+# 18.01, 18.046 and 18.0496 dB (settled: 0.0004 dB to go); the first window would read 17.65.
+test slip-frontend-last-window {the frontend's gain is its last window's, 18.050 dB within 0.005 dB, not the first's 17.65} -setup {
+    set dir [makeDirectory fl]
+    set vs 6.3246e-3
+    set src {}; set ifp {}; set ifn {}
+    foreach x $t {
+        set k [expr {$x < 20e-9 ? 0 : min(int(($x - 20e-9) / 10e-9), 3)}]
+        set g [expr {18.05 - 0.4 * pow(0.1, $k)}]
+        set a [expr {$vs / 2 * pow(10, $g / 20) / 2}]
+        lappend src [expr {$vs * sin($w * 3.5e9 * $x)}]
+        lappend ifp [expr {0.8 + $a * cos($w * 300e6 * $x)}]
+        lappend ifn [expr {0.8 - $a * cos($w * 300e6 * $x)}]
+    }
+    write_raw [file join $dir tran.raw] {time v(src) v(if_p) v(if_n) i(vdd) i(l.xdut.xmix.xt2.ls1) i(l.xdut.xmix.xt2.ls2)} \
+        [list $t $src $ifp $ifn [const $t -12e-3] [const $t 1e-3] [const $t -1e-3]]
+    writelog $dir "vdd_v = 1.2"
+} -body {
+    lassign [runpost frontend $dir] code out
+    list $code [expr {abs([fig $out cg_db] - 18.0496) < 0.005}]
+} -cleanup {
+    removeDirectory fl
+} -result {0 1}
+
+# 3. An unsettled pre-roll: the compression bench's -45 dBm gain still rising, with about
+# 0.2 dB to go at 40 ns, gives no figure (a slip that took the pre-roll as settled read IP1dB
+# 0.36 dB optimistic).
+test slip-preroll-unsettled {a pre-roll whose gain is still rising gives no IP1dB} -setup {
+    set dir [makeDirectory pr]
+    set tc [uneven_grid 220e-9 55000]
+    set levels {-36 -33 -30 -27 -24 -21 -18 -15 -45}
+    set src {}; set ifp {}; set ifn {}
+    foreach x $tc {
+        set p [expr {$x < 40e-9 ? -45 : [lindex $levels [expr {min(int(($x - 40e-9) / 20e-9), 8)}]]}]
+        set v [expr {sqrt(8.0 * 50.0 * 1e-3 * pow(10, $p / 10.0))}]
+        set grow [expr {$x < 40e-9 ? 1.0 - 0.09 * pow(0.5, ($x - 10e-9) / 10e-9) : 1.0}]
+        set a [expr {$v / 2 * pow(10, 18.0 / 20) / 2 * $grow}]
+        lappend src [expr {$v * cos($w * 3.5e9 * $x)}]
+        lappend ifp [expr {0.8 + $a * cos($w * 300e6 * $x)}]
+        lappend ifn [expr {0.8 - $a * cos($w * 300e6 * $x)}]
+    }
+    write_raw [file join $dir tran.raw] {time v(src) v(if_p) v(if_n)} [list $tc $src $ifp $ifn]
+    writelog $dir "preroll_ns = 40\nstep_ns = 20"
+} -body {
+    runpost compression $dir
+} -cleanup {
+    removeDirectory pr
+} -match glob -result {1 *pre-roll gain not settled*}
+
+# 4. Purity sees a line at 1 GHz, the top of its band: 15 dB under the IF line reads 15.0 dB
+# (a slip that stopped the band short read 185.8 dB).
+test slip-purity-1ghz {a line at 1 GHz, 15 dB under the IF, reads 15.0 dB of purity} -body {
+    set x [add [tone $t 0.02 300e6 0.0] [tone $t [expr {0.02 * pow(10, -15.0 / 20)}] 1e9 0.7]]
+    format %.1f [::kahsep::fig::purity_db $t $x 300e6 100e6 1e9 50e-9 10e-9]
+} -result {15.0}
+
+# 5. Windows alternating in sign: a gain that swings back and forth by as much or more each
+# window is not settling, and settle refuses it (a slip that tested r rather than |r| passed it).
+test slip-settle-alternating {windows alternating in sign with a swing that does not shrink are refused} -body {
+    list [catch {::kahsep::fig::settle {18.00 18.03 17.99}} m1] [string match {*not settling*} $m1] \
+         [catch {::kahsep::fig::settle {18.00 17.96 18.04}} m2] [string match {*not settling*} $m2]
+} -result {1 1 1 1}
+
+test slip-settle-alternating-decay {a swing that halves each window is a converging series: 0.0167 dB to go} -body {
+    format %.4f [::kahsep::fig::settle {18.00 18.10 18.05}]
+} -result {0.0167}
+
+# 6. A start-up run with no injector figure must fail: covered by post.test,
+# post-startup-no-injector (a hand-written start-up log without final_istart_ua).
+
+cleanupTests
