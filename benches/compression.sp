@@ -42,7 +42,11 @@ XRif if_p if_n 0 rppd w=1u l=7.47u m=1 b=0
 XCifp if_p 0 cap_cmim w=11.5u l=11.5u m=1
 XCifn if_n 0 cap_cmim w=11.5u l=11.5u m=1
 
-Vdd vdd 0 {vdd}
+* Supply: {vdd} through the package model, the bench's and not the IP's: 1 nH and 0.3 ohm of
+* bond wire and lead (Kahsep architecture, Bench conventions; design review C5).
+Vdd vsup 0 {vdd}
+Lpkg vsup vpkg 1n
+Rpkg vpkg vdd 0.3
 Ven en 0 {vdd}
 Xdut rf_in lo_p lo_n if_p if_n en vdd 0 kahsep
 

@@ -28,12 +28,16 @@ XRif if_p if_n 0 rppd w=1u l=7.47u m=1 b=0
 XCifp if_p 0 cap_cmim w=11.5u l=11.5u m=1
 XCifn if_n 0 cap_cmim w=11.5u l=11.5u m=1
 
-Vdd vdd 0 {vdd}
+* Supply: {vdd} through the package model, the bench's and not the IP's: 1 nH and 0.3 ohm of
+* bond wire and lead (Kahsep architecture, Bench conventions; design review C5).
+Vdd vsup 0 {vdd}
+Lpkg vsup vpkg 1n
+Rpkg vpkg vdd 0.3
 Ven en 0 {vdd}
 Xdut rf_in lo_p lo_n if_p if_n en vdd 0 kahsep
 
 .control
-save v(vdd) v(src) v(if_p) v(if_n) v(xdut.xref.e) v(xdut.xref.a) i(vdd) l.xdut.xmix.xt2.ls1#branch l.xdut.xmix.xt2.ls2#branch
+save v(vsup) v(src) v(if_p) v(if_n) v(xdut.xref.e) v(xdut.xref.a) i(vdd) l.xdut.xmix.xt2.ls1#branch l.xdut.xmix.xt2.ls2#branch
 op
 * the reference's operating point, judged by post (meas/figures.tcl, check_op): gm*R of
 * ref_cgm's gm NMOS M1 with R_ref (R1), its regulating amplifier's inputs e - a, and the
@@ -46,7 +50,7 @@ echo "iref_ua = $&iref_ua"
 echo "gmr = $&gmr"
 echo "ota_mv = $&ota_mv"
 echo "istart_ua = $&istart_ua"
-let vdd_v = v(vdd)
+let vdd_v = v(vsup)
 echo "vdd_v = $&vdd_v"
 tran 1p 60n 0 2p
 write tran.raw v(src) v(if_p) v(if_n) i(vdd) l.xdut.xmix.xt2.ls1#branch l.xdut.xmix.xt2.ls2#branch

@@ -55,6 +55,7 @@ namespace eval ::kahsep::bench {
     # Tones of the bench conventions: coherent on 10 ns.
     variable f_rf 3.5e9
     variable f_if 300e6
+    variable f_lo 3.2e9
     variable window 10e-9
     # Transients settle at least 20 ns before the first window that counts.
     variable settle_time 20e-9
@@ -115,11 +116,14 @@ proc ::kahsep::bench::settled {what cgs} {
     }
 }
 
-# frontend: cg_db, settle_db, if_purity_db, power_mw, i_quad_ma, if_cm_v from tran.raw, which
+# frontend: cg_db, settle_db, if_purity_db, lo_if_dbc (the LO's 3.2 GHz line at the
+# differential IF over the 300 MHz line, design review C9), power_mw, i_quad_ma, if_cm_v from
+# tran.raw, which
 # holds time, v(src) (the RF source's EMF), v(if_p), v(if_n), i(vdd) and the currents of T2's
 # two secondary halves (see tail_current). The deck prints vdd_v.
 proc ::kahsep::bench::frontend {dir figs} {
     variable f_if
+    variable f_lo
     variable window
     need $figs {vdd_v}
     set plot [tran $dir]
@@ -132,6 +136,7 @@ proc ::kahsep::bench::frontend {dir figs} {
     puts [format "cg_db = %.4f" [lindex $cgs end]]
     set ifd [::kahsep::fig::diff $ifp $ifn]
     puts [format "if_purity_db = %.3f" [::kahsep::fig::purity_db $t $ifd $f_if 100e6 1e9 $last $window]]
+    puts [format "lo_if_dbc = %.3f" [::kahsep::fig::line_dbc $t $ifd $f_lo $f_if $last $window]]
     set idd [::kahsep::fig::mean $t [::kahsep::raw::vec $plot i(vdd)] $last $window]
     # ngspice's source current flows into the source's positive node: the supply's is negative.
     puts [format "power_mw = %.4f" [expr {-1e3 * [dict get $figs vdd_v] * $idd}]]

@@ -120,6 +120,14 @@ proc ::kahsep::fig::purity_db {t x f_if f_step f_hi t0 T} {
     return [expr {[::kahsep::fig::db20 $main] - [::kahsep::fig::db20 $top]}]
 }
 
+# One line of a waveform against another, dB: the amplitude at f over the amplitude at f_ref,
+# both from the same window (the LO's line at the IF against the IF line, design review C9).
+proc ::kahsep::fig::line_dbc {t x f f_ref t0 T} {
+    set a [::kahsep::dft::amplitude $t $x $f $t0 $T]
+    set ref [::kahsep::dft::amplitude $t $x $f_ref $t0 $T]
+    return [expr {[db20 $a] - [db20 $ref]}]
+}
+
 # Mean of a waveform over [t0, t0+T] (the DFT's bin at 0 Hz).
 proc ::kahsep::fig::mean {t x t0 T} {
     lassign [::kahsep::dft::bin $t $x 0 $t0 $T] re

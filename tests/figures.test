@@ -117,4 +117,11 @@ test op-missing {a missing figure is an error, not a pass} -body {
     ::kahsep::fig::check_op {gmr 1.7783 ota_mv -5.1}
 } -returnCodes error -match glob -result {*no istart_ua*}
 
+test line-dbc {a 3.2 GHz line 30 dB under a 300 MHz line reads -30.0 dBc, in that order} -body {
+    set t [uneven_grid 20e-9 8000]
+    set x [add [tone $t 0.02 300e6 0.3] [tone $t [expr {0.02 * pow(10, -30.0 / 20)}] 3.2e9 1.1]]
+    list [format %.1f [::kahsep::fig::line_dbc $t $x 3.2e9 300e6 10e-9 10e-9]] \
+         [format %.1f [::kahsep::fig::line_dbc $t $x 300e6 3.2e9 10e-9 10e-9]]
+} -result {-30.0 30.0}
+
 cleanupTests
