@@ -54,3 +54,10 @@ clean:
 r7: netlist
 	signoff sim signoff/kahsep.toml compression --corner tt --samples 0 --at pre=80n
 	signoff sim signoff/kahsep.toml compression --corner slow --samples 0 --at pre=80n
+
+# Each block's shortest bench at the crossings of the specification's ranges (slow transistors
+# with fast passives and the reverse, fast and hot at low supply), outside CI; the record is
+# docs/crossings.md (tools/crossings.tcl writes it, failures too). About ten minutes on 8 cores.
+.PHONY: crossings
+crossings: netlist
+	tclsh tools/crossings.tcl
