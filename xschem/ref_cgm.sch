@@ -182,3 +182,84 @@ C {lab_pin.sym} 800 1730 0 1 {name=l108 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1000 1700 0 0 {name=C12 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1000 1670 0 1 {name=l109 lab=ib_quad}
 C {lab_pin.sym} 1000 1730 0 1 {name=l110 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -600 0 0 {name=M5_2 l=2u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -570 0 1 {name=l500 lab=ib_lna1}
+C {lab_pin.sym} 220 -630 0 1 {name=l501 lab=vdd}
+C {lab_pin.sym} 180 -600 0 0 {name=l502 lab=g}
+C {lab_pin.sym} 220 -600 0 1 {name=l503 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=M5_3 l=2u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -570 0 1 {name=l504 lab=ib_lna1}
+C {lab_pin.sym} 420 -630 0 1 {name=l505 lab=vdd}
+C {lab_pin.sym} 380 -600 0 0 {name=l506 lab=g}
+C {lab_pin.sym} 420 -600 0 1 {name=l507 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=M5_4 l=2u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -570 0 1 {name=l508 lab=ib_lna1}
+C {lab_pin.sym} 620 -630 0 1 {name=l509 lab=vdd}
+C {lab_pin.sym} 580 -600 0 0 {name=l510 lab=g}
+C {lab_pin.sym} 620 -600 0 1 {name=l511 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=M5_5 l=2u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -570 0 1 {name=l512 lab=ib_lna1}
+C {lab_pin.sym} 820 -630 0 1 {name=l513 lab=vdd}
+C {lab_pin.sym} 780 -600 0 0 {name=l514 lab=g}
+C {lab_pin.sym} 820 -600 0 1 {name=l515 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -600 0 0 {name=M5_6 l=2u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -570 0 1 {name=l516 lab=ib_lna1}
+C {lab_pin.sym} 1020 -630 0 1 {name=l517 lab=vdd}
+C {lab_pin.sym} 980 -600 0 0 {name=l518 lab=g}
+C {lab_pin.sym} 1020 -600 0 1 {name=l519 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=M5_7 l=2u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -570 0 1 {name=l520 lab=ib_lna1}
+C {lab_pin.sym} 1220 -630 0 1 {name=l521 lab=vdd}
+C {lab_pin.sym} 1180 -600 0 0 {name=l522 lab=g}
+C {lab_pin.sym} 1220 -600 0 1 {name=l523 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -600 0 0 {name=M5_8 l=2u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -570 0 1 {name=l524 lab=ib_lna1}
+C {lab_pin.sym} 1420 -630 0 1 {name=l525 lab=vdd}
+C {lab_pin.sym} 1380 -600 0 0 {name=l526 lab=g}
+C {lab_pin.sym} 1420 -600 0 1 {name=l527 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -600 0 0 {name=M5_9 l=2u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -570 0 1 {name=l528 lab=ib_lna1}
+C {lab_pin.sym} 1620 -630 0 1 {name=l529 lab=vdd}
+C {lab_pin.sym} 1580 -600 0 0 {name=l530 lab=g}
+C {lab_pin.sym} 1620 -600 0 1 {name=l531 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -600 0 0 {name=M5_10 l=2u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -570 0 1 {name=l532 lab=ib_lna1}
+C {lab_pin.sym} 1820 -630 0 1 {name=l533 lab=vdd}
+C {lab_pin.sym} 1780 -600 0 0 {name=l534 lab=g}
+C {lab_pin.sym} 1820 -600 0 1 {name=l535 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -600 0 0 {name=M5_11 l=2u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -570 0 1 {name=l536 lab=ib_lna1}
+C {lab_pin.sym} 2020 -630 0 1 {name=l537 lab=vdd}
+C {lab_pin.sym} 1980 -600 0 0 {name=l538 lab=g}
+C {lab_pin.sym} 2020 -600 0 1 {name=l539 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -600 0 0 {name=M5_12 l=2u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -570 0 1 {name=l540 lab=ib_lna1}
+C {lab_pin.sym} 2220 -630 0 1 {name=l541 lab=vdd}
+C {lab_pin.sym} 2180 -600 0 0 {name=l542 lab=g}
+C {lab_pin.sym} 2220 -600 0 1 {name=l543 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -800 0 0 {name=M6_2 l=2u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -770 0 1 {name=l544 lab=ib_lna2}
+C {lab_pin.sym} 220 -830 0 1 {name=l545 lab=vdd}
+C {lab_pin.sym} 180 -800 0 0 {name=l546 lab=g}
+C {lab_pin.sym} 220 -800 0 1 {name=l547 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -800 0 0 {name=M6_3 l=2u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -770 0 1 {name=l548 lab=ib_lna2}
+C {lab_pin.sym} 420 -830 0 1 {name=l549 lab=vdd}
+C {lab_pin.sym} 380 -800 0 0 {name=l550 lab=g}
+C {lab_pin.sym} 420 -800 0 1 {name=l551 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -800 0 0 {name=M6_4 l=2u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -770 0 1 {name=l552 lab=ib_lna2}
+C {lab_pin.sym} 620 -830 0 1 {name=l553 lab=vdd}
+C {lab_pin.sym} 580 -800 0 0 {name=l554 lab=g}
+C {lab_pin.sym} 620 -800 0 1 {name=l555 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -800 0 0 {name=M6_5 l=2u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -770 0 1 {name=l556 lab=ib_lna2}
+C {lab_pin.sym} 820 -830 0 1 {name=l557 lab=vdd}
+C {lab_pin.sym} 780 -800 0 0 {name=l558 lab=g}
+C {lab_pin.sym} 820 -800 0 1 {name=l559 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -800 0 0 {name=M6_6 l=2u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -770 0 1 {name=l560 lab=ib_lna2}
+C {lab_pin.sym} 1020 -830 0 1 {name=l561 lab=vdd}
+C {lab_pin.sym} 980 -800 0 0 {name=l562 lab=g}
+C {lab_pin.sym} 1020 -800 0 1 {name=l563 lab=vdd}
+T {Local stand-in: M5 repeated 12 times (ib_lna1 = 12 Iu) and M6 six times (ib_lna2 = 6 Iu) for the LNA replicas of 12 and 6 units; the new reference replaces it} 200 -700 0 0 0.2 0.2 {}
