@@ -1,20 +1,34 @@
 * Kahsep lna_ac bench: the LNA's operating point, gains, tuning and stability
 *
-* Cells ref_cgm (instance xref, en at {vdd}), the lna level and the mixer level as the load of
-* gp/gn (its gm pair's gates; LO legs each 50 ohm to ground, no LO; IF load as the Bench
-* conventions say). Prints, all from this run:
+* Cells ref_cgm (instance xref, en at {vdd}), the lna level (en at {vdd}) and the mixer level as
+* the load of gp/gn (its gm pair's gates; LO legs each 50 ohm to ground, no LO; IF load as the
+* Bench conventions say). Prints, all from this run:
 *   iref_ua     current of the reference's gm NMOS (xref.M1)
-*   i_m1_ma     M1's current, i_m2_ma M2's current
+*   i_m1_ma     stage 1's current (through its cascode MC), i_m2_ma stage 2's (through MC2)
+*   ratio1      stage 1's current per RF unit (100) over the current per replica unit that the
+*               reference output ib_lna1 delivers (12 units: MRC's current and the level-shift
+*               sink MS's); ratio2 the same for stage 2 (50 units, ib_lna2 into 6). Their spread
+*               over a mismatch run is each stage's current against the reference (review C1).
 *   vov2_v      M2's overdrive Vgs - Vth (the kit model's Vth at the operating point)
 *   vov2_eff_v  stage 2's effective overdrive 2 Id (1/gm + RS2) = 2 Id / Gm2: the overdrive of a
 *               square-law stage with M2's current and stage 2's transconductance
+*   headroom_mv least Vds - Vdsat, mV, of the current-setting devices of both stages, from the
+*               PSP model's operating values [vds] and [vdss]: M1, its cascode MC, the replica
+*               MR1 and its cascode MRC; M2, MC2, MR2, MRC2 (M1, MR1, M2 and MR2 by their first
+*               instance; hr_*_mv each of them) (review C4, C10: >= 50 mV)
+*   vb1_v, vb2_v the replica nodes fed by ib_lna1, ib_lna2; vx1_v, vx2_v the cascode sources;
+*               vc1_v, vc2_v the cascode gates
 *   g1_db       Vs/2 to d1 at 3.5 GHz (Vs the RF source's EMF)
 *   glna_db     Vs/2 to the differential gp-gn at 3.5 GHz
 *   peak_ghz    frequency of the gp-gn gain's maximum in 2 to 6 GHz (10 MHz grid)
 *   n_peaks     local maxima of that gain in 2 to 6 GHz
+*   glna_detune_db  the gain's maximum in 2 to 6 GHz less its value at 3.5 GHz
 *   r_d1_ohm    Re of d1's impedance at 3.5 GHz (a 1 A AC current into d1, RF source at rest)
-*   q_d1        loaded Q of d1: centre over the -3 dB width of |Z(d1)|; fd1_ghz its centre
-*   r_sec_ohm, q_sec, fsec_ghz   the same at gp-gn (differential 1 A into gp, out of gn)
+*   q_d1        loaded Q of d1: centre over the -3 dB width of |Z(d1)|; fd1_ghz its centre;
+*               d1_detune_db 20 log of |Z(d1)|'s maximum over |Z(d1)| at 3.5 GHz: what the
+*               tuning of d1 at this corner (cap_cmim corner, device capacitance) costs at 3.5 GHz
+*   r_sec_ohm, q_sec, fsec_ghz, sec_detune_db   the same at gp-gn (differential 1 A into gp,
+*               out of gn)
 *   mu_min      least stability factor mu (Edwards and Sinsky) of the two-port rf_in to gp-gn,
 *               0.1 to 20 GHz,
 *               from Z parameters (open-circuit current drives, source resistor lifted) converted
@@ -29,7 +43,7 @@
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 xref en ib_lna1 ib_lna2 ib_gm ib_quad vdd 0 ref_cgm
-Xl rf_in gp gn vb_gm ib_lna1 ib_lna2 vdd 0 lna
+Xl rf_in gp gn vb_gm ib_lna1 ib_lna2 en vdd 0 lna
 Xmix gp gn vb_gm lo_p lo_n if_p if_n ib_gm ib_quad vdd 0 mixer
 * LO legs at rest: 50 ohm each to ground
 Rlop lo_p 0 50
@@ -61,22 +75,67 @@ echo "iref_ua = $&iref_ua"
 echo "gmr = $&gmr"
 echo "ota_mv = $&ota_mv"
 echo "istart_ua = $&istart_ua"
-let i_m1_ma = @n.xl.xs1.xm1.nsg13_lv_nmos[ids]*1e3
-let i_m2_ma = @n.xl.xs2.xm2.nsg13_lv_nmos[ids]*1e3
+* stage currents through the cascodes; each stage's current per unit over the current per
+* replica unit that its reference output delivers
+let i_m1_ma = @n.xl.xs1.xmc.nsg13_lv_nmos[ids]*1e3
+let i_m2_ma = @n.xl.xs2.xmc2.nsg13_lv_nmos[ids]*1e3
+let irep1 = @n.xl.xs1.xmrc.nsg13_lv_nmos[ids] + @n.xl.xs1.xms.nsg13_lv_nmos[ids]
+let irep2 = @n.xl.xs2.xmrc2.nsg13_lv_nmos[ids] + @n.xl.xs2.xms2.nsg13_lv_nmos[ids]
+let ratio1 = (i_m1_ma*1e-3/100)/(irep1/12)
+let ratio2 = (i_m2_ma*1e-3/50)/(irep2/6)
+let irep1_ua = irep1*1e6
+let irep2_ua = irep2*1e6
+* M2 is 25 equal instances (M2, M2_2 .. M2_25): the stage's gm is 25 times the first one's
 let vov2_v = @n.xl.xs2.xm2.nsg13_lv_nmos[vgs]-@n.xl.xs2.xm2.nsg13_lv_nmos[vth]
-let vov2_eff_v = 2*@n.xl.xs2.xm2.nsg13_lv_nmos[ids]*(1/@n.xl.xs2.xm2.nsg13_lv_nmos[gm] + @n.xl.xs2.xrs2.nr1[r_dc])
+let vov2_eff_v = 2*i_m2_ma*1e-3*(1/(25*@n.xl.xs2.xm2.nsg13_lv_nmos[gm]) + @n.xl.xs2.xrs2.nr1[r_dc])
+echo "i_m1_ma = $&i_m1_ma"
+echo "i_m2_ma = $&i_m2_ma"
+echo "irep1_ua = $&irep1_ua"
+echo "irep2_ua = $&irep2_ua"
+echo "ratio1 = $&ratio1"
+echo "ratio2 = $&ratio2"
+echo "vov2_v = $&vov2_v"
+echo "vov2_eff_v = $&vov2_eff_v"
+* headroom: Vds - Vdsat of the current-setting devices, PSP operating values
+let hr_m1_mv = (@n.xl.xs1.xm1.nsg13_lv_nmos[vds] - @n.xl.xs1.xm1.nsg13_lv_nmos[vdss])*1e3
+let hr_mc_mv = (@n.xl.xs1.xmc.nsg13_lv_nmos[vds] - @n.xl.xs1.xmc.nsg13_lv_nmos[vdss])*1e3
+let hr_mr1_mv = (@n.xl.xs1.xmr1.nsg13_lv_nmos[vds] - @n.xl.xs1.xmr1.nsg13_lv_nmos[vdss])*1e3
+let hr_mrc_mv = (@n.xl.xs1.xmrc.nsg13_lv_nmos[vds] - @n.xl.xs1.xmrc.nsg13_lv_nmos[vdss])*1e3
+let hr_m2_mv = (@n.xl.xs2.xm2.nsg13_lv_nmos[vds] - @n.xl.xs2.xm2.nsg13_lv_nmos[vdss])*1e3
+let hr_mc2_mv = (@n.xl.xs2.xmc2.nsg13_lv_nmos[vds] - @n.xl.xs2.xmc2.nsg13_lv_nmos[vdss])*1e3
+let hr_mr2_mv = (@n.xl.xs2.xmr2.nsg13_lv_nmos[vds] - @n.xl.xs2.xmr2.nsg13_lv_nmos[vdss])*1e3
+let hr_mrc2_mv = (@n.xl.xs2.xmrc2.nsg13_lv_nmos[vds] - @n.xl.xs2.xmrc2.nsg13_lv_nmos[vdss])*1e3
+let hv = vector(8)
+let hv[0] = hr_m1_mv
+let hv[1] = hr_mc_mv
+let hv[2] = hr_mr1_mv
+let hv[3] = hr_mrc_mv
+let hv[4] = hr_m2_mv
+let hv[5] = hr_mc2_mv
+let hv[6] = hr_mr2_mv
+let hv[7] = hr_mrc2_mv
+let headroom_mv = minimum(hv)
+echo "hr_m1_mv = $&hr_m1_mv"
+echo "hr_mc_mv = $&hr_mc_mv"
+echo "hr_mr1_mv = $&hr_mr1_mv"
+echo "hr_mrc_mv = $&hr_mrc_mv"
+echo "hr_m2_mv = $&hr_m2_mv"
+echo "hr_mc2_mv = $&hr_mc2_mv"
+echo "hr_mr2_mv = $&hr_mr2_mv"
+echo "hr_mrc2_mv = $&hr_mrc2_mv"
+echo "headroom_mv = $&headroom_mv"
 let vb1_v = v(ib_lna1)
 let vb2_v = v(ib_lna2)
 let vx1_v = v(xl.xs1.x)
 let vx2_v = v(xl.xs2.x2)
-echo "i_m1_ma = $&i_m1_ma"
-echo "i_m2_ma = $&i_m2_ma"
-echo "vov2_v = $&vov2_v"
-echo "vov2_eff_v = $&vov2_eff_v"
+let vc1_v = v(xl.xs1.vc)
+let vc2_v = v(xl.xs2.vc2)
 echo "vb1_v = $&vb1_v"
 echo "vb2_v = $&vb2_v"
 echo "vx1_v = $&vx1_v"
 echo "vx2_v = $&vx2_v"
+echo "vc1_v = $&vc1_v"
+echo "vc2_v = $&vc2_v"
 
 * gains, 2 to 6 GHz on a 10 MHz grid
 ac lin 401 2e9 6e9
@@ -108,10 +167,12 @@ while k < n-1
   end
   let k = k + 1
 end
+let glna_detune_db = best - glna_db
 echo "g1_db = $&g1_db"
 echo "glna_db = $&glna_db"
 echo "peak_ghz = $&peak_ghz"
 echo "n_peaks = $&n_peaks"
+echo "glna_detune_db = $&glna_detune_db"
 echo "s11_ac_db = $&s11m_db"
 
 * d1: impedance, its real part at 3.5 GHz and the loaded Q from the -3 dB width of |Z|
@@ -126,6 +187,7 @@ while fr[k] < 3.5e9
   let k = k + 1
 end
 let r_d1_ohm = zr[k]
+let d1_detune_db = db(maximum(zm)) - db(zm[k])
 let zh = maximum(zm)/sqrt(2)
 let k = 0
 while zm[k] < zh
@@ -141,6 +203,7 @@ let fd1_ghz = sqrt(flo*fhi)/1e9
 echo "r_d1_ohm = $&r_d1_ohm"
 echo "q_d1 = $&q_d1"
 echo "fd1_ghz = $&fd1_ghz"
+echo "d1_detune_db = $&d1_detune_db"
 
 * gp-gn: the same for the balun secondary
 alter @id1[acmag] = 0
@@ -155,6 +218,7 @@ while fr[k] < 3.5e9
   let k = k + 1
 end
 let r_sec_ohm = zr[k]
+let sec_detune_db = db(maximum(zm)) - db(zm[k])
 let zh = maximum(zm)/sqrt(2)
 let k = 0
 while zm[k] < zh
@@ -170,6 +234,7 @@ let fsec_ghz = sqrt(flo*fhi)/1e9
 echo "r_sec_ohm = $&r_sec_ohm"
 echo "q_sec = $&q_sec"
 echo "fsec_ghz = $&fsec_ghz"
+echo "sec_detune_db = $&sec_detune_db"
 
 * stability: Z parameters with the source resistor lifted, port 2 = gp-gn
 alter rs 1e12

@@ -10,7 +10,7 @@
 
 .subckt kahsep rf_in lo_p lo_n if_p if_n en vdd vss
 Xref en ib_lna1 ib_lna2 ib_gm ib_quad vdd vss ref_cgm
-Xlna rf_in gp gn vb_gm ib_lna1 ib_lna2 vdd vss lna
+Xlna rf_in gp gn vb_gm ib_lna1 ib_lna2 en vdd vss lna
 Xmix gp gn vb_gm lo_p lo_n if_p if_n ib_gm ib_quad vdd vss mixer
 * rf_in: pad side to the input cap, about 150 um
 XCw_rf rf_in vss cparasitic C=15f
