@@ -16,7 +16,7 @@
 *   input capacitance; Lg + Ls resonate it at 3.5 GHz with the 3.75 pF DC block in series; Ls
 *   sets Re(Zin) = gm Ls / Cgs = 50 ohm with the 15 pF of CS1 in series (it takes 0.04 nH off
 *   Ls at 3.5 GHz). S11 -16.6 dB. Lg's loss (7.9 ohm) is the largest single noise source.
-* - d1: Ld1 2.2 nH (wL 48 ohm, coil parallel loss 484 ohm) with RD1 in lna_cs1: 96 ohm at d1,
+* - d1: Ld1 2.2 nH (wL 48 ohm, coil parallel loss 484 ohm) with RD1 in lna_cs1: 95 ohm at d1,
 *   loaded Q 1.9. The low loaded Q keeps the coil's fixed loss at a fifth of the node's
 *   conductance, so that R(d1) follows RD1 and R_ref over the res corners, and makes the
 *   cap_cmim corner cost under 0.1 dB (review C3, R4); the cascode drain (0.49 pF, no cap
@@ -28,7 +28,7 @@
 *   referred to d1 goes as 1/(Gm2^2 k^2 Q w0 Lp): a large primary keeps RB and the winding quiet
 *   at the low loaded Q that the cap corner asks, and holds stage 1's share of the noise over 0.8.
 *   RB 16.7 ohm, 12.9 ohm at gp-gn with the coil and the gm pair; loaded Q at gp-gn 2.0; the LNA
-*   gives 16.7 dB, from d1 to gp-gn about -2 dB, so that the mixer's gm pair keeps its
+*   gives 16.6 dB, from d1 to gp-gn about -2 dB, so that the mixer's gm pair keeps its
 *   compression margin.
 * - Tuning: d1 and gp-gn are centred near 3.52 GHz; the cap corners (+-10%) move each by 1.3 to
 *   1.6% and cost under 0.2 dB at 3.5 GHz at every corner (lna_ac: d1_detune_db,

@@ -164,10 +164,10 @@ C {lab_pin.sym} 1720 370 0 0 {name=l108 lab=d1}
 C {lab_pin.sym} 1720 430 0 0 {name=l109 lab=x}
 C {lab_pin.sym} 1720 400 0 0 {name=l110 lab=vss}
 T {MC: cascode, 200 units of 4 um at half the unit density: its Vgs is 0.59 V at slow, so that vc under the 0.9 V rail still gives x the Vdsat of M1 plus 50 mV} 1640 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2300 400 0 0 {name=RD1 w=3.797e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2300 400 0 0 {name=RD1 w=3.869e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2300 370 0 0 {name=l111 lab=vdd}
 C {lab_pin.sym} 2300 430 0 0 {name=l112 lab=d1}
-T {RD1: one 2.0 um segment, 155 ohm (the head share of R_ref, review C3): 96 ohm at d1 with Ld1, the cascode and stage 2; RD1 is 60% of the node conductance, the coil 20%} 2240 450 0 0 0.2 0.2 {}
+T {RD1: one 2.0 um segment, 153 ohm (the head share of R_ref, review C3): 95 ohm at d1 with Ld1, the cascode and stage 2; RD1 is 60% of the node conductance, the coil 20%} 2240 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2900 400 0 0 {name=CD1 model=cap_cmim w=10.85e-6 l=10.85e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2900 370 0 0 {name=l113 lab=vdd}
 C {lab_pin.sym} 2900 430 0 0 {name=l114 lab=d1}
