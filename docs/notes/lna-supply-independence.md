@@ -29,3 +29,13 @@ saturation at tt and below it at ff, 1.3 V; the replica loop still holds the cur
 M1 4.99 / 5.09 / 5.13 mA at tt, 3.89 / 3.95 / 3.97 mA at slow, 6.32 / 6.48 / 6.55 mA at fast; M2
 2.48 / 2.52 / 2.54, 1.93 / 1.96 / 1.97, 3.15 / 3.21 / 3.23 mA. Every stage moves -2.5% to +1.1%
 from its 1.2 V value, the reference's own movement included.
+
+**Superseded clamp.** The clamp fed from vdd (RA and two diodes in each stage) is gone: it left
+the replica cascodes under their Vdsat at fast and drew 10.6 uA with en low (reviews C6, C10).
+Each cascode gate now comes from a mirror of the unit current into a diode at the cascode's
+density and a resistor, x = I RK (note "LNA: room for the replica cascodes, and the cascode-gate
+bias"); the replica still shares the cascode gate with its stage. Stage currents over vdd 0.9 to
+1.3 V, largest move from 1.2 V (supply bench, signoff sim, the reference's own movement
+included): M1 2.17 / 2.21 / 2.04% and M2 2.41 / 2.56 / 2.20% at tt / slow / fast. The supply
+bench reads M1 and M2 by their first instances (M1 and M2 are now 25 instances each), so its
+i_m1_ma and i_m2_ma are a 25th of each stage's current; its percentages are unchanged by that.
