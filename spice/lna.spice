@@ -30,15 +30,15 @@
 *   RB 16.7 ohm, 12.9 ohm at gp-gn with the coil and the gm pair; loaded Q at gp-gn 2.0; the LNA
 *   gives 16.6 dB, from d1 to gp-gn about -2 dB, so that the mixer's gm pair keeps its
 *   compression margin.
-* - Tuning: d1 and gp-gn are centred near 3.52 GHz; the cap corners (+-10%) move each by 1.3 to
-*   1.6% and cost under 0.2 dB at 3.5 GHz at every corner (lna_ac: d1_detune_db,
-*   sec_detune_db); the input network (loaded Q under 1) barely moves.
-* - Warnings: at the fast process the kit's rppd model prints "V(i1,c) voltage is greater than
-*   specified by vmax" for RS1, RD1, RL, RMS, RMN, RG (and, for the noise bench, more of them).
-*   The model's vmax is its default, 9.9e9 V (the kit's rppd sets none): the warnings come from
-*   the first iterates of the direct Newton solve of the operating point, before it converges;
-*   with that step skipped (.option noopiter, straight to gmin stepping) none is printed and
-*   every figure is the same (note "LNA: rppd vmax warnings at the fast corner").
+* - Tuning: d1 and gp-gn are centred near 3.52 GHz; the cap corners (+-10%) move each by 1.0 to
+*   1.5% and cost at most 0.15 dB (d1) and 0.08 dB (balun) at 3.5 GHz over the box (lna_ac:
+*   d1_detune_db, sec_detune_db); the input network (loaded Q under 1) barely moves.
+* - Warnings: the kit's rppd model may print "V(i1,c) voltage is greater than specified by vmax"
+*   for resistors of this level and its cells (at the fast corner in most runs). Its vmax is the
+*   model's default, 9.9e9 V (the kit's rppd sets none): the voltages are those of the first
+*   iterates of the direct Newton solve of the operating point, not of the circuit; with that
+*   step skipped (.option noopiter) none is printed and the figures are the same (note "LNA:
+*   rppd vmax warnings at the fast corner").
 
 .subckt lna rf_in gp gn vb_gm ib1 ib2 en vdd vss
 * stage 1: input DC block, M1 with its DC degeneration, cascode, replica, RD1 and CD1

@@ -171,7 +171,7 @@ T {RD1: one 2.0 um segment, 153 ohm (the head share of R_ref, review C3): 95 ohm
 C {sg13g2_pr/cap_cmim.sym} 2900 400 0 0 {name=CD1 model=cap_cmim w=10.85e-6 l=10.85e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2900 370 0 0 {name=l113 lab=vdd}
 C {lab_pin.sym} 2900 430 0 0 {name=l114 lab=d1}
-T {CD1: 0.18 pF; with the cascode drain (0.49 pF) and stage 2 it tunes Ld1, 2.2 nH, to 3.52 GHz: loaded Q 1.9, the cap corner moves d1 by 1.3%} 2840 450 0 0 0.2 0.2 {}
+T {CD1: 0.18 pF; with the cascode drain (0.49 pF) and stage 2 it tunes Ld1, 2.2 nH, to 3.52 GHz: loaded Q 1.9, the cap corner moves d1 by 1.0 to 1.3%} 2840 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MR1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 800 0 0 {name=l115 lab=b}
 C {lab_pin.sym} 20 770 0 0 {name=l116 lab=xr}

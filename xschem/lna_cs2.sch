@@ -23,7 +23,7 @@ C {lab_pin.sym} 480 0 0 0 {name=l3 lab=g2}
 C {lab_pin.sym} 520 -30 0 0 {name=l4 lab=x2}
 C {lab_pin.sym} 520 30 0 0 {name=l5 lab=s2}
 C {lab_pin.sym} 520 0 0 0 {name=l6 lab=vss}
-T {M2, M2_2 to M2_25: 50 RF units as 25 instances of 2 fingers (4 um, L 0.13 um), 2.5 mA at tt; the unit density fixes Vgs - Vth near 0.12 V (note "LNA: M2 overdrive at slow")} 440 50 0 0 0.2 0.2 {}
+T {M2, M2_2 to M2_25: 50 RF units as 25 instances of 2 fingers (4 um, L 0.13 um), 2.5 mA at tt; the unit density fixes Vgs - Vth near 0.12 V (note LNA: M2 overdrive at slow, three attempts)} 440 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 650 0 0 0 {name=M2_2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 630 0 0 0 {name=l7 lab=g2}
 C {lab_pin.sym} 670 -30 0 0 {name=l8 lab=x2}

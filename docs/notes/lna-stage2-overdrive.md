@@ -1,4 +1,4 @@
-# LNA: M2's overdrive at slow (a standing miss, three attempts)
+# LNA: M2 overdrive at slow, three attempts (a standing miss)
 
 **What is unmet.** The architecture asks stage 2 for at least 0.2 V of overdrive at slow
 (row lna_stage2_overdrive). M2 is 50 RF units at 2.5 mA, the density of every gm device
