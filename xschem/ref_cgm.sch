@@ -182,3 +182,15 @@ C {lab_pin.sym} 800 1730 0 1 {name=l108 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1000 1700 0 0 {name=C12 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1000 1670 0 1 {name=l109 lab=ib_quad}
 C {lab_pin.sym} 1000 1730 0 1 {name=l110 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -450 0 0 {name=M7B l=2u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -420 0 1 {name=l201 lab=ib_gm}
+C {lab_pin.sym} 1620 -480 0 1 {name=l202 lab=vdd}
+C {lab_pin.sym} 1580 -450 0 0 {name=l203 lab=g}
+C {lab_pin.sym} 1620 -450 0 1 {name=l204 lab=vdd}
+T {M7B: local stand-in for ib_gm = 2 Iu (a repeat of M7), until the reference's new outputs land} 1540 -405 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -450 0 0 {name=M8B l=2u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 -420 0 1 {name=l205 lab=ib_quad}
+C {lab_pin.sym} 2320 -480 0 1 {name=l206 lab=vdd}
+C {lab_pin.sym} 2280 -450 0 0 {name=l207 lab=g}
+C {lab_pin.sym} 2320 -450 0 1 {name=l208 lab=vdd}
+T {M8B: local stand-in for ib_quad = 2 Iu (a repeat of M8), until the reference's new outputs land} 2240 -405 0 0 0.2 0.2 {}
