@@ -7,21 +7,21 @@
 *
 * Needs spice/coils.spice (xfmr_ct), included by the deck before this file, and the cell
 * mixer_core. The coil is the lumped model of spice/coils.spice (Q 10 at 3.5 GHz, whole-winding
-* k 0.7); the tuning capacitors (CP across dp-dn, CS across sp-sn, 0.3 pF cap_cmim each) and every
-* resistor are the kit's, inside mixer_core.
+* k 0.7); the tuning capacitors (CP across dp-dn, CS across sp-sn) and every resistor are the
+* kit's, inside mixer_core.
 *
-* Why these values (tt, 1.2 V, 27 C):
-* - T2 is a current transformer: the gm pair drives the primary as a current source (output
-*   resistance about 3 kohm differential) and the quad's sources load the secondary with about
-*   150 ohm differential (1/gm of the on switches). Primary 5 nH, secondary 2 nH: a 1.6:1
-*   step-down that returns the coils' loss as current gain. With the quad held in one LO state,
-*   7.6 mS from gp-gn to the differential quad drain current at 3.5 GHz, against gm/2 = 7.4 mS
-*   for a lossless 1:1 transfer.
-* - Tuned as one coupled network (review R4): CP and CS (0.3 pF each, with the device and wire
-*   capacitance) give a single peak at 3.49 GHz from 2 to 6 GHz, -3 dB from 3.04 to 4.04 GHz
-*   (loaded Q about 3.5); the cap_cmim corners (+-10%) move it to 3.34 / 3.66 GHz and cost
-*   0.6 / 0.25 dB at 3.5 GHz. Two tanks tuned apart would split into two modes with a dip at
-*   3.5 GHz.
+* Why these values (figures from the schematic: the mixer bench, benches/mixer.sp, in scratch
+* copies at tt 1.2 V 27 C, slow and fast; Kahsep note "Mixer: T2's tuning against the cap
+* corner"):
+* - T2 is tuned as one coupled network (review R4): primary 9 nH, secondary 3 nH, with 0.18 pF
+*   across the primary and 0.054 pF across the secondary; the rest of each node's capacitance is
+*   the devices' and the wires'. One peak of the secondary's gain at 3.53 GHz from 2 to 6 GHz at
+*   tt (the quad at its LO-off bias). Little cap_cmim in the tuning keeps the cap_cmim corner's
+*   shift small: the gain at 3.5 GHz stays 0.21 dB (slow) and 0.28 dB (fast) under its own peak,
+*   where the first cut's 5 nH : 2 nH with 0.3 pF on each side lost 0.29 and 0.47 dB
+*   (review C3: at most 0.3 dB a tuned node).
+* - The larger primary also raises the secondary's voltage for the same pair current (1.2 dB at
+*   3.5 GHz), so the IF loads are smaller for the same gain (125 ohm instead of 155).
 * - The secondary centre tap is the quad tail (port tail of mixer_core): a virtual RF ground,
 *   bypassed by CT, carrying the 2.0 mA DC of the tail sink MT.
 * Dots at dp and sp; the sign of the IF is immaterial to the conversion gain.
@@ -29,5 +29,5 @@
 .subckt mixer gp gn vb_gm lo_p lo_n if_p if_n ib_gm ib_quad vdd vss
 Xcore gp gn vb_gm dp dn sp sn tail lo_p lo_n if_p if_n ib_gm ib_quad vdd vss mixer_core
 * T2: primary dp-dn, centre tap vdd (the gm pair's drain feed); secondary sp-sn, centre tap tail
-Xt2 dp dn vdd sp sn tail xfmr_ct lp=5n ls=2n
+Xt2 dp dn vdd sp sn tail xfmr_ct lp=9n ls=3n
 .ends mixer

@@ -20,221 +20,364 @@ C {ipin.sym} -900 -220 0 0 {name=p13 lab=ib_gm}
 C {ipin.sym} -900 -180 0 0 {name=p14 lab=ib_quad}
 C {iopin.sym} -900 -140 0 0 {name=p15 lab=vdd}
 C {iopin.sym} -900 -100 0 0 {name=p16 lab=vss}
-T {mixer_core: gm pair, switching quad, tail sinks, their replicas, LO feeds and IF loads of the
-transformer-isolated double-balanced mixer (T2, a coupled coil, is outside: spice/mixer.spice).
-Tail unit = sg13_lv_nmos W 16 um (4 fingers of 4 um), L 1 um, 50 uA: both sinks and both sink replicas.
-Long L for output resistance, wide W for weak inversion: it saturates at about 0.12 V, the Vds that
-headroom leaves: vb_gm 0.73 V and ib_quad 0.44 V at ss, 0.9 V, -40 C (mirror outputs below 0.75 V).
-One tail-unit replica, MTR, sets both sinks' gates: MT's directly on the ib_quad node, MGS's
-through RGF onto CGF (gsink): a held copy, so that the tail's swings on MT do not move the gm current.} -900 -900 0 0 0.2 0.2 {}
-T {gm pair, its sink, and the ib_gm replica (vb_gm, which is also the quad gate DC)} -900 -120 0 0 0.2 0.2 {}
+T {mixer_core: gm pair on its sink MGS, switching quad on its tail sink MT at T2's secondary centre tap, the two sink
+lines with their replica stacks, the vb_gm and quad-gate level, LO feeds, IF loads and T2's tuning (T2 itself is in spice/mixer.spice).
+Sink unit: sg13_lv_nmos W 100 um (25 fingers of 4 um), L 1 um at the unit current Iu (50 uA at tt): 0.5 uA/um, weak inversion, so that
+its Vdsat is near the 4 kT/q floor (0.09 V at -40 C, 0.15 V at 105 C). Quad-line unit: W 24 um, L 1 um at Iu (four times the density).
+Each replica sits at its own sink's Vds: the gm replica MGR under three pair units MCG whose gate is vb_gm, so its drain cr follows
+the pair's common source cs at every corner and supply; the quad replica MTQ under MQC, a quad switch at its LO-off density.
+Figures in these comments are from the schematic, scratch operating-point runs of mixer_core with ref_cgm (Kahsep notes
+'Mixer: the gm sink under the 0.75 V limit' and 'Mixer: bias lines and replica stacks').} -900 -1000 0 0 0.2 0.2 {}
+T {gm pair, its sink MGS, the gm line gl and its replica stack (fed by ib_gm = 2 Iu)} -900 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MG1 l=0.13u w=100u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=gp}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=dp}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=cs}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {MG1, gm pair p side: 25 RF units (4 um fingers, L 0.13 um)
-at 1.25 mA = 25 x 50 uA, the reference unit density (R8)} -60 50 0 0 0.2 0.2 {}
+T {MG1: 25 RF units (4 um, L 0.13 um), 1.25 mA at the reference unit's density (R8)} -60 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MG2 l=0.13u w=100u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 0 0 0 {name=l5 lab=gn}
 C {lab_pin.sym} 820 -30 0 0 {name=l6 lab=dn}
 C {lab_pin.sym} 820 30 0 0 {name=l7 lab=cs}
 C {lab_pin.sym} 820 0 0 0 {name=l8 lab=vss}
-T {MG2, n side: as MG1; one matched pair, ABBA in layout} 740 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MGS l=1u w=912u ng=228 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 0 0 0 {name=l9 lab=gsink}
+T {MG2: as MG1; one matched pair, ABBA in layout} 740 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MGS l=1u w=5100u ng=1275 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 0 0 0 {name=l9 lab=gsh}
 C {lab_pin.sym} 1620 -30 0 0 {name=l10 lab=cs}
 C {lab_pin.sym} 1620 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 1620 0 0 0 {name=l12 lab=vss}
-T {MGS, gm sink: 57 tail units; gate gsink, the ib_quad level held by RGF, CGF (no DC
-in RGF: the same gate voltage as MT and MTR). At Vds = cs (0.11 V) a tail unit carries
-0.88 of what the replica MTR does at 0.23 V (same device, same gate: the ratio holds
-within 3% over corners): 2.5 mA.
-Supply independence (R3): the pair current is the sink current; vdd moves
-only the pair Vgs, so cs, by about 13 mV from 0.9 to 1.3 V} 1540 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MGU l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2380 0 0 0 {name=l13 lab=ib_gm}
-C {lab_pin.sym} 2420 -30 0 0 {name=l14 lab=ib_gm}
-C {lab_pin.sym} 2420 30 0 0 {name=l15 lab=cr}
+T {MGS: 51 sink units, 2.5 mA; Vds = cs = vb_gm - Vgs(pair); gate held by RGF} 1540 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MGR0 l=1u w=100u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2380 0 0 0 {name=l13 lab=gl}
+C {lab_pin.sym} 2420 -30 0 0 {name=l14 lab=cr}
+C {lab_pin.sym} 2420 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 2420 0 0 0 {name=l16 lab=vss}
-T {MGU, gm replica: one RF unit at ib_gm = 50 uA, diode: vb_gm = Vgs(unit) + 50 uA * RGS.
-The pair, at the same density, then sits with cs = 50 uA * RGS + 30 mV (its
-drains at vdd lower its Vgs by that much): the sink Vds, set by a resistor and
-the same device, independent of vdd} 2340 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3200 0 0 0 {name=RGS w=0.5e-6 l=3.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3200 -30 0 0 {name=l17 lab=cr}
-C {lab_pin.sym} 3200 30 0 0 {name=l18 lab=vss}
-T {RGS: 1.8 k, 0.09 V: the sink Vds (cs) over its saturation,
-and vb_gm at 0.73 V at ss, 0.9 V, -40 C (mirror headroom)} 3140 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4000 0 0 0 {name=RGI w=0.5e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4000 -30 0 0 {name=l19 lab=ib_gm}
-C {lab_pin.sym} 4000 30 0 0 {name=l20 lab=vb_gm}
-T {RGI: 2 k feed of vb_gm (no DC current: the balun centre tap);
-with CGB an 80 MHz low pass: RF stays off the replica} 3940 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4800 0 0 0 {name=CGB model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4800 -30 0 0 {name=l21 lab=vb_gm}
-C {lab_pin.sym} 4800 30 0 0 {name=l22 lab=vss}
-T {CGB: 1 pF, vb_gm bypass} 4740 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5600 0 0 0 {name=RGF w=0.5e-6 l=78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5600 -30 0 0 {name=l99 lab=ib_quad}
-C {lab_pin.sym} 5600 30 0 0 {name=l100 lab=gsink}
-T {RGF: 36 k (rppd 0.5 um x 78 um), the gm sink's gate feed from the tail
-bias line. No DC current: gate leakage leaves the gm current 0.02% low at tt,
-0.08% at fast. With CGF and MGS's gate, 17 pF in all, a 0.6 us hold. The
-tail's swings kick the ib_quad node through MT's gate-drain capacitance,
-and it relaxes in 9 ns (1.7 k on 5.5 pF): gsink sees such a kick divided by
-about 65 (0.6 us / 9 ns). Start-up: gm current within 1% 3.9 us after en rises} 5540 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 6400 0 0 0 {name=CGF model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 6400 -30 0 0 {name=l101 lab=gsink}
-C {lab_pin.sym} 6400 30 0 0 {name=l102 lab=vss}
-T {CGF: 9.6 pF gsink bypass (80 um x 80 um). A step of cs (up to 16 mV when
-a large RF level rectifies in the pair) moves gsink through MGS's
-gate-drain capacitance by about 1/13 of the step; held for 0.6 us,
-the kick on the way up and the kick on the way back cancel: 10 to
-20 ns after a -15 dBm burst the gm current is within 0.6%} 6340 50 0 0 0.2 0.2 {}
-T {switching quad, its tail sink, and the tail bias line ib_quad (gates of MT and MTR; MGS through RGF)} -900 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 420 0 0 {name=MQ1 l=0.13u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 420 0 0 {name=l23 lab=gq_p}
-C {lab_pin.sym} 20 390 0 0 {name=l24 lab=if_p}
-C {lab_pin.sym} 20 450 0 0 {name=l25 lab=sp}
-C {lab_pin.sym} 20 420 0 0 {name=l26 lab=vss}
-T {MQ1..MQ4, quad:
-4 switches W 80 um (20 fingers of 4 um), L 0.13 um: minimum L, the fastest edge;
-W: 0.5 mA each with the LO off, half the unit density, so the gates sit 0.03 V
-over tail + Vth (0.48 V Vgs); the +-0.21 V of LO on the gates commutates fully
-even at ss, and the tail rests 40 mV higher than with 40 um (sink saturated,
-quad current within -5/+7% over LO off to +3 dBm). Cgg 18 fF each} -60 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 420 0 0 {name=MQ2 l=0.13u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 420 0 0 {name=l27 lab=gq_n}
-C {lab_pin.sym} 820 390 0 0 {name=l28 lab=if_n}
-C {lab_pin.sym} 820 450 0 0 {name=l29 lab=sp}
-C {lab_pin.sym} 820 420 0 0 {name=l30 lab=vss}
-T {MQ2 (sources at sp)} 740 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 420 0 0 {name=MQ3 l=0.13u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 420 0 0 {name=l31 lab=gq_p}
-C {lab_pin.sym} 1620 390 0 0 {name=l32 lab=if_n}
-C {lab_pin.sym} 1620 450 0 0 {name=l33 lab=sn}
-C {lab_pin.sym} 1620 420 0 0 {name=l34 lab=vss}
-T {MQ3 (sources at sn)} 1540 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 420 0 0 {name=MQ4 l=0.13u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2380 420 0 0 {name=l35 lab=gq_n}
-C {lab_pin.sym} 2420 390 0 0 {name=l36 lab=if_p}
-C {lab_pin.sym} 2420 450 0 0 {name=l37 lab=sn}
-C {lab_pin.sym} 2420 420 0 0 {name=l38 lab=vss}
-T {MQ4; cross-quad in layout} 2340 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 420 0 0 {name=MT l=1u w=640u ng=160 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3180 420 0 0 {name=l39 lab=ib_quad}
-C {lab_pin.sym} 3220 390 0 0 {name=l40 lab=tail}
-C {lab_pin.sym} 3220 450 0 0 {name=l41 lab=vss}
-C {lab_pin.sym} 3220 420 0 0 {name=l42 lab=vss}
-T {MT, quad tail sink (R1): 40 tail units = 2.0 mA at T2 secondary centre tap;
-the quad current is this, whatever the LO. Gate on the tail bias line} 3140 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 420 0 0 {name=MTR l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3980 420 0 0 {name=l43 lab=ib_quad}
-C {lab_pin.sym} 4020 390 0 0 {name=l44 lab=vtd}
-C {lab_pin.sym} 4020 450 0 0 {name=l45 lab=vss}
-C {lab_pin.sym} 4020 420 0 0 {name=l46 lab=vss}
-T {MTR, tail replica: one tail unit at ib_quad = 50 uA;
-gate = ib_quad node (about 0.38 V: ample mirror headroom)} 3940 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4800 420 0 0 {name=RQ2 w=0.5e-6 l=5.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4800 390 0 0 {name=l47 lab=ib_quad}
-C {lab_pin.sym} 4800 450 0 0 {name=l48 lab=vtd}
-T {RQ2: 2.9 k, MTR drain 0.14 V below its gate, at 0.23 V: the tail moves from
-0.15 V (LO off) to 0.33 V (+3 dBm); the replica Vds centres that spread} 4740 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 5600 420 0 0 {name=CQB model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 5600 390 0 0 {name=l49 lab=ib_gm}
-C {lab_pin.sym} 5600 450 0 0 {name=l50 lab=vss}
-T {CQB: 2 pF on the ib_gm node, the quad gate DC: takes the charge
-that the LO pumps through RLO1, RLO2 off the replica} 5540 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 6400 420 0 0 {name=CT model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 6400 390 0 0 {name=l51 lab=tail}
-C {lab_pin.sym} 6400 450 0 0 {name=l52 lab=vss}
-T {CT: 1.9 pF, RF ground at the secondary
-centre tap (12 ohm at 6.4 GHz)} 6340 470 0 0 0.2 0.2 {}
-T {LO feeds, IF loads, T2 tuning} -900 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 840 0 0 {name=RLO1 w=0.5e-6 l=5.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 810 0 0 {name=l53 lab=ib_gm}
-C {lab_pin.sym} 0 870 0 0 {name=l54 lab=gq_p}
-T {RLO1, RLO2: 3 k LO feeds from the ib_gm node: the gm replica MGU biases
-the quad gates too, so the quad (half the unit density with the LO off) puts
-the tail 40 mV over cs; with CLO a 150 MHz high pass, gate DC back in 1 ns} -60 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 840 0 0 {name=RLO2 w=0.5e-6 l=5.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 810 0 0 {name=l55 lab=ib_gm}
-C {lab_pin.sym} 400 870 0 0 {name=l56 lab=gq_n}
-T {RLO2} 340 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 840 0 0 {name=CLO1 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 810 0 0 {name=l57 lab=lo_p}
-C {lab_pin.sym} 800 870 0 0 {name=l58 lab=gq_p}
-T {CLO1, CLO2: 0.3 pF LO coupling, 5x the gate node
-(two switch gates and wire): +-0.21 V on the gates at 0 dBm} 740 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 840 0 0 {name=CLO2 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 810 0 0 {name=l59 lab=lo_n}
-C {lab_pin.sym} 1200 870 0 0 {name=l60 lab=gq_n}
-T {CLO2} 1140 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 840 0 0 {name=RL1 w=8e-6 l=4.11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 810 0 0 {name=l61 lab=vdd}
-C {lab_pin.sym} 1600 870 0 0 {name=l62 lab=if_p}
-T {RL1, RL2: 142 ohm IF loads, 8 um wide (0.13 mA/um): CG 3.3 dB with
-the 2 k next stage; I*RL about 0.15 V, IF common mode vdd - 0.15 V} 1540 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 840 0 0 {name=RL2 w=8e-6 l=4.11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2000 810 0 0 {name=l63 lab=vdd}
-C {lab_pin.sym} 2000 870 0 0 {name=l64 lab=if_n}
-T {RL2} 1940 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 840 0 0 {name=CP model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2800 810 0 0 {name=l65 lab=dp}
-C {lab_pin.sym} 2800 870 0 0 {name=l66 lab=dn}
-T {CP, CS: 0.3 pF across T2 primary and secondary (5 nH, 2 nH):
-one coupled network, a single peak at 3.5 GHz (R4)} 2740 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3600 840 0 0 {name=CS model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3600 810 0 0 {name=l67 lab=sp}
-C {lab_pin.sym} 3600 870 0 0 {name=l68 lab=sn}
-T {CS} 3540 890 0 0 0.2 0.2 {}
-T {estimated wire loads (cap_cpara), about 0.1 fF/um of route} -900 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1260 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 1230 0 0 {name=l69 lab=gp}
-C {lab_pin.sym} 0 1290 0 0 {name=l70 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 160 1260 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 160 1230 0 0 {name=l71 lab=gn}
-C {lab_pin.sym} 160 1290 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 320 1260 0 0 {name=CW3 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 320 1230 0 0 {name=l73 lab=dp}
-C {lab_pin.sym} 320 1290 0 0 {name=l74 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 480 1260 0 0 {name=CW4 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 480 1230 0 0 {name=l75 lab=dn}
-C {lab_pin.sym} 480 1290 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 640 1260 0 0 {name=CW5 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 640 1230 0 0 {name=l77 lab=sp}
-C {lab_pin.sym} 640 1290 0 0 {name=l78 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 1260 0 0 {name=CW6 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 800 1230 0 0 {name=l79 lab=sn}
-C {lab_pin.sym} 800 1290 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 960 1260 0 0 {name=CW7 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 960 1230 0 0 {name=l81 lab=tail}
-C {lab_pin.sym} 960 1290 0 0 {name=l82 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1120 1260 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1120 1230 0 0 {name=l83 lab=cs}
-C {lab_pin.sym} 1120 1290 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1280 1260 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1280 1230 0 0 {name=l85 lab=gq_p}
-C {lab_pin.sym} 1280 1290 0 0 {name=l86 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1440 1260 0 0 {name=CW10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1440 1230 0 0 {name=l87 lab=gq_n}
-C {lab_pin.sym} 1440 1290 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 1260 0 0 {name=CW11 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1600 1230 0 0 {name=l89 lab=lo_p}
-C {lab_pin.sym} 1600 1290 0 0 {name=l90 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1760 1260 0 0 {name=CW12 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1760 1230 0 0 {name=l91 lab=lo_n}
-C {lab_pin.sym} 1760 1290 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1920 1260 0 0 {name=CW13 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1920 1230 0 0 {name=l93 lab=if_p}
-C {lab_pin.sym} 1920 1290 0 0 {name=l94 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2080 1260 0 0 {name=CW14 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2080 1230 0 0 {name=l95 lab=if_n}
-C {lab_pin.sym} 2080 1290 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2240 1260 0 0 {name=CW15 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2240 1230 0 0 {name=l97 lab=vb_gm}
-C {lab_pin.sym} 2240 1290 0 0 {name=l98 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2400 1260 0 0 {name=CW16 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2400 1230 0 0 {name=l103 lab=gsink}
-C {lab_pin.sym} 2400 1290 0 0 {name=l104 lab=vss}
+T {MGR0, MGR1: gm replica, 2 sink units carrying ib_gm less DG's share;
+drain cr at the pair's cs within 20 mV (MCG), so MGS = 25.5 x MGR} 2340 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 0 {name=MGR1 l=1u w=100u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3180 0 0 0 {name=l17 lab=gl}
+C {lab_pin.sym} 3220 -30 0 0 {name=l18 lab=cr}
+C {lab_pin.sym} 3220 30 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} 3220 0 0 0 {name=l20 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 0 0 0 {name=MCG0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3980 0 0 0 {name=l21 lab=vb_gm}
+C {lab_pin.sym} 4020 -30 0 0 {name=l22 lab=ib_gm}
+C {lab_pin.sym} 4020 30 0 0 {name=l23 lab=cr}
+C {lab_pin.sym} 4020 0 0 0 {name=l24 lab=vss}
+T {MCG0..2: three pair units under vb_gm: cr = vb_gm - Vgs, the pair's own level shift;
+three, not two, for the pair's lower Vgs at its higher Vds (drain-induced barrier lowering)} 3940 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 0 0 0 {name=MCG1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4780 0 0 0 {name=l25 lab=vb_gm}
+C {lab_pin.sym} 4820 -30 0 0 {name=l26 lab=ib_gm}
+C {lab_pin.sym} 4820 30 0 0 {name=l27 lab=cr}
+C {lab_pin.sym} 4820 0 0 0 {name=l28 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 0 0 0 {name=MCG2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5580 0 0 0 {name=l29 lab=vb_gm}
+C {lab_pin.sym} 5620 -30 0 0 {name=l30 lab=ib_gm}
+C {lab_pin.sym} 5620 30 0 0 {name=l31 lab=cr}
+C {lab_pin.sym} 5620 0 0 0 {name=l32 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6400 0 0 0 {name=DG l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6380 0 0 0 {name=l33 lab=gl}
+C {lab_pin.sym} 6420 -30 0 0 {name=l34 lab=gl}
+C {lab_pin.sym} 6420 30 0 0 {name=l35 lab=vss}
+C {lab_pin.sym} 6420 0 0 0 {name=l36 lab=vss}
+T {DG: small sink-type diode: takes R1's 2 to 3 uA and gives the gate line gl
+its DC path; a fixed small share of ib_gm} 6340 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 7200 0 0 0 {name=R1 w=0.5e-6 l=288.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7200 -30 0 0 {name=l37 lab=ib_gm}
+C {lab_pin.sym} 7200 30 0 0 {name=l38 lab=gl}
+T {R1: 150 k: lifts the stack's top (ib_gm, 0.49 to 0.64 V) above gl,
+so that MCG stays saturated at 105 C where gl is only 0.17 V} 7140 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 8000 0 0 0 {name=RGF w=0.5e-6 l=38.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 8000 -30 0 0 {name=l39 lab=gl}
+C {lab_pin.sym} 8000 30 0 0 {name=l40 lab=gsh}
+T {RGF: 20 k: MGS's gate held on its own 34 pF (0.7 us):
+the tail's and cs's steps do not reach the gm current} 7940 50 0 0 0.2 0.2 {}
+T {switching quad (repeated instances), its tail sink MT, the quad line gt and its replica stack (fed by ib_quad = 2 Iu)} -900 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 420 0 0 {name=MQ1a l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 420 0 0 {name=l41 lab=gq_p}
+C {lab_pin.sym} 20 390 0 0 {name=l42 lab=if_p}
+C {lab_pin.sym} 20 450 0 0 {name=l43 lab=sp}
+C {lab_pin.sym} 20 420 0 0 {name=l44 lab=vss}
+T {MQ1..MQ4, four instances each of W 20 um (5 fingers), L 0.13 um: 80 um a switch, half the unit density
+with the LO off; four instances average the kit's per-instance length error (the LO at the IF, review C9); cross-quad in layout} -60 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 420 0 0 {name=MQ1b l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 420 0 0 {name=l45 lab=gq_p}
+C {lab_pin.sym} 420 390 0 0 {name=l46 lab=if_p}
+C {lab_pin.sym} 420 450 0 0 {name=l47 lab=sp}
+C {lab_pin.sym} 420 420 0 0 {name=l48 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 420 0 0 {name=MQ1c l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 420 0 0 {name=l49 lab=gq_p}
+C {lab_pin.sym} 820 390 0 0 {name=l50 lab=if_p}
+C {lab_pin.sym} 820 450 0 0 {name=l51 lab=sp}
+C {lab_pin.sym} 820 420 0 0 {name=l52 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 420 0 0 {name=MQ1d l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 420 0 0 {name=l53 lab=gq_p}
+C {lab_pin.sym} 1220 390 0 0 {name=l54 lab=if_p}
+C {lab_pin.sym} 1220 450 0 0 {name=l55 lab=sp}
+C {lab_pin.sym} 1220 420 0 0 {name=l56 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 420 0 0 {name=MQ2a l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 420 0 0 {name=l57 lab=gq_n}
+C {lab_pin.sym} 1620 390 0 0 {name=l58 lab=if_n}
+C {lab_pin.sym} 1620 450 0 0 {name=l59 lab=sp}
+C {lab_pin.sym} 1620 420 0 0 {name=l60 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 420 0 0 {name=MQ2b l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 420 0 0 {name=l61 lab=gq_n}
+C {lab_pin.sym} 2020 390 0 0 {name=l62 lab=if_n}
+C {lab_pin.sym} 2020 450 0 0 {name=l63 lab=sp}
+C {lab_pin.sym} 2020 420 0 0 {name=l64 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 420 0 0 {name=MQ2c l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2380 420 0 0 {name=l65 lab=gq_n}
+C {lab_pin.sym} 2420 390 0 0 {name=l66 lab=if_n}
+C {lab_pin.sym} 2420 450 0 0 {name=l67 lab=sp}
+C {lab_pin.sym} 2420 420 0 0 {name=l68 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 420 0 0 {name=MQ2d l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2780 420 0 0 {name=l69 lab=gq_n}
+C {lab_pin.sym} 2820 390 0 0 {name=l70 lab=if_n}
+C {lab_pin.sym} 2820 450 0 0 {name=l71 lab=sp}
+C {lab_pin.sym} 2820 420 0 0 {name=l72 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 420 0 0 {name=MQ3a l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3180 420 0 0 {name=l73 lab=gq_p}
+C {lab_pin.sym} 3220 390 0 0 {name=l74 lab=if_n}
+C {lab_pin.sym} 3220 450 0 0 {name=l75 lab=sn}
+C {lab_pin.sym} 3220 420 0 0 {name=l76 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 420 0 0 {name=MQ3b l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3580 420 0 0 {name=l77 lab=gq_p}
+C {lab_pin.sym} 3620 390 0 0 {name=l78 lab=if_n}
+C {lab_pin.sym} 3620 450 0 0 {name=l79 lab=sn}
+C {lab_pin.sym} 3620 420 0 0 {name=l80 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 420 0 0 {name=MQ3c l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3980 420 0 0 {name=l81 lab=gq_p}
+C {lab_pin.sym} 4020 390 0 0 {name=l82 lab=if_n}
+C {lab_pin.sym} 4020 450 0 0 {name=l83 lab=sn}
+C {lab_pin.sym} 4020 420 0 0 {name=l84 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 420 0 0 {name=MQ3d l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4380 420 0 0 {name=l85 lab=gq_p}
+C {lab_pin.sym} 4420 390 0 0 {name=l86 lab=if_n}
+C {lab_pin.sym} 4420 450 0 0 {name=l87 lab=sn}
+C {lab_pin.sym} 4420 420 0 0 {name=l88 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 420 0 0 {name=MQ4a l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4780 420 0 0 {name=l89 lab=gq_n}
+C {lab_pin.sym} 4820 390 0 0 {name=l90 lab=if_p}
+C {lab_pin.sym} 4820 450 0 0 {name=l91 lab=sn}
+C {lab_pin.sym} 4820 420 0 0 {name=l92 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5200 420 0 0 {name=MQ4b l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5180 420 0 0 {name=l93 lab=gq_n}
+C {lab_pin.sym} 5220 390 0 0 {name=l94 lab=if_p}
+C {lab_pin.sym} 5220 450 0 0 {name=l95 lab=sn}
+C {lab_pin.sym} 5220 420 0 0 {name=l96 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 420 0 0 {name=MQ4c l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5580 420 0 0 {name=l97 lab=gq_n}
+C {lab_pin.sym} 5620 390 0 0 {name=l98 lab=if_p}
+C {lab_pin.sym} 5620 450 0 0 {name=l99 lab=sn}
+C {lab_pin.sym} 5620 420 0 0 {name=l100 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 420 0 0 {name=MQ4d l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5980 420 0 0 {name=l101 lab=gq_n}
+C {lab_pin.sym} 6020 390 0 0 {name=l102 lab=if_p}
+C {lab_pin.sym} 6020 450 0 0 {name=l103 lab=sn}
+C {lab_pin.sym} 6020 420 0 0 {name=l104 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6800 420 0 0 {name=MT l=1u w=1008u ng=252 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6780 420 0 0 {name=l105 lab=gt}
+C {lab_pin.sym} 6820 390 0 0 {name=l106 lab=tail}
+C {lab_pin.sym} 6820 450 0 0 {name=l107 lab=vss}
+C {lab_pin.sym} 6820 420 0 0 {name=l108 lab=vss}
+T {MT: 42 quad-line units, 2.0 mA at LO 0 dBm (R1);
+Vds = tail, 35 to 170 mV over cs from LO off to +3 dBm} 6740 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7600 420 0 0 {name=MTQ0 l=1u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7580 420 0 0 {name=l109 lab=gt}
+C {lab_pin.sym} 7620 390 0 0 {name=l110 lab=tq}
+C {lab_pin.sym} 7620 450 0 0 {name=l111 lab=vss}
+C {lab_pin.sym} 7620 420 0 0 {name=l112 lab=vss}
+T {MTQ0, MTQ1: quad replica, 2 units;
+drain tq at the LO-off tail plus 25 mV (MQC)} 7540 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8400 420 0 0 {name=MTQ1 l=1u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 8380 420 0 0 {name=l113 lab=gt}
+C {lab_pin.sym} 8420 390 0 0 {name=l114 lab=tq}
+C {lab_pin.sym} 8420 450 0 0 {name=l115 lab=vss}
+C {lab_pin.sym} 8420 420 0 0 {name=l116 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9200 420 0 0 {name=MQC l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 9180 420 0 0 {name=l117 lab=vbg}
+C {lab_pin.sym} 9220 390 0 0 {name=l118 lab=ib_quad}
+C {lab_pin.sym} 9220 450 0 0 {name=l119 lab=tq}
+C {lab_pin.sym} 9220 420 0 0 {name=l120 lab=vss}
+T {MQC: a quad switch at half its LO-off density, gate on the quad-gate level vbg:
+tq = vbg - Vgs, as the tail's} 9140 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10000 420 0 0 {name=DQ l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 9980 420 0 0 {name=l121 lab=gt}
+C {lab_pin.sym} 10020 390 0 0 {name=l122 lab=gt}
+C {lab_pin.sym} 10020 450 0 0 {name=l123 lab=vss}
+C {lab_pin.sym} 10020 420 0 0 {name=l124 lab=vss}
+T {DQ: DC path of the line gt, as DG} 9940 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 10800 420 0 0 {name=R1Q w=0.5e-6 l=67.04e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 10800 390 0 0 {name=l125 lab=ib_quad}
+C {lab_pin.sym} 10800 450 0 0 {name=l126 lab=gt}
+T {R1Q: 35 k: lifts ib_quad above gt (MQC saturated at 105 C)} 10740 470 0 0 0.2 0.2 {}
+T {vb_gm and the quad-gate level vbg: a local mirror of a current that rises with temperature} -900 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 840 0 0 {name=MNB l=1u w=100u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 840 0 0 {name=l127 lab=gnb}
+C {lab_pin.sym} 20 810 0 0 {name=l128 lab=nb}
+C {lab_pin.sym} 20 870 0 0 {name=l129 lab=nbs}
+C {lab_pin.sym} 20 840 0 0 {name=l130 lab=vss}
+T {MNB: a gm-line-size unit on the quad line (four times its density): across RS its Vgs falls short
+of the line's by about n kT/q ln(4), so its current is about n kT/(q RS) ln(4): it grows more with temperature
+than the reference's, and lifts vbg as the sink's Vdsat rises} -60 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 840 0 0 {name=RNF w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 810 0 0 {name=l131 lab=gt}
+C {lab_pin.sym} 400 870 0 0 {name=l132 lab=gnb}
+T {RNF, CNF: 100 k, 1 pF: the tail's kicks on gt
+(LO start) stay off vbg} 340 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 840 0 0 {name=CNF model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 810 0 0 {name=l133 lab=gnb}
+C {lab_pin.sym} 1200 870 0 0 {name=l134 lab=vss}
+C {sg13g2_pr/rppd.sym} 800 1000 0 0 {name=RS w=2e-6 l=9.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 970 0 0 {name=l135 lab=nbs}
+C {lab_pin.sym} 800 1030 0 0 {name=l136 lab=vss}
+T {RS: 1.3 k, sets MNB's current (bias only)} 740 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 840 0 0 {name=MNC l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 840 0 0 {name=l137 lab=vbg}
+C {lab_pin.sym} 1620 810 0 0 {name=l138 lab=pd}
+C {lab_pin.sym} 1620 870 0 0 {name=l139 lab=nb}
+C {lab_pin.sym} 1620 840 0 0 {name=l140 lab=vss}
+T {MNC: cascode: MNB's drain near cs at every supply} 1540 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 840 0 0 {name=MPD l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 840 0 0 {name=l141 lab=pd}
+C {lab_pin.sym} 2420 870 0 0 {name=l142 lab=pd}
+C {lab_pin.sym} 2420 810 0 0 {name=l143 lab=vdd}
+C {lab_pin.sym} 2420 840 0 0 {name=l144 lab=vdd}
+T {MPD, MPO: local mirror, W/L 80, weak inversion:
+MPO holds at 0.15 V across it (vbg 0.75 V at 0.9 V)} 2340 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 840 0 0 {name=MPO l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3180 840 0 0 {name=l145 lab=pd}
+C {lab_pin.sym} 3220 870 0 0 {name=l146 lab=vbg}
+C {lab_pin.sym} 3220 810 0 0 {name=l147 lab=vdd}
+C {lab_pin.sym} 3220 840 0 0 {name=l148 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 840 0 0 {name=MVB0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3980 840 0 0 {name=l149 lab=vbg}
+C {lab_pin.sym} 4020 810 0 0 {name=l150 lab=vbg}
+C {lab_pin.sym} 4020 870 0 0 {name=l151 lab=rg}
+C {lab_pin.sym} 4020 840 0 0 {name=l152 lab=vss}
+T {MVB0, MVB1: diode, two 2 um RF-type devices at about four times the unit density:
+vbg = Vgs + I x RGS follows the pair's Vgs over process, less steeply over temperature} 3940 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 840 0 0 {name=MVB1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4780 840 0 0 {name=l153 lab=vbg}
+C {lab_pin.sym} 4820 810 0 0 {name=l154 lab=vbg}
+C {lab_pin.sym} 4820 870 0 0 {name=l155 lab=rg}
+C {lab_pin.sym} 4820 840 0 0 {name=l156 lab=vss}
+C {sg13g2_pr/rppd.sym} 5600 840 0 0 {name=RGS w=1e-6 l=12.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5600 810 0 0 {name=l157 lab=rg}
+C {lab_pin.sym} 5600 870 0 0 {name=l158 lab=vss}
+T {RGS: 3.4 k: vb_gm 0.745 V at slow (row: 0.75 V), so cs = vb_gm - Vgs(pair) is 0.13 V there;
+the sink's 50 mV over Vdsat needs 0.14 V: out of reach at ss, 0.9 V (note)} 5540 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 6400 840 0 0 {name=RST w=0.5e-6 l=1153.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6400 810 0 0 {name=l159 lab=vdd}
+C {lab_pin.sym} 6400 870 0 0 {name=l160 lab=vbg}
+T {RST: 600 k start-up feed of vbg (1 uA):
+no zero-current state of the local mirror} 6340 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 7200 840 0 0 {name=RGI w=0.5e-6 l=3.577e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7200 810 0 0 {name=l161 lab=vbg}
+C {lab_pin.sym} 7200 870 0 0 {name=l162 lab=vb_gm}
+T {RGI: 2 k feed of vb_gm (no DC: the balun's centre tap);
+with CGB an 80 MHz low pass} 7140 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 8000 840 0 0 {name=CGB model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 8000 810 0 0 {name=l163 lab=vb_gm}
+C {lab_pin.sym} 8000 870 0 0 {name=l164 lab=vss}
+T {CGB: 1 pF, vb_gm bypass} 7940 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 8800 840 0 0 {name=CQB model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 8800 810 0 0 {name=l165 lab=vbg}
+C {lab_pin.sym} 8800 870 0 0 {name=l166 lab=vss}
+T {CQB: 9.6 pF on vbg: takes the charge that the LO pumps through RLO1, RLO2
+(2 pF left the gain still moving 0.04 dB at slow)} 8740 890 0 0 0.2 0.2 {}
+T {LO feeds, IF loads and filter, T2 tuning, tail bypass} -900 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1260 0 0 {name=RLO1 w=0.5e-6 l=5.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1230 0 0 {name=l167 lab=vbg}
+C {lab_pin.sym} 0 1290 0 0 {name=l168 lab=gq_p}
+T {RLO1, RLO2: 3 k LO feeds from vbg: the quad gates' DC;
+with CLO a 150 MHz high pass} -60 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 1260 0 0 {name=RLO2 w=0.5e-6 l=5.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 1230 0 0 {name=l169 lab=vbg}
+C {lab_pin.sym} 400 1290 0 0 {name=l170 lab=gq_n}
+C {sg13g2_pr/cap_cmim.sym} 800 1260 0 0 {name=CLO1 model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 1230 0 0 {name=l171 lab=lo_p}
+C {lab_pin.sym} 800 1290 0 0 {name=l172 lab=gq_p}
+T {CLO1, CLO2: 0.43 pF LO coupling: more of the LO on the gates than 0.3 pF,
+so -3 dBm still switches the quad at fast (review R1)} 740 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1260 0 0 {name=CLO2 model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1230 0 0 {name=l173 lab=lo_n}
+C {lab_pin.sym} 1200 1290 0 0 {name=l174 lab=gq_n}
+C {sg13g2_pr/rppd.sym} 1600 1260 0 0 {name=RL1 w=4.72e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 1230 0 0 {name=l175 lab=vdd}
+C {lab_pin.sym} 1600 1290 0 0 {name=l176 lab=if_p}
+T {RL1, RL2: 125 ohm IF loads, one 2.0 um rppd segment of W 4.72 um each:
+the head share of R_ref (decision 3), so gm x RL holds over temperature} 1540 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 1260 0 0 {name=RL2 w=4.72e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 1230 0 0 {name=l177 lab=vdd}
+C {lab_pin.sym} 2000 1290 0 0 {name=l178 lab=if_n}
+C {sg13g2_pr/cap_cmim.sym} 2800 1260 0 0 {name=CIFP model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2800 1230 0 0 {name=l179 lab=if_p}
+C {lab_pin.sym} 2800 1290 0 0 {name=l180 lab=vss}
+T {CIFP, CIFN: 0.38 pF each: with RL a 2.8 GHz pole: under 0.1 dB at 300 MHz,
+about -4 dB more on the LO line at 3.2 GHz (review C9)} 2740 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3200 1260 0 0 {name=CIFN model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3200 1230 0 0 {name=l181 lab=if_n}
+C {lab_pin.sym} 3200 1290 0 0 {name=l182 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 4000 1260 0 0 {name=CP model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4000 1230 0 0 {name=l183 lab=dp}
+C {lab_pin.sym} 4000 1290 0 0 {name=l184 lab=dn}
+T {CP, CS: 0.18 pF and 0.054 pF across T2 primary and secondary (9 nH, 3 nH): one coupled network,
+a single peak at 3.53 GHz (R4), mostly tuned by the devices' own capacitance: the cap_cmim corner costs 0.2 to 0.28 dB (C3)} 3940 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4800 1260 0 0 {name=CS model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4800 1230 0 0 {name=l185 lab=sp}
+C {lab_pin.sym} 4800 1290 0 0 {name=l186 lab=sn}
+C {sg13g2_pr/cap_cmim.sym} 5600 1260 0 0 {name=CT model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 5600 1230 0 0 {name=l187 lab=tail}
+C {lab_pin.sym} 5600 1290 0 0 {name=l188 lab=vss}
+T {CT: 1.9 pF, RF ground at the secondary centre tap} 5540 1310 0 0 0.2 0.2 {}
+T {estimated wire loads (cap_cpara), about 0.1 fF/um of route} -900 1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1680 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 0 1650 0 0 {name=l189 lab=gp}
+C {lab_pin.sym} 0 1710 0 0 {name=l190 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 160 1680 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 160 1650 0 0 {name=l191 lab=gn}
+C {lab_pin.sym} 160 1710 0 0 {name=l192 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 320 1680 0 0 {name=CW3 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 320 1650 0 0 {name=l193 lab=dp}
+C {lab_pin.sym} 320 1710 0 0 {name=l194 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 480 1680 0 0 {name=CW4 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 480 1650 0 0 {name=l195 lab=dn}
+C {lab_pin.sym} 480 1710 0 0 {name=l196 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 640 1680 0 0 {name=CW5 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 640 1650 0 0 {name=l197 lab=sp}
+C {lab_pin.sym} 640 1710 0 0 {name=l198 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 1680 0 0 {name=CW6 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 800 1650 0 0 {name=l199 lab=sn}
+C {lab_pin.sym} 800 1710 0 0 {name=l200 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 960 1680 0 0 {name=CW7 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 960 1650 0 0 {name=l201 lab=tail}
+C {lab_pin.sym} 960 1710 0 0 {name=l202 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1120 1680 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1120 1650 0 0 {name=l203 lab=cs}
+C {lab_pin.sym} 1120 1710 0 0 {name=l204 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1280 1680 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1280 1650 0 0 {name=l205 lab=gq_p}
+C {lab_pin.sym} 1280 1710 0 0 {name=l206 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1440 1680 0 0 {name=CW10 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1440 1650 0 0 {name=l207 lab=gq_n}
+C {lab_pin.sym} 1440 1710 0 0 {name=l208 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1600 1680 0 0 {name=CW11 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1600 1650 0 0 {name=l209 lab=lo_p}
+C {lab_pin.sym} 1600 1710 0 0 {name=l210 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1760 1680 0 0 {name=CW12 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1760 1650 0 0 {name=l211 lab=lo_n}
+C {lab_pin.sym} 1760 1710 0 0 {name=l212 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1920 1680 0 0 {name=CW13 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1920 1650 0 0 {name=l213 lab=if_p}
+C {lab_pin.sym} 1920 1710 0 0 {name=l214 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2080 1680 0 0 {name=CW14 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2080 1650 0 0 {name=l215 lab=if_n}
+C {lab_pin.sym} 2080 1710 0 0 {name=l216 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2240 1680 0 0 {name=CW15 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2240 1650 0 0 {name=l217 lab=vb_gm}
+C {lab_pin.sym} 2240 1710 0 0 {name=l218 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2400 1680 0 0 {name=CW16 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2400 1650 0 0 {name=l219 lab=gsh}
+C {lab_pin.sym} 2400 1710 0 0 {name=l220 lab=vss}
