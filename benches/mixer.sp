@@ -6,22 +6,43 @@
 * conventions give them. ref_cgm sources ib_gm and ib_quad into the mixer's replicas; its two LNA
 * outputs are loaded by one RF-unit diode each, as the LNA's replicas would load them.
 *
-* Prints from the operating point (LO legs at 0 V, so the quad is at its LO-off bias):
-* iref_ua, vdd_v, i_gm_ma (gm-pair sink), i_quad_off_ma (quad tail with the LO off), vb_gm_v and
-* ibq_v (the two nodes fed by the reference's mirrors). Then a 60 ns transient (2 ps steps at
-* most) is written to tran.raw: time, v(if_p), v(if_n), v(gp), v(gn), i(vdd), and the T2
-* secondary half-winding currents l.xmix.xt2.ls1#branch and l.xmix.xt2.ls2#branch, whose
-* difference is the quad tail current (ls1 runs from sp into the centre tap, ls2 from the centre
-* tap towards sn). meas/post.tcl computes mix_cg_db, settle_db, if_cm_v and i_quad_ma from it.
-* The LO level is the parameter lo (open-circuit leg amplitude, V): 0.316 is 0 dBm; 0.224,
-* 0.447 and 0 are -3 dBm, +3 dBm and LO off (review finding R1), e.g. `signoff sim ... mixer
-* --at lo=0.224,0.447`. With the LO off there is no IF line and so no conversion gain: the
-* post gives no figure, and the LO-off tail current is i_quad_off_ma from the operating point.
+* Prints from the operating point (LO legs at 0 V: the quad at its LO-off bias):
+*   iref_ua, gmr, ota_mv, istart_ua  the reference's operating point (judged by post)
+*   vdd_v, i_gm_ma (gm sink MGS), i_quad_off_ma (tail sink MT, LO off)
+*   gm_per_iref, quad_per_iref       those two currents over the reference current (design 50
+*                                    and 40 at every corner: the mismatch rows take their spread)
+*   vb_gm_v                          vb_gm, the balun's centre tap (under the mirrors' 0.75 V)
+*   ibgm_v, ibq_v                    the two nodes that the reference's outputs feed
+*   vdsat_margin_mv                  least Vds - Vdsat (the PSP model's vds and vdss) over the
+*                                    current-setting devices: the sinks MGS and MT and their
+*                                    replicas MGR0, MGR1, MTQ0, MTQ1 (review C4, C10); and each
+*                                    sink's own: margin_mgs_mv, margin_mt_mv
+* Then an .ac from 2 to 6 GHz at that operating point, the quad at its LO-off bias (its four
+* switches at one current: the input it shows T2's secondary on average over an LO period):
+*   t2_peak_ghz   frequency of the largest |v(sp,sn) / v(gp,gn)|, T2's network gain
+*   t2_cost_db    that largest gain less the gain at 3.5 GHz: what T2's tuning costs at this
+*                 corner (review R4; the cap_cmim corner moves the peak)
+* Then 60 ns transients (2 ps steps at most), each written to its own raw file: time, v(if_p),
+* v(if_n), v(gp), v(gn), i(vdd), and the T2 secondary half-winding currents
+* l.xmix.xt2.ls1#branch and l.xmix.xt2.ls2#branch, whose difference is the quad tail current
+* (ls1 runs from sp into the centre tap, ls2 from the centre tap towards sn):
+*   tran.raw       LO at {lo} (0.316 V legs: 0 dBm)
+*   and with lo_sweep = 1 (the default) three more (review R1): tran_m3.raw (0.224 V, -3 dBm),
+*   tran_p3.raw (0.447 V, +3 dBm), tran_off.raw (LO off)
+* meas/post.tcl computes from them mix_cg_db, settle_db, i_quad_ma, if_cm_v, lo_if_dbc and, with
+* the sweep, mix_lo_spread_db and i_quad_lo_spread_pct (::kahsep::bench::mixer). The deck prints
+* lo_sweep so that the post knows which files it must find. `--at lo_sweep=0` runs the 0 dBm
+* transient alone (the rows over the whole box and the mismatch run).
 .include spice/coils.spice
 .include spice/mixer.spice
 
 .param lo = 0.316
+.param lo_sweep = 1
 .param vrf = 2m
+.param lorun = {lo}
+
+* lo_sweep as a node voltage, so that the control section can read the parameter
+Vsweep lsw 0 {lo_sweep}
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -29,17 +50,17 @@ Xref en ib_lna1 ib_lna2 ib_gm ib_quad vdd 0 ref_cgm
 XMl1 ib_lna1 ib_lna1 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 XMl2 ib_lna2 ib_lna2 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 
-* RF: 3.5 GHz, 35 cycles in 10 ns, starting at 0
-Vrfp rfp vb_gm dc 0 sin(0 {vrf} 3.5g)
-Vrfn rfn vb_gm dc 0 sin(0 {-vrf} 3.5g)
+* RF: 3.5 GHz, 35 cycles in 10 ns, starting at 0; ac 0.5 V each side in antiphase for the .ac
+Vrfp rfp vb_gm dc 0 ac 0.5 sin(0 {vrf} 3.5g)
+Vrfn rfn vb_gm dc 0 ac 0.5 180 sin(0 {-vrf} 3.5g)
 Rrfp rfp gp 25
 Rrfn rfn gn 25
 
-* LO: each leg 50 ohm from a square wave +-lo about 0 V, 30 ps edges, 3.2 GHz (32 cycles in
+* LO: each leg 50 ohm from a square wave +-lorun about 0 V, 30 ps edges, 3.2 GHz (32 cycles in
 * 10 ns), legs in antiphase, both starting at 0 V (their mean), so the operating point holds
 * no LO offset.
-Vlop lop_s 0 pwl(0 0 15p {lo} 141.25p {lo} 171.25p {-lo} 297.5p {-lo} 312.5p 0) r=0
-Vlon lon_s 0 pwl(0 0 15p {-lo} 141.25p {-lo} 171.25p {lo} 297.5p {lo} 312.5p 0) r=0
+Vlop lop_s 0 pwl(0 0 15p {lorun} 141.25p {lorun} 171.25p {-lorun} 297.5p {-lorun} 312.5p 0) r=0
+Vlon lon_s 0 pwl(0 0 15p {-lorun} 141.25p {-lorun} 171.25p {lorun} 297.5p {lorun} 312.5p 0) r=0
 Rlop lop_s lo_p 50
 Rlon lon_s lo_n 50
 
@@ -67,16 +88,67 @@ echo "istart_ua = $&istart_ua"
 let vdd_v = v(vdd)
 let i_gm_ma = @n.xmix.xcore.xmgs.nsg13_lv_nmos[ids]*1e3
 let i_quad_off_ma = @n.xmix.xcore.xmt.nsg13_lv_nmos[ids]*1e3
+let gm_per_iref = i_gm_ma*1e3/iref_ua
+let quad_per_iref = i_quad_off_ma*1e3/iref_ua
 let vb_gm_v = v(vb_gm)
+let ibgm_v = v(ib_gm)
 let ibq_v = v(ib_quad)
 echo "vdd_v = $&vdd_v"
 echo "i_gm_ma = $&i_gm_ma"
 echo "i_quad_off_ma = $&i_quad_off_ma"
+echo "gm_per_iref = $&gm_per_iref"
+echo "quad_per_iref = $&quad_per_iref"
 echo "vb_gm_v = $&vb_gm_v"
+echo "ibgm_v = $&ibgm_v"
 echo "ibq_v = $&ibq_v"
+let lo_sweep = v(lsw)
+echo "lo_sweep = $&lo_sweep"
+set dosweep = 0
+if lo_sweep > 0.5
+  set dosweep = 1
+end
+* Vds - Vdsat of each current-setting device, mV (PSP's own vds and vdss operating values)
+let margin_mgs_mv = (@n.xmix.xcore.xmgs.nsg13_lv_nmos[vds]-@n.xmix.xcore.xmgs.nsg13_lv_nmos[vdss])*1e3
+let margin_mt_mv = (@n.xmix.xcore.xmt.nsg13_lv_nmos[vds]-@n.xmix.xcore.xmt.nsg13_lv_nmos[vdss])*1e3
+let m_mgr0 = (@n.xmix.xcore.xmgr0.nsg13_lv_nmos[vds]-@n.xmix.xcore.xmgr0.nsg13_lv_nmos[vdss])*1e3
+let m_mgr1 = (@n.xmix.xcore.xmgr1.nsg13_lv_nmos[vds]-@n.xmix.xcore.xmgr1.nsg13_lv_nmos[vdss])*1e3
+let m_mtq0 = (@n.xmix.xcore.xmtq0.nsg13_lv_nmos[vds]-@n.xmix.xcore.xmtq0.nsg13_lv_nmos[vdss])*1e3
+let m_mtq1 = (@n.xmix.xcore.xmtq1.nsg13_lv_nmos[vds]-@n.xmix.xcore.xmtq1.nsg13_lv_nmos[vdss])*1e3
+compose margins values $&margin_mgs_mv $&margin_mt_mv $&m_mgr0 $&m_mgr1 $&m_mtq0 $&m_mtq1
+let vdsat_margin_mv = vecmin(margins)
+echo "margin_mgs_mv = $&margin_mgs_mv"
+echo "margin_mt_mv = $&margin_mt_mv"
+echo "vdsat_margin_mv = $&vdsat_margin_mv"
+
+* T2's network gain, quad at its LO-off bias
+ac lin 401 2g 6g
+let t2_db = db((v(xmix.sp)-v(xmix.sn))/(v(gp)-v(gn)))
+meas ac t2_max max t2_db from=2e9 to=6e9
+meas ac t2_35 find t2_db at=3.5e9
+let t2_edge = t2_max - 0.001
+meas ac t2_f1 when t2_db=t2_edge rise=1
+meas ac t2_f2 when t2_db=t2_edge fall=1
+let t2_peak_ghz = (t2_f1 + t2_f2)/2e9
+let t2_cost_db = t2_max - t2_35
+echo "t2_peak_ghz = $&t2_peak_ghz"
+echo "t2_cost_db = $&t2_cost_db"
+
 save v(if_p) v(if_n) v(gp) v(gn) i(vdd) l.xmix.xt2.ls1#branch l.xmix.xt2.ls2#branch
 tran 1p 60n 0 2p
 write tran.raw time v(if_p) v(if_n) v(gp) v(gn) i(vdd) l.xmix.xt2.ls1#branch l.xmix.xt2.ls2#branch
-
+if $dosweep > 0
+  alterparam lorun = 0.224
+  reset
+  tran 1p 60n 0 2p
+  write tran_m3.raw time v(if_p) v(if_n) v(gp) v(gn) i(vdd) l.xmix.xt2.ls1#branch l.xmix.xt2.ls2#branch
+  alterparam lorun = 0.447
+  reset
+  tran 1p 60n 0 2p
+  write tran_p3.raw time v(if_p) v(if_n) v(gp) v(gn) i(vdd) l.xmix.xt2.ls1#branch l.xmix.xt2.ls2#branch
+  alterparam lorun = 0
+  reset
+  tran 1p 60n 0 2p
+  write tran_off.raw time v(if_p) v(if_n) v(gp) v(gn) i(vdd) l.xmix.xt2.ls1#branch l.xmix.xt2.ls2#branch
+end
 .endc
 .end

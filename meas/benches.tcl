@@ -55,6 +55,7 @@ namespace eval ::kahsep::bench {
     # Tones of the bench conventions: coherent on 10 ns.
     variable f_rf 3.5e9
     variable f_if 300e6
+    variable f_lo 3.2e9
     variable window 10e-9
     # Transients settle at least 20 ns before the first window that counts.
     variable settle_time 20e-9
@@ -162,24 +163,90 @@ proc ::kahsep::bench::tail_current {plot t t0 T} {
     return [expr {$i1 - $i2}]
 }
 
-# mixer: the mixer alone, driven at gp/gn: mix_cg_db (IF differential at 300 MHz over gp-gn
-# differential at 3.5 GHz), settle_db, if_cm_v, i_quad_ma.
+# mixer: the mixer alone, driven at gp/gn. The deck printed lo_sweep and wrote tran.raw (LO at
+# 0 dBm) and, when lo_sweep is 1, tran_m3.raw, tran_p3.raw and tran_off.raw (LO -3 dBm, +3 dBm,
+# off; design review R1). Prints, from the 0 dBm run: mix_cg_db (IF differential at 300 MHz over
+# gp-gn differential at 3.5 GHz), i_quad_ma, lo_if_dbc (the 3.2 GHz line of the differential IF
+# over its 300 MHz line, same window; review C9); from every run: settle_db (the least settled
+# gain) and if_cm_v (the lowest IF common mode); with the sweep: mix_lo_spread_db (the gain at
+# -3 or +3 dBm furthest from the 0 dBm gain) and i_quad_lo_spread_pct (the tail current at -3,
+# +3 dBm or off furthest from its 0 dBm value, in percent of it).
 proc ::kahsep::bench::mixer {dir figs} {
+    need $figs {lo_sweep}
+    set sweep [dict get $figs lo_sweep]
+    if {![string is double -strict $sweep]} {
+        error "mixer: lo_sweep is not a number: '$sweep'"
+    }
+    set r0 [mixer_run $dir tran.raw 1]
+    set cgs [list [dict get $r0 cg]]
+    set settles [list [dict get $r0 settle]]
+    set cms [list [dict get $r0 cm]]
+    if {$sweep > 0.5} {
+        set dcg {}
+        set diq {}
+        foreach file {tran_m3.raw tran_p3.raw tran_off.raw} {
+            set r [mixer_run $dir $file [expr {$file ne "tran_off.raw"}]]
+            if {[dict exists $r cg]} {
+                lappend dcg [expr {abs([dict get $r cg] - [dict get $r0 cg])}]
+                lappend settles [dict get $r settle]
+            }
+            lappend diq [expr {100.0 * abs([dict get $r iq] / [dict get $r0 iq] - 1.0)}]
+            lappend cms [dict get $r cm]
+        }
+    }
+    lassign [::kahsep::fig::worst $settles max] settle
+    puts [format "settle_db = %.4f" $settle]
+    puts [format "mix_cg_db = %.4f" [dict get $r0 cg]]
+    puts [format "i_quad_ma = %.4f" [expr {1e3 * [dict get $r0 iq]}]]
+    puts [format "lo_if_dbc = %.2f" [dict get $r0 lo_dbc]]
+    lassign [::kahsep::fig::worst $cms min] cm
+    puts [format "if_cm_v = %.4f" $cm]
+    if {$sweep > 0.5} {
+        lassign [::kahsep::fig::worst $dcg max] spread
+        puts [format "mix_lo_spread_db = %.4f" $spread]
+        lassign [::kahsep::fig::worst $diq max] ispread
+        puts [format "i_quad_lo_spread_pct = %.3f" $ispread]
+    }
+}
+
+# One transient of the mixer bench: a dict of iq (the tail current, A), cm (IF common mode, V),
+# both over the last whole window, and, for a run with an LO (with_gain), cg (dB, last window),
+# settle (dB; a gain not settled is an error) and lo_dbc (the LO line at the IF, dBc).
+proc ::kahsep::bench::mixer_run {dir file with_gain} {
     variable f_if
     variable window
-    set plot [tran $dir]
+    set plot [::kahsep::raw::read_plot [file join $dir $file] "*transient*"]
     set t [::kahsep::raw::vec $plot time]
-    set gd [::kahsep::fig::diff [::kahsep::raw::vec $plot v(gp)] [::kahsep::raw::vec $plot v(gn)]]
     set ifp [::kahsep::raw::vec $plot v(if_p)]
     set ifn [::kahsep::raw::vec $plot v(if_n)]
-    # cg_db divides by half the reference's amplitude: twice the gp-gn amplitude makes the
-    # gain the IF's over the gm pair's differential input.
-    lassign [gain_windows $t $gd 2.0 $ifp $ifn] cgs last
-    settled mixer $cgs
-    puts [format "mix_cg_db = %.4f" [lindex $cgs end]]
-    puts [format "i_quad_ma = %.4f" [expr {1e3 * [tail_current $plot $t $last $window]}]]
-    set cm [expr {([::kahsep::fig::mean $t $ifp $last $window] + [::kahsep::fig::mean $t $ifn $last $window]) / 2.0}]
-    puts [format "if_cm_v = %.4f" $cm]
+    set last [lindex [windows [lindex $t end]] end]
+    set out [dict create]
+    dict set out iq [tail_current $plot $t $last $window]
+    dict set out cm [expr {([::kahsep::fig::mean $t $ifp $last $window] + [::kahsep::fig::mean $t $ifn $last $window]) / 2.0}]
+    if {$with_gain} {
+        set gd [::kahsep::fig::diff [::kahsep::raw::vec $plot v(gp)] [::kahsep::raw::vec $plot v(gn)]]
+        # cg_db divides by half the reference's amplitude: twice the gp-gn amplitude makes the
+        # gain the IF's over the gm pair's differential input.
+        lassign [gain_windows $t $gd 2.0 $ifp $ifn] cgs
+        variable settle_max_db
+        set settle [::kahsep::fig::settle $cgs]
+        if {$settle > $settle_max_db} {
+            error "mixer: gain of $file not settled: $settle dB still to move (limit $settle_max_db dB)"
+        }
+        dict set out cg [lindex $cgs end]
+        dict set out settle $settle
+        set ifd [::kahsep::fig::diff $ifp $ifn]
+        set a_if [::kahsep::dft::amplitude $t $ifd $f_if $last $window]
+        variable f_lo
+        set a_lo [::kahsep::dft::amplitude $t $ifd $f_lo $last $window]
+        if {!($a_lo > 0)} {
+            # no LO line at all: report a large, finite rejection
+            dict set out lo_dbc -200.0
+        } else {
+            dict set out lo_dbc [expr {[::kahsep::fig::db20 $a_lo] - [::kahsep::fig::db20 $a_if]}]
+        }
+    }
+    return $out
 }
 
 # compression: the deck printed preroll_ns and step_ns; tran.raw holds time, v(src), v(if_p),

@@ -143,4 +143,83 @@ test compression-moved {a return step 0.3 dB off the pre-roll's gain gives no fi
     removeDirectory cp2
 } -match glob -result {1 *moved*}
 
+# Mixer: four runs (LO 0, -3, +3 dBm and off) with known gains, tail currents, common modes and
+# an LO line 40 dB under the IF line in the 0 dBm run.
+set tm [uneven_grid 60e-9 30000]
+set gp [tone $tm 2.0e-3 3.5e9 0.0 0.7]
+set gn [tone $tm -2.0e-3 3.5e9 0.0 0.7]
+# one run: gain (dB, over the 4 mV gp-gn amplitude), tail current (A), common mode (V), LO line (dBc)
+proc mixer_raw {path gain iq cm {lo_dbc ""}} {
+    global tm gp gn
+    set a [expr {4.0e-3 * pow(10, $gain / 20.0)}]
+    set ifp [tone $tm [expr {$a / 2.0}] 300e6 0.2 $cm]
+    set ifn [tone $tm [expr {-$a / 2.0}] 300e6 0.2 $cm]
+    if {$lo_dbc ne ""} {
+        set l [expr {$a * pow(10, $lo_dbc / 20.0)}]
+        set ifp [add $ifp [tone $tm [expr {$l / 2.0}] 3.2e9 0.4]]
+        set ifn [add $ifn [tone $tm [expr {-$l / 2.0}] 3.2e9 0.4]]
+    }
+    write_raw $path {time v(if_p) v(if_n) v(gp) v(gn) i(vdd) i(l.xmix.xt2.ls1) i(l.xmix.xt2.ls2)} \
+        [list $tm $ifp $ifn $gp $gn [const $tm -5e-3] [const $tm [expr {$iq / 2.0}]] [const $tm [expr {-$iq / 2.0}]]]
+}
+proc mixer_log {dir sweep} {
+    set fh [open [file join $dir run.log] w]
+    puts $fh "iref_ua = 50.0\ngmr = 1.7783\nota_mv = -5.1\nistart_ua = 1.4e-05\nvdd_v = 1.2\nlo_sweep = $sweep"
+    close $fh
+}
+
+test mixer-1 {gain, LO line, common mode and the spreads over the LO level of a known run} -setup {
+    set dir [makeDirectory mx]
+    mixer_raw [file join $dir tran.raw] 3.0 2.0e-3 1.0 -40.0
+    mixer_raw [file join $dir tran_m3.raw] 2.7 1.9e-3 1.01
+    mixer_raw [file join $dir tran_p3.raw] 3.4 2.1e-3 0.95
+    mixer_raw [file join $dir tran_off.raw] -60.0 1.82e-3 1.02
+    mixer_log $dir 1
+} -body {
+    lassign [runpost mixer $dir] code out
+    list $code [format %.2f [fig $out mix_cg_db]] [format %.3f [fig $out i_quad_ma]] \
+        [format %.2f [fig $out lo_if_dbc]] [format %.3f [fig $out if_cm_v]] \
+        [format %.2f [fig $out mix_lo_spread_db]] [format %.2f [fig $out i_quad_lo_spread_pct]]
+} -cleanup {
+    removeDirectory mx
+} -result {0 3.00 2.000 -40.00 0.950 0.40 9.00}
+
+test mixer-2 {the spreads pick the worst run whichever LO level it is} -setup {
+    set dir [makeDirectory mx2]
+    mixer_raw [file join $dir tran.raw] 3.0 2.0e-3 1.0 -40.0
+    mixer_raw [file join $dir tran_m3.raw] 2.5 1.8e-3 1.01
+    mixer_raw [file join $dir tran_p3.raw] 3.2 2.02e-3 1.0
+    mixer_raw [file join $dir tran_off.raw] -60.0 1.95e-3 1.02
+    mixer_log $dir 1
+} -body {
+    lassign [runpost mixer $dir] code out
+    list $code [format %.2f [fig $out mix_lo_spread_db]] [format %.2f [fig $out i_quad_lo_spread_pct]] \
+        [format %.3f [fig $out if_cm_v]]
+} -cleanup {
+    removeDirectory mx2
+} -result {0 0.50 10.00 1.000}
+
+test mixer-missing-run {a sweep without its +3 dBm run fails} -setup {
+    set dir [makeDirectory mx3]
+    mixer_raw [file join $dir tran.raw] 3.0 2.0e-3 1.0 -40.0
+    mixer_raw [file join $dir tran_m3.raw] 2.7 1.9e-3 1.01
+    mixer_raw [file join $dir tran_off.raw] -60.0 1.82e-3 1.02
+    mixer_log $dir 1
+} -body {
+    runpost mixer $dir
+} -cleanup {
+    removeDirectory mx3
+} -match glob -result {1 *tran_p3.raw*}
+
+test mixer-no-sweep {with lo_sweep 0 the 0 dBm run alone gives the gain and no spread} -setup {
+    set dir [makeDirectory mx4]
+    mixer_raw [file join $dir tran.raw] 3.0 2.0e-3 1.0 -40.0
+    mixer_log $dir 0
+} -body {
+    lassign [runpost mixer $dir] code out
+    list $code [format %.2f [fig $out mix_cg_db]] [regexp -line {^mix_lo_spread_db} $out]
+} -cleanup {
+    removeDirectory mx4
+} -result {0 3.00 0}
+
 cleanupTests
