@@ -13,7 +13,7 @@
 *   istart_ua    the start-up injector's current (ref_cgm instance M16), uA
 *   stage1_gmr   100 x gm of lna_cs1's replica (one unit) x RD1, its d1 load rppd
 *   stage2_gmr   50 x gm of lna_cs2's replica x RB, the balun's damping rppd
-*   gmpair_gmr   25 x gm of mixer_core's gm replica x RL1, its IF load rppd
+*   gmpair_gmr   gm of mixer_core's MG1 (one side of the gm pair, 25 units) x RL1, its IF load rppd
 *                (design review R8: each stage's gm tracks 1/R_ref, so each of these holds
 *                within +-5% over the corners; taken from a second instance, the whole circuit
 *                xfe with its RF and LO sources idle, where each replica sits in its own stage)
@@ -70,7 +70,7 @@ echo "ib_quad_ua = $&ib_quad_ua"
 echo "itotal_ua = $&itotal_ua"
 let stage1_gmr = 100 * @n.xfe.xlna.xs1.xmr1.nsg13_lv_nmos[gm] * @n.xfe.xlna.xs1.xrd1.nr1[r_dc]
 let stage2_gmr = 50 * @n.xfe.xlna.xs2.xmr2.nsg13_lv_nmos[gm] * @n.xfe.xlna.xrb.nr1[r_dc]
-let gmpair_gmr = 25 * @n.xfe.xmix.xcore.xmgu.nsg13_lv_nmos[gm] * @n.xfe.xmix.xcore.xrl1.nr1[r_dc]
+let gmpair_gmr = @n.xfe.xmix.xcore.xmg1.nsg13_lv_nmos[gm] * @n.xfe.xmix.xcore.xrl1.nr1[r_dc]
 echo "stage1_gmr = $&stage1_gmr"
 echo "stage2_gmr = $&stage2_gmr"
 echo "gmpair_gmr = $&gmpair_gmr"
