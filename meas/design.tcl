@@ -9,7 +9,7 @@ namespace eval ::kahsep::design {
     # gives it within a few percent anywhere in the range and in any mismatch sample, so a run
     # outside +-10% of it (the specification's own bound on gm*R across corners) is not a running
     # reference: a dead core, a partial current or a latched amplifier.
-    variable gmr 1.778
+    variable gmr 1.931
     variable gmr_band 0.10
     # The regulating amplifier's inputs (ref_cgm nodes e and a), mV. In regulation the loop holds
     # them apart by the amplifier's input offset: a systematic 3 to 12 mV over the range and a
