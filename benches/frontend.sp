@@ -36,10 +36,12 @@ Xdut rf_in lo_p lo_n if_p if_n en vdd 0 kahsep
 save v(vdd) v(src) v(if_p) v(if_n) v(xdut.xref.e) v(xdut.xref.a) i(vdd) l.xdut.xmix.xt2.ls1#branch l.xdut.xmix.xt2.ls2#branch
 op
 * the reference's operating point, judged by post (meas/figures.tcl, check_op): gm*R of
-* ref_cgm's gm NMOS M1 with R_ref (R1), its regulating amplifier's inputs e - a, and the
-* start-up injector M16; the reference current is printed, not judged
-let iref_ua = @n.xdut.xref.xm1.nsg13_lv_nmos[ids]*1e6
-let gmr = @n.xdut.xref.xm1.nsg13_lv_nmos[gm]*@n.xdut.xref.xr1.nr1[r_dc]
+* ref_cgm's gm NMOS M1 (its six units M1_1..M1_6, gm summed) with R_ref (R1, from its own V/I:
+* M2's source voltage over the current of M4_1..M4_6, which is R1's), its regulating amplifier's
+* inputs e - a, and the start-up injector M16; the reference current (M1's mean unit current,
+* Iu) is printed, not judged
+let iref_ua = (@n.xdut.xref.xm1_1.nsg13_lv_nmos[ids]+@n.xdut.xref.xm1_2.nsg13_lv_nmos[ids]+@n.xdut.xref.xm1_3.nsg13_lv_nmos[ids]+@n.xdut.xref.xm1_4.nsg13_lv_nmos[ids]+@n.xdut.xref.xm1_5.nsg13_lv_nmos[ids]+@n.xdut.xref.xm1_6.nsg13_lv_nmos[ids])*1e6/6
+let gmr = (@n.xdut.xref.xm1_1.nsg13_lv_nmos[gm]+@n.xdut.xref.xm1_2.nsg13_lv_nmos[gm]+@n.xdut.xref.xm1_3.nsg13_lv_nmos[gm]+@n.xdut.xref.xm1_4.nsg13_lv_nmos[gm]+@n.xdut.xref.xm1_5.nsg13_lv_nmos[gm]+@n.xdut.xref.xm1_6.nsg13_lv_nmos[gm])*@n.xdut.xref.xm2.nsg13_lv_nmos[vsb]/(@n.xdut.xref.xm4_1.nsg13_lv_pmos[ids]+@n.xdut.xref.xm4_2.nsg13_lv_pmos[ids]+@n.xdut.xref.xm4_3.nsg13_lv_pmos[ids]+@n.xdut.xref.xm4_4.nsg13_lv_pmos[ids]+@n.xdut.xref.xm4_5.nsg13_lv_pmos[ids]+@n.xdut.xref.xm4_6.nsg13_lv_pmos[ids])
 let ota_mv = (v(xdut.xref.e)-v(xdut.xref.a))*1e3
 let istart_ua = @n.xdut.xref.xm16.nsg13_lv_nmos[ids]*1e6
 echo "iref_ua = $&iref_ua"

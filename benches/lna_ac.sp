@@ -51,10 +51,12 @@ Id1 0 xl.d1 dc 0 ac 0
 .control
 op
 * the reference's operating point, judged by post (meas/figures.tcl, check_op): gm*R of
-* ref_cgm's gm NMOS M1 with R_ref (R1), its regulating amplifier's inputs e - a, and the
-* start-up injector M16; the reference current is printed, not judged
-let iref_ua = @n.xref.xm1.nsg13_lv_nmos[ids]*1e6
-let gmr = @n.xref.xm1.nsg13_lv_nmos[gm]*@n.xref.xr1.nr1[r_dc]
+* ref_cgm's gm NMOS M1 (its six units M1_1..M1_6, gm summed) with R_ref (R1, from its own V/I:
+* M2's source voltage over the current of M4_1..M4_6, which is R1's), its regulating amplifier's
+* inputs e - a, and the start-up injector M16; the reference current (M1's mean unit current,
+* Iu) is printed, not judged
+let iref_ua = (@n.xref.xm1_1.nsg13_lv_nmos[ids]+@n.xref.xm1_2.nsg13_lv_nmos[ids]+@n.xref.xm1_3.nsg13_lv_nmos[ids]+@n.xref.xm1_4.nsg13_lv_nmos[ids]+@n.xref.xm1_5.nsg13_lv_nmos[ids]+@n.xref.xm1_6.nsg13_lv_nmos[ids])*1e6/6
+let gmr = (@n.xref.xm1_1.nsg13_lv_nmos[gm]+@n.xref.xm1_2.nsg13_lv_nmos[gm]+@n.xref.xm1_3.nsg13_lv_nmos[gm]+@n.xref.xm1_4.nsg13_lv_nmos[gm]+@n.xref.xm1_5.nsg13_lv_nmos[gm]+@n.xref.xm1_6.nsg13_lv_nmos[gm])*@n.xref.xm2.nsg13_lv_nmos[vsb]/(@n.xref.xm4_1.nsg13_lv_pmos[ids]+@n.xref.xm4_2.nsg13_lv_pmos[ids]+@n.xref.xm4_3.nsg13_lv_pmos[ids]+@n.xref.xm4_4.nsg13_lv_pmos[ids]+@n.xref.xm4_5.nsg13_lv_pmos[ids]+@n.xref.xm4_6.nsg13_lv_pmos[ids])
 let ota_mv = (v(xref.e)-v(xref.a))*1e3
 let istart_ua = @n.xref.xm16.nsg13_lv_nmos[ids]*1e6
 echo "iref_ua = $&iref_ua"

@@ -1,30 +1,58 @@
 * Kahsep reference bench: operating point of ref_cgm, the constant-gm reference
 *
-* ref_cgm is instance xref, enabled (en from a source at {vdd}) and fed from {vdd}. Each of its
-* four outputs is loaded by a unit NMOS diode (sg13_lv_nmos 4u/0.13u, gate = drain), the stand-in
-* of a stage replica (Kahsep design plan, "The RF unit device and the bias currents").
+* ref_cgm is instance xref, enabled (en from a source at {vdd}) and fed from {vdd}. Each output
+* is loaded by as many unit NMOS diodes (sg13_lv_nmos 4u/0.13u, gate = drain, one instance each)
+* as the RF units of the replica it feeds: 12 on ib_lna1, 6 on ib_lna2, 2 on ib_gm, 2 on ib_quad
+* (the stand-ins of the stage replicas; Kahsep design plan, "The RF unit device and the bias
+* currents", and decision 2 of the blocks).
 *
 * Prints:
-*   gmr          gm of M1 (the gm NMOS) from the operating point times R1's resistance from its
-*                own V/I ([r_dc] of the rppd)
-*   iref_ua      M1's current, uA (Kahsep architecture, bench conventions)
-*   ib_*_ua      the current of each output, taken from its load diode, uA
-*   itotal_ua    the current drawn from vdd, outputs included, uA
-*   istart_ua    the start-up injector's current (ref_cgm instance M16), uA
-*   stage1_gmr   100 x gm of lna_cs1's replica (one unit) x RD1, its d1 load rppd
-*   stage2_gmr   50 x gm of lna_cs2's replica x RB, the balun's damping rppd
-*   gmpair_gmr   25 x gm of mixer_core's gm replica x RL1, its IF load rppd
-*                (design review R8: each stage's gm tracks 1/R_ref, so each of these holds
-*                within +-5% over the corners; taken from a second instance, the whole circuit
-*                xfe with its RF and LO sources idle, where each replica sits in its own stage)
-* Post: tclsh meas/post.tcl reference (void run on a failed or fallback operating point, or on
-* iref_ua outside 47.5 to 52.5 uA).
+*   iref_ua       Iu, the mean current of M1's six units M1_1..M1_6, uA
+*   gmr           gm of M1 (the six units' gm summed) times R1 from its own V/I (M2's source
+*                 voltage over the current of M4_1..M4_6, which is R1's current)
+*   ota_mv        the regulating amplifier's inputs, e - a, mV
+*   istart_ua     the start-up injector's current (M16), uA
+*   r1_ohm        R1 from its V/I
+*   ib_*_ua       each output's current, the sum of its load diodes' currents, uA
+*   ib_*_err_pct  each output against its multiple of Iu (12, 6, 2, 2), %
+*   itotal_ua     the current drawn from vdd, outputs included, uA
+*   margin_mv     the least Vds - Vdsat over the current-setting devices of ref_cgm (design review
+*                 C4, C10): the core M1, M2, its mirror M3, M4, the outputs M5..M8, the amplifier's
+*                 tail M9 and tail floor M24, M22, and the start-up pull-up M14; one instance of
+*                 each group (its units share every node), Vds and Vdsat as the PSP model gives
+*                 them ([vds], [vdss], both positive for either polarity); each also as *_margin_mv
+*   stage1_gmr    100 x gm of lna_cs1's replica (one unit) x RD1, its d1 load rppd
+*   stage2_gmr    50 x gm of lna_cs2's replica x RB, the balun's damping rppd
+*   gmpair_gmr    25 x gm of mixer_core's gm replica x RL1, its IF load rppd
+*                 (design review R8: each stage's gm tracks 1/R_ref, so each of these holds
+*                 within +-5% over the corners; taken from a second instance, the whole circuit
+*                 xfe with its RF and LO sources idle, where each replica sits in its own stage)
+* Post: tclsh meas/post.tcl reference (void run on a failed or fallback operating point, or on a
+* wrong operating point of the reference: gmr, ota_mv, istart_ua; meas/figures.tcl, check_op).
 
 Xref en ib_lna1 ib_lna2 ib_gm ib_quad vdd 0 ref_cgm
-XD1 ib_lna1 ib_lna1 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XD2 ib_lna2 ib_lna2 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XD3 ib_gm ib_gm 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XD4 ib_quad ib_quad 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XDlna1_1 ib_lna1 ib_lna1 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XDlna1_2 ib_lna1 ib_lna1 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XDlna1_3 ib_lna1 ib_lna1 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XDlna1_4 ib_lna1 ib_lna1 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XDlna1_5 ib_lna1 ib_lna1 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XDlna1_6 ib_lna1 ib_lna1 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XDlna1_7 ib_lna1 ib_lna1 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XDlna1_8 ib_lna1 ib_lna1 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XDlna1_9 ib_lna1 ib_lna1 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XDlna1_10 ib_lna1 ib_lna1 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XDlna1_11 ib_lna1 ib_lna1 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XDlna1_12 ib_lna1 ib_lna1 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XDlna2_1 ib_lna2 ib_lna2 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XDlna2_2 ib_lna2 ib_lna2 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XDlna2_3 ib_lna2 ib_lna2 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XDlna2_4 ib_lna2 ib_lna2 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XDlna2_5 ib_lna2 ib_lna2 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XDlna2_6 ib_lna2 ib_lna2 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XDgm_1 ib_gm ib_gm 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XDgm_2 ib_gm ib_gm 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XDquad_1 ib_quad ib_quad 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XDquad_2 ib_quad ib_quad 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 
@@ -46,28 +74,67 @@ Xfe rf_in lo_p lo_n if_p if_n vddfe vddfe 0 kahsep
 .control
 op
 * the reference's operating point, judged by post (meas/figures.tcl, check_op): gm*R of
-* ref_cgm's gm NMOS M1 with R_ref (R1), its regulating amplifier's inputs e - a, and the
-* start-up injector M16; the reference current is printed, not judged
-let iref_ua = @n.xref.xm1.nsg13_lv_nmos[ids]*1e6
-let gmr = @n.xref.xm1.nsg13_lv_nmos[gm]*@n.xref.xr1.nr1[r_dc]
+* ref_cgm's gm NMOS M1 (its six units M1_1..M1_6, gm summed) with R_ref (R1, from its own V/I:
+* M2's source voltage over the current of M4_1..M4_6, which is R1's), its regulating amplifier's
+* inputs e - a, and the start-up injector M16; the reference current (M1's mean unit current,
+* Iu) is printed, not judged
+let iref_ua = (@n.xref.xm1_1.nsg13_lv_nmos[ids]+@n.xref.xm1_2.nsg13_lv_nmos[ids]+@n.xref.xm1_3.nsg13_lv_nmos[ids]+@n.xref.xm1_4.nsg13_lv_nmos[ids]+@n.xref.xm1_5.nsg13_lv_nmos[ids]+@n.xref.xm1_6.nsg13_lv_nmos[ids])*1e6/6
+let gmr = (@n.xref.xm1_1.nsg13_lv_nmos[gm]+@n.xref.xm1_2.nsg13_lv_nmos[gm]+@n.xref.xm1_3.nsg13_lv_nmos[gm]+@n.xref.xm1_4.nsg13_lv_nmos[gm]+@n.xref.xm1_5.nsg13_lv_nmos[gm]+@n.xref.xm1_6.nsg13_lv_nmos[gm])*@n.xref.xm2.nsg13_lv_nmos[vsb]/(@n.xref.xm4_1.nsg13_lv_pmos[ids]+@n.xref.xm4_2.nsg13_lv_pmos[ids]+@n.xref.xm4_3.nsg13_lv_pmos[ids]+@n.xref.xm4_4.nsg13_lv_pmos[ids]+@n.xref.xm4_5.nsg13_lv_pmos[ids]+@n.xref.xm4_6.nsg13_lv_pmos[ids])
 let ota_mv = (v(xref.e)-v(xref.a))*1e3
 let istart_ua = @n.xref.xm16.nsg13_lv_nmos[ids]*1e6
 echo "iref_ua = $&iref_ua"
 echo "gmr = $&gmr"
 echo "ota_mv = $&ota_mv"
 echo "istart_ua = $&istart_ua"
-let r1_ohm = @n.xref.xr1.nr1[r_dc]
-let ib_lna1_ua = @n.xd1.nsg13_lv_nmos[ids] * 1e6
-let ib_lna2_ua = @n.xd2.nsg13_lv_nmos[ids] * 1e6
-let ib_gm_ua = @n.xd3.nsg13_lv_nmos[ids] * 1e6
-let ib_quad_ua = @n.xd4.nsg13_lv_nmos[ids] * 1e6
-let itotal_ua = -i(Vdd) * 1e6
+let ir1 = @n.xref.xm4_1.nsg13_lv_pmos[ids]+@n.xref.xm4_2.nsg13_lv_pmos[ids]+@n.xref.xm4_3.nsg13_lv_pmos[ids]+@n.xref.xm4_4.nsg13_lv_pmos[ids]+@n.xref.xm4_5.nsg13_lv_pmos[ids]+@n.xref.xm4_6.nsg13_lv_pmos[ids]
+let r1_ohm = @n.xref.xm2.nsg13_lv_nmos[vsb]/ir1
 echo "r1_ohm = $&r1_ohm"
+let ib_lna1_ua = (@n.xdlna1_1.nsg13_lv_nmos[ids]+@n.xdlna1_2.nsg13_lv_nmos[ids]+@n.xdlna1_3.nsg13_lv_nmos[ids]+@n.xdlna1_4.nsg13_lv_nmos[ids]+@n.xdlna1_5.nsg13_lv_nmos[ids]+@n.xdlna1_6.nsg13_lv_nmos[ids]+@n.xdlna1_7.nsg13_lv_nmos[ids]+@n.xdlna1_8.nsg13_lv_nmos[ids]+@n.xdlna1_9.nsg13_lv_nmos[ids]+@n.xdlna1_10.nsg13_lv_nmos[ids]+@n.xdlna1_11.nsg13_lv_nmos[ids]+@n.xdlna1_12.nsg13_lv_nmos[ids])*1e6
+let ib_lna1_err_pct = (ib_lna1_ua/(12*iref_ua) - 1)*100
 echo "ib_lna1_ua = $&ib_lna1_ua"
+echo "ib_lna1_err_pct = $&ib_lna1_err_pct"
+let ib_lna2_ua = (@n.xdlna2_1.nsg13_lv_nmos[ids]+@n.xdlna2_2.nsg13_lv_nmos[ids]+@n.xdlna2_3.nsg13_lv_nmos[ids]+@n.xdlna2_4.nsg13_lv_nmos[ids]+@n.xdlna2_5.nsg13_lv_nmos[ids]+@n.xdlna2_6.nsg13_lv_nmos[ids])*1e6
+let ib_lna2_err_pct = (ib_lna2_ua/(6*iref_ua) - 1)*100
 echo "ib_lna2_ua = $&ib_lna2_ua"
+echo "ib_lna2_err_pct = $&ib_lna2_err_pct"
+let ib_gm_ua = (@n.xdgm_1.nsg13_lv_nmos[ids]+@n.xdgm_2.nsg13_lv_nmos[ids])*1e6
+let ib_gm_err_pct = (ib_gm_ua/(2*iref_ua) - 1)*100
 echo "ib_gm_ua = $&ib_gm_ua"
+echo "ib_gm_err_pct = $&ib_gm_err_pct"
+let ib_quad_ua = (@n.xdquad_1.nsg13_lv_nmos[ids]+@n.xdquad_2.nsg13_lv_nmos[ids])*1e6
+let ib_quad_err_pct = (ib_quad_ua/(2*iref_ua) - 1)*100
 echo "ib_quad_ua = $&ib_quad_ua"
+echo "ib_quad_err_pct = $&ib_quad_err_pct"
+let itotal_ua = -i(Vdd) * 1e6
 echo "itotal_ua = $&itotal_ua"
+* headroom of the current-setting devices: Vds - Vdsat, mV
+let m1_margin_mv = (@n.xref.xm1_1.nsg13_lv_nmos[vds]-@n.xref.xm1_1.nsg13_lv_nmos[vdss])*1e3
+echo "m1_margin_mv = $&m1_margin_mv"
+let m2_margin_mv = (@n.xref.xm2.nsg13_lv_nmos[vds]-@n.xref.xm2.nsg13_lv_nmos[vdss])*1e3
+echo "m2_margin_mv = $&m2_margin_mv"
+let m3_margin_mv = (@n.xref.xm3.nsg13_lv_pmos[vds]-@n.xref.xm3.nsg13_lv_pmos[vdss])*1e3
+echo "m3_margin_mv = $&m3_margin_mv"
+let m4_margin_mv = (@n.xref.xm4_1.nsg13_lv_pmos[vds]-@n.xref.xm4_1.nsg13_lv_pmos[vdss])*1e3
+echo "m4_margin_mv = $&m4_margin_mv"
+let m5_margin_mv = (@n.xref.xm5.nsg13_lv_pmos[vds]-@n.xref.xm5.nsg13_lv_pmos[vdss])*1e3
+echo "m5_margin_mv = $&m5_margin_mv"
+let m6_margin_mv = (@n.xref.xm6.nsg13_lv_pmos[vds]-@n.xref.xm6.nsg13_lv_pmos[vdss])*1e3
+echo "m6_margin_mv = $&m6_margin_mv"
+let m7_margin_mv = (@n.xref.xm7.nsg13_lv_pmos[vds]-@n.xref.xm7.nsg13_lv_pmos[vdss])*1e3
+echo "m7_margin_mv = $&m7_margin_mv"
+let m8_margin_mv = (@n.xref.xm8.nsg13_lv_pmos[vds]-@n.xref.xm8.nsg13_lv_pmos[vdss])*1e3
+echo "m8_margin_mv = $&m8_margin_mv"
+let m9_margin_mv = (@n.xref.xm9.nsg13_lv_nmos[vds]-@n.xref.xm9.nsg13_lv_nmos[vdss])*1e3
+echo "m9_margin_mv = $&m9_margin_mv"
+let m24_margin_mv = (@n.xref.xm24.nsg13_lv_nmos[vds]-@n.xref.xm24.nsg13_lv_nmos[vdss])*1e3
+echo "m24_margin_mv = $&m24_margin_mv"
+let m22_margin_mv = (@n.xref.xm22.nsg13_lv_pmos[vds]-@n.xref.xm22.nsg13_lv_pmos[vdss])*1e3
+echo "m22_margin_mv = $&m22_margin_mv"
+let m14_margin_mv = (@n.xref.xm14.nsg13_lv_pmos[vds]-@n.xref.xm14.nsg13_lv_pmos[vdss])*1e3
+echo "m14_margin_mv = $&m14_margin_mv"
+compose margins values $&m1_margin_mv $&m2_margin_mv $&m3_margin_mv $&m4_margin_mv $&m5_margin_mv $&m6_margin_mv $&m7_margin_mv $&m8_margin_mv $&m9_margin_mv $&m24_margin_mv $&m22_margin_mv $&m14_margin_mv
+let margin_mv = vecmin(margins)
+echo "margin_mv = $&margin_mv"
 let stage1_gmr = 100 * @n.xfe.xlna.xs1.xmr1.nsg13_lv_nmos[gm] * @n.xfe.xlna.xs1.xrd1.nr1[r_dc]
 let stage2_gmr = 50 * @n.xfe.xlna.xs2.xmr2.nsg13_lv_nmos[gm] * @n.xfe.xlna.xrb.nr1[r_dc]
 let gmpair_gmr = 25 * @n.xfe.xmix.xcore.xmgu.nsg13_lv_nmos[gm] * @n.xfe.xmix.xcore.xrl1.nr1[r_dc]
