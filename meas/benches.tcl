@@ -239,16 +239,9 @@ proc ::kahsep::bench::mixer_run {dir file with_gain} {
         }
         dict set out cg [lindex $cgs end]
         dict set out settle $settle
-        set ifd [::kahsep::fig::diff $ifp $ifn]
-        set a_if [::kahsep::dft::amplitude $t $ifd $f_if $last $window]
         variable f_lo
-        set a_lo [::kahsep::dft::amplitude $t $ifd $f_lo $last $window]
-        if {!($a_lo > 0)} {
-            # no LO line at all: report a large, finite rejection
-            dict set out lo_dbc -200.0
-        } else {
-            dict set out lo_dbc [expr {[::kahsep::fig::db20 $a_lo] - [::kahsep::fig::db20 $a_if]}]
-        }
+        set ifd [::kahsep::fig::diff $ifp $ifn]
+        dict set out lo_dbc [::kahsep::fig::line_dbc $t $ifd $f_lo $f_if $last $window]
     }
     return $out
 }

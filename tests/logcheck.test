@@ -13,4 +13,20 @@ test log-clean {a clean log has no fault} -body {
     ::kahsep::log::faults "Note: Starting dynamic gmin stepping\nNote: Simulation executed from .control section"
 } -result {}
 
+test log-singular-stepping {a singular matrix inside a source stepping that completed is not a fault} -body {
+    ::kahsep::log::faults "Note: Starting source stepping\nWarning: singular matrix:  check nodes xref.r\[6\] and n.x#i2\nNote: Source stepping completed\nNote: Simulation executed from .control section"
+} -result {}
+
+test log-singular-failed {a singular matrix in a stepping that failed voids the run (with the failure and the fallback: three lines)} -body {
+    llength [::kahsep::log::faults "Note: Starting source stepping\nWarning: singular matrix:  check nodes a and b\nWarning: source stepping failed\nNote: Transient op started"]
+} -result 3
+
+test log-singular-alone {a singular matrix outside any stepping voids the run} -body {
+    llength [::kahsep::log::faults "Doing analysis at TEMP = 27\nWarning: singular matrix:  check nodes a and b\nNote: Simulation executed from .control section"]
+} -result 1
+
+test log-singular-unfinished {a singular matrix in a stepping that never reports its end voids the run} -body {
+    llength [::kahsep::log::faults "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check nodes a and b"]
+} -result 1
+
 cleanupTests

@@ -39,7 +39,7 @@ test slip-mixer-scale {a 3.00 dB mixer reads 3.00 dB} -setup {
     }
     write_raw [file join $dir tran.raw] {time v(if_p) v(if_n) v(gp) v(gn) i(vdd) i(l.xmix.xt2.ls1) i(l.xmix.xt2.ls2)} \
         [list $t $ifp $ifn $gp $gn [const $t -5e-3] [const $t 1e-3] [const $t -1e-3]]
-    writelog $dir "vdd_v = 1.2"
+    writelog $dir "vdd_v = 1.2\nlo_sweep = 0"
 } -body {
     lassign [runpost mixer $dir] code out
     list $code [format %.2f [fig $out mix_cg_db]]
