@@ -19,7 +19,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PORTS_ref_cgm    := en ib_lna1 ib_lna2 ib_gm ib_quad vdd vss
 PORTS_lna_cs1    := rf_in lg_a lg_b ls d1 ib en vdd vss
 PORTS_lna_cs2    := d1 d2 ib en vdd vss
-PORTS_mixer_core := gp gn vb_gm dp dn sp sn tail lo_p lo_n if_p if_n ib_gm ib_quad vdd vss
+PORTS_mixer_core := gp gn vb_gm dp dn sp sn tail lo_p lo_n if_p if_n ib_gm ib_quad en vdd vss
 
 .PHONY: all netlist test signoff check clean
 all: netlist

@@ -50,8 +50,10 @@ Rpkg vpkg vdd 0.3
 Ven en 0 {vdd}
 Xdut rf_in lo_p lo_n if_p if_n en vdd 0 kahsep
 
-* The transient: the pre-roll, nine steps, 2 ps at most a step.
-.tran 1p {pre+9*st} 0 2p
+* The transient: the pre-roll, nine steps, 4 ps at most a step, with the transient's own
+* reltol 3e-4, as the frontend bench (docs/notes/sim-operating-point-time.md).
+.option reltol=3e-4
+.tran 2p {pre+9*st} 0 4p
 
 .control
 save v(src) v(if_p) v(if_n) v(xdut.xref.e) v(xdut.xref.a)

@@ -36,6 +36,13 @@ Rpkg vpkg vdd 0.3
 Ven en 0 {vdd}
 Xdut rf_in lo_p lo_n if_p if_n en vdd 0 kahsep
 
+* The transient's own tolerance: reltol 3e-4 and steps of 4 ps at most (71 points a 3.5 GHz
+* cycle) over 60 ns, four 10 ns windows after the 20 ns settle (Kahsep architecture, Bench
+* conventions). reltol 1e-3 was faster but its windows scattered by 0.003 dB; and at slow, 105 C,
+* 1.3 V the quad tail's bias (ib_quad) still rings from the LO's onset in the window at 20 ns,
+* so the settle check reads the three windows from 30 ns (docs/notes/sim-operating-point-time.md).
+.option reltol=3e-4
+
 .control
 save v(vsup) v(src) v(if_p) v(if_n) v(xdut.xref.e) v(xdut.xref.a) i(vdd) l.xdut.xmix.xt2.ls1#branch l.xdut.xmix.xt2.ls2#branch
 op
@@ -54,7 +61,7 @@ echo "ota_mv = $&ota_mv"
 echo "istart_ua = $&istart_ua"
 let vdd_v = v(vsup)
 echo "vdd_v = $&vdd_v"
-tran 1p 60n 0 2p
+tran 2p 60n 0 4p
 write tran.raw v(src) v(if_p) v(if_n) i(vdd) l.xdut.xmix.xt2.ls1#branch l.xdut.xmix.xt2.ls2#branch
 .endc
 .end

@@ -44,7 +44,7 @@ Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 xref en ib_lna1 ib_lna2 ib_gm ib_quad vdd 0 ref_cgm
 Xl rf_in gp gn vb_gm ib_lna1 ib_lna2 en vdd 0 lna
-Xmix gp gn vb_gm lo_p lo_n if_p if_n ib_gm ib_quad vdd 0 mixer
+Xmix gp gn vb_gm lo_p lo_n if_p if_n ib_gm ib_quad en vdd 0 mixer
 * LO legs at rest: 50 ohm each to ground
 Rlop lo_p 0 50
 Rlon lo_n 0 50

@@ -22,8 +22,9 @@
 *   t2_peak_ghz   frequency of the largest |v(sp,sn) / v(gp,gn)|, T2's network gain
 *   t2_cost_db    that largest gain less the gain at 3.5 GHz: what T2's tuning costs at this
 *                 corner (review R4; the cap_cmim corner moves the peak)
-* Then 60 ns transients (2 ps steps at most), each written to its own raw file: time, v(if_p),
-* v(if_n), v(gp), v(gn), i(vdd), and the T2 secondary half-winding currents
+* Then 60 ns transients (4 ps steps at most, reltol 3e-4, as the frontend bench), each written
+* to its own raw file: time, v(if_p), v(if_n), v(gp), v(gn), i(vdd), and the T2 secondary
+* half-winding currents
 * l.xmix.xt2.ls1#branch and l.xmix.xt2.ls2#branch, whose difference is the quad tail current
 * (ls1 runs from sp into the centre tap, ls2 from the centre tap towards sn):
 *   tran.raw       LO at {lo} (0.316 V legs: 0 dBm)
@@ -70,7 +71,10 @@ XRif if_p if_n 0 rppd w=1u l=7.47u m=1 b=0
 XCifp if_p 0 cap_cmim w=11.5u l=11.5u m=1
 XCifn if_n 0 cap_cmim w=11.5u l=11.5u m=1
 
-Xmix gp gn vb_gm lo_p lo_n if_p if_n ib_gm ib_quad vdd 0 mixer
+Xmix gp gn vb_gm lo_p lo_n if_p if_n ib_gm ib_quad en vdd 0 mixer
+
+* the transients' own tolerance, as the frontend bench (docs/notes/sim-operating-point-time.md)
+.option reltol=3e-4
 
 .control
 op
@@ -136,20 +140,20 @@ echo "t2_peak_ghz = $&t2_peak_ghz"
 echo "t2_cost_db = $&t2_cost_db"
 
 save v(if_p) v(if_n) v(gp) v(gn) i(vdd) l.xmix.xt2.ls1#branch l.xmix.xt2.ls2#branch
-tran 1p 60n 0 2p
+tran 2p 60n 0 4p
 write tran.raw time v(if_p) v(if_n) v(gp) v(gn) i(vdd) l.xmix.xt2.ls1#branch l.xmix.xt2.ls2#branch
 if $dosweep > 0
   alterparam lorun = 0.224
   reset
-  tran 1p 60n 0 2p
+  tran 2p 60n 0 4p
   write tran_m3.raw time v(if_p) v(if_n) v(gp) v(gn) i(vdd) l.xmix.xt2.ls1#branch l.xmix.xt2.ls2#branch
   alterparam lorun = 0.447
   reset
-  tran 1p 60n 0 2p
+  tran 2p 60n 0 4p
   write tran_p3.raw time v(if_p) v(if_n) v(gp) v(gn) i(vdd) l.xmix.xt2.ls1#branch l.xmix.xt2.ls2#branch
   alterparam lorun = 0
   reset
-  tran 1p 60n 0 2p
+  tran 2p 60n 0 4p
   write tran_off.raw time v(if_p) v(if_n) v(gp) v(gn) i(vdd) l.xmix.xt2.ls1#branch l.xmix.xt2.ls2#branch
 end
 .endc

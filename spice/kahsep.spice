@@ -32,7 +32,7 @@ XCD3 dmp vss cap_cmim w=70e-6 l=70e-6 m=1
 .subckt kahsep rf_in lo_p lo_n if_p if_n en vdd vss
 Xref en ib_lna1 ib_lna2 ib_gm ib_quad vdd vss ref_cgm
 Xlna rf_in gp gn vb_gm ib_lna1 ib_lna2 en vdd vss lna
-Xmix gp gn vb_gm lo_p lo_n if_p if_n ib_gm ib_quad vdd vss mixer
+Xmix gp gn vb_gm lo_p lo_n if_p if_n ib_gm ib_quad en vdd vss mixer
 * supply decoupling: eight cells (see kahsep_decap above)
 Xdec1 vdd vss kahsep_decap
 Xdec2 vdd vss kahsep_decap

@@ -26,8 +26,8 @@
 *   bypassed by CT, carrying the 2.0 mA DC of the tail sink MT.
 * Dots at dp and sp; the sign of the IF is immaterial to the conversion gain.
 
-.subckt mixer gp gn vb_gm lo_p lo_n if_p if_n ib_gm ib_quad vdd vss
-Xcore gp gn vb_gm dp dn sp sn tail lo_p lo_n if_p if_n ib_gm ib_quad vdd vss mixer_core
+.subckt mixer gp gn vb_gm lo_p lo_n if_p if_n ib_gm ib_quad en vdd vss
+Xcore gp gn vb_gm dp dn sp sn tail lo_p lo_n if_p if_n ib_gm ib_quad en vdd vss mixer_core
 * T2: primary dp-dn, centre tap vdd (the gm pair's drain feed); secondary sp-sn, centre tap tail
 Xt2 dp dn vdd sp sn tail xfmr_ct lp=9n ls=3n
 .ends mixer

@@ -18,8 +18,9 @@ C {opin.sym} -900 -300 0 0 {name=p11 lab=if_p}
 C {opin.sym} -900 -260 0 0 {name=p12 lab=if_n}
 C {ipin.sym} -900 -220 0 0 {name=p13 lab=ib_gm}
 C {ipin.sym} -900 -180 0 0 {name=p14 lab=ib_quad}
-C {iopin.sym} -900 -140 0 0 {name=p15 lab=vdd}
-C {iopin.sym} -900 -100 0 0 {name=p16 lab=vss}
+C {ipin.sym} -900 -140 0 0 {name=p17 lab=en}
+C {iopin.sym} -900 -100 0 0 {name=p15 lab=vdd}
+C {iopin.sym} -900 -60 0 0 {name=p16 lab=vss}
 T {mixer_core: gm pair on its sink MGS, switching quad on its tail sink MT at T2's secondary centre tap, the two sink
 lines with their replica stacks, the vb_gm and quad-gate level, LO feeds, IF loads and T2's tuning (T2 itself is in spice/mixer.spice).
 Sink unit: sg13_lv_nmos W 100 um (25 fingers of 4 um), L 1 um at the unit current Iu (50 uA at tt): 0.5 uA/um, weak inversion, so that
@@ -269,10 +270,34 @@ C {lab_pin.sym} 5600 870 0 0 {name=l158 lab=vss}
 T {RGS: 3.4 k: vb_gm 0.745 V at slow (row: 0.75 V), so cs = vb_gm - Vgs(pair) is 0.13 V there;
 the sink's 50 mV over Vdsat needs 0.14 V: out of reach at ss, 0.9 V (note)} 5540 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 6400 840 0 0 {name=RST w=0.5e-6 l=1153.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6400 810 0 0 {name=l159 lab=vdd}
+C {lab_pin.sym} 6400 810 0 0 {name=l159 lab=rst}
 C {lab_pin.sym} 6400 870 0 0 {name=l160 lab=vbg}
-T {RST: 600 k start-up feed of vbg (1 uA):
+T {RST: 600 k start-up feed of vbg (1 uA), from vdd through MPEN:
 no zero-current state of the local mirror} 6340 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6400 2000 0 0 {name=MIP3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6380 2000 0 0 {name=l901 lab=en}
+C {lab_pin.sym} 6420 1970 0 0 {name=l902 lab=vdd}
+C {lab_pin.sym} 6420 2030 0 0 {name=l903 lab=enbm}
+C {lab_pin.sym} 6420 2000 0 0 {name=l904 lab=vdd}
+T {MIP3, MIN3: inverter, enbm = not en (minimum devices: it drives two gates)} 6340 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7000 2000 0 0 {name=MIN3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6980 2000 0 0 {name=l905 lab=en}
+C {lab_pin.sym} 7020 1970 0 0 {name=l906 lab=enbm}
+C {lab_pin.sym} 7020 2030 0 0 {name=l907 lab=vss}
+C {lab_pin.sym} 7020 2000 0 0 {name=l908 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7600 2000 0 0 {name=MPEN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7580 2000 0 0 {name=l909 lab=enbm}
+C {lab_pin.sym} 7620 1970 0 0 {name=l910 lab=vdd}
+C {lab_pin.sym} 7620 2030 0 0 {name=l911 lab=rst}
+C {lab_pin.sym} 7620 2000 0 0 {name=l912 lab=vdd}
+T {MPEN: en low opens RST's feed (it drew 2.8 uA from vdd with en low, design review C6);
+at 1 uA its drop is a few mV} 7540 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8200 2000 0 0 {name=MOQ l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 8180 2000 0 0 {name=l913 lab=enbm}
+C {lab_pin.sym} 8220 1970 0 0 {name=l914 lab=vbg}
+C {lab_pin.sym} 8220 2030 0 0 {name=l915 lab=vss}
+C {lab_pin.sym} 8220 2000 0 0 {name=l916 lab=vss}
+T {MOQ: en low holds vbg, so the quad gates and vb_gm, at vss} 8140 2050 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 7200 840 0 0 {name=RGI w=0.5e-6 l=3.577e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 7200 810 0 0 {name=l161 lab=vbg}
 C {lab_pin.sym} 7200 870 0 0 {name=l162 lab=vb_gm}

@@ -68,13 +68,17 @@ pending list; SIGNOFF FAIL, that something else failed. While working, one bench
 | Cell | File | Ports (order) |
 |---|---|---|
 | `ref_cgm` | xschem/ref_cgm.sch | `en ib_lna1 ib_lna2 ib_gm ib_quad vdd vss` |
-| `lna_cs1` | xschem/lna_cs1.sch | `rf_in lg_a lg_b ls d1 ib vdd vss` |
-| `lna_cs2` | xschem/lna_cs2.sch | `d1 d2 ib vdd vss` |
-| `mixer_core` | xschem/mixer_core.sch | `gp gn vb_gm dp dn sp sn tail lo_p lo_n if_p if_n ib_gm ib_quad vdd vss` |
+| `lna_cs1` | xschem/lna_cs1.sch | `rf_in lg_a lg_b ls d1 ib en vdd vss` |
+| `lna_cs2` | xschem/lna_cs2.sch | `d1 d2 ib en vdd vss` |
+| `mixer_core` | xschem/mixer_core.sch | `gp gn vb_gm dp dn sp sn tail lo_p lo_n if_p if_n ib_gm ib_quad en vdd vss` |
 | coils | spice/coils.spice | `coil a b`, `xfmr p1 p2 s1 s2`, `xfmr_ct p1 p2 pc s1 s2 sc` |
-| `lna` | spice/lna.spice | `rf_in gp gn vb_gm ib1 ib2 vdd vss` |
-| `mixer` | spice/mixer.spice | `gp gn vb_gm lo_p lo_n if_p if_n ib_gm ib_quad vdd vss` |
+| `lna` | spice/lna.spice | `rf_in gp gn vb_gm ib1 ib2 en vdd vss` |
+| `mixer` | spice/mixer.spice | `gp gn vb_gm lo_p lo_n if_p if_n ib_gm ib_quad en vdd vss` |
 | `kahsep` | spice/kahsep.spice | `rf_in lo_p lo_n if_p if_n en vdd vss` |
+
+Every leaf takes `en` (design review C6): the architecture's port lists of lna_cs1, lna_cs2 and
+mixer_core have none, and en low left branches of them on (the LNA's cascode clamps, the mixer's
+start-up feed RST); the whole circuit then drew 21.6 and 2.8 uA.
 
 Benches (plain ngspice decks in benches/): `frontend`, `compression`, `lna`, `reference`,
 `startup` (the specification's rows), and the project's own `enable`, `mixer`, `lna_ac`,
