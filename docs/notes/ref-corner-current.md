@@ -22,3 +22,9 @@ is an error. The circuit itself starts and runs at both corners: start-up 11.70 
 **Runs.** signoff sim of the reference, startup and enable benches at slow and fast (the
 enable bench through a private configuration); figures read from each run's log, where the
 deck prints them before the post step rejects the run.
+
+**Later (design review C2).** That table of three corners is gone: the measurement code no
+longer holds the current to any value. It judges the run's own operating point, gm*R of M1
+with R1 in its band, the regulating amplifier's inputs balanced, the start-up injector off, and
+no fallback in the log (meas/figures.tcl, `check_op`; docs/notes/meas-op-check-corner-table.md),
+so every point of the range and every mismatch sample gives its figure.
