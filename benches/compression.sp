@@ -50,6 +50,12 @@ Rpkg vpkg vdd 0.3
 Ven en 0 {vdd}
 Xdut rf_in lo_p lo_n if_p if_n en vdd 0 kahsep
 
+* The operating point starts from gmin stepping (noopiter): in mismatch sample 2 at tt the direct
+* Newton step, both gmin steppings and source stepping failed and only ngspice's transient
+* fallback found it, which voids the run; with noopiter all 25 points and samples of the
+* sign-off converge without the fallback (docs/notes/sim-operating-point-time.md).
+.option noopiter
+
 * The transient: the pre-roll, nine steps, 4 ps at most a step, with the transient's own
 * reltol 3e-4, as the frontend bench (docs/notes/sim-operating-point-time.md).
 .option reltol=3e-4

@@ -36,6 +36,12 @@ Rpkg vpkg vdd 0.3
 Ven en 0 {vdd}
 Xdut rf_in lo_p lo_n if_p if_n en vdd 0 kahsep
 
+* The operating point starts from gmin stepping (noopiter): in mismatch sample 2 at tt the direct
+* Newton step, both gmin steppings and source stepping failed and only ngspice's transient
+* fallback found it, which voids the run; with noopiter all 25 points and samples of the
+* sign-off converge without the fallback (docs/notes/sim-operating-point-time.md).
+.option noopiter
+
 * The transient's own tolerance: reltol 3e-4 and steps of 4 ps at most (71 points a 3.5 GHz
 * cycle) over 60 ns, four 10 ns windows after the 20 ns settle (Kahsep architecture, Bench
 * conventions). reltol 1e-3 was faster but its windows scattered by 0.003 dB; and at slow, 105 C,

@@ -5,7 +5,7 @@
 # Writes build/crossings.toml, a configuration that includes signoff/kahsep.toml and adds one
 # corner for each crossing that the locked three corners and the box rows (`at` on temperature
 # and supply, which keep each corner's passives) do not reach; runs `signoff sim` of each bench
-# at each of them, one run folder each, four at a time; and writes docs/crossings.md, the
+# at each of them, one run folder each, one a core at a time; and writes docs/crossings.md, the
 # record, from what each run printed and its table (spec/table.md). A run that gives no figure is
 # recorded as such, and the script then exits non-zero; a missed row is recorded, not hidden.
 
@@ -32,20 +32,23 @@ foreach c $corners {
 }
 close $fh
 
-# The runs, four at a time.
+# The runs, one for each core at a time. Each is held at its corner's own temperature and
+# supply (--at), so that the rows' box points (`at`) are not run again at every crossing.
+set ncores [exec nproc]
 set jobs {}
 foreach c $corners {
+    lassign $c name proc vdd temp
     foreach b $benches {
-        lappend jobs [list $b [lindex $c 0]]
+        lappend jobs [list $b $name $temp $vdd]
     }
 }
 set running [dict create]
 set results [dict create]
 proc start {job} {
     global running root
-    lassign $job b c
+    lassign $job b c temp vdd
     set out [file join build signoff crossings $b-$c]
-    set chan [open "|signoff sim build/crossings.toml $b --corner $c --samples 0 --out $out 2>@1" r]
+    set chan [open "|signoff sim build/crossings.toml $b --corner $c --at temp=$temp --at vdd=$vdd --samples 0 --out $out 2>@1" r]
     fconfigure $chan -blocking 0
     dict set running $chan [list $job ""]
     fileevent $chan readable [list collect $chan]
@@ -65,7 +68,7 @@ proc collect {chan} {
     }
 }
 while {[llength $jobs] > 0 || [dict size $running] > 0} {
-    while {[llength $jobs] > 0 && [dict size $running] < 4} {
+    while {[llength $jobs] > 0 && [dict size $running] < $ncores} {
         start [lindex $jobs 0]
         set jobs [lrange $jobs 1 end]
     }
@@ -77,7 +80,7 @@ set bad 0
 set fh [open [file join $root docs crossings.md] w]
 puts $fh "# Kahsep at the crossings (schematic)\n"
 puts $fh "Written by tools/crossings.tcl (`make crossings`); do not edit by hand. Each block's shortest"
-puts $fh "bench, run once with `signoff sim build/crossings.toml BENCH --corner C --samples 0` at the"
+puts $fh "bench, run once with `signoff sim build/crossings.toml BENCH --corner C --at temp=T --at vdd=V --samples 0`\nat the"
 puts $fh "crossings that the three corners and the box rows do not reach (the leaves as xschem netlists"
 puts $fh "with estimated wire loads: schematic figures). Run of [clock format [clock seconds] -format {%Y-%m-%d} -gmt 1]"
 set commit [string trim [exec git -C $root rev-parse --short HEAD]]
@@ -92,7 +95,7 @@ foreach c $corners {
     set cn [lindex $c 0]
     puts $fh "\n## $cn\n"
     foreach b $benches {
-        lassign [dict get $results [list $b $cn]] code text
+        lassign [dict get $results [list $b $cn [lindex $c 3] [lindex $c 2]]] code text
         set first [lindex [split [string trim $text] \n] 0]
         puts $fh "### $b\n"
         puts $fh "Printed: `[string map {` '} $first]`\n"

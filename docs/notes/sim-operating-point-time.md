@@ -46,3 +46,12 @@ check reads the windows from 30 ns); compression keeps its staircase with the sa
 At tt the frontend gives 19.787 dB against 19.806 dB before, and a run of the whole box at tt
 (`signoff sim signoff/kahsep.toml frontend --corner tt --samples 0`, 7 runs on 8 cores) took
 348 s.
+
+**And then.** In the first whole sign-off run with these settings, mismatch sample 2 of the
+frontend at tt gave no figure: the direct Newton step, dynamic and true gmin stepping and source
+stepping all failed, ngspice's transient fallback found the operating point (gm*R 1.965, the
+amplifier's inputs 0.12 mV apart), and the post voids a fallback (review R6). itl1 500 or 2000
+and gminsteps 50 did not help; srcsteps 40 failed outright. With `.option noopiter` (gmin
+stepping first) every one of the 25 frontend decks of that run converged without the fallback
+(operating point alone, scratch copies of the decks: 4 to 11 s each). The frontend and
+compression decks set it.
