@@ -26,6 +26,11 @@ Rpkg vpkg vdd 0.3
 Ven en 0 {vdd}
 Xdut rf_in lo_p lo_n if_p if_n en vdd 0 kahsep
 
+* The operating points start from gmin stepping (noopiter), as in the frontend bench: at tt the
+* direct Newton step and every stepping failed and ngspice's transient fallback voided the run
+* (docs/notes/sim-operating-point-time.md).
+.option noopiter
+
 .control
 * Each op makes a new plot, so each current is kept in a control variable (set) and made a
 * vector again at the end.

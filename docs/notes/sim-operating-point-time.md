@@ -55,3 +55,5 @@ and gminsteps 50 did not help; srcsteps 40 failed outright. With `.option noopit
 stepping first) every one of the 25 frontend decks of that run converged without the fallback
 (operating point alone, scratch copies of the decks: 4 to 11 s each). The frontend and
 compression decks set it.
+The supply bench (the whole circuit's operating point at 0.9, 1.2 and 1.3 V) fell back the same
+way at tt in that run; with noopiter its decks at tt, slow and fast converged in 16, 5 and 17 s.
