@@ -77,6 +77,7 @@ while {[llength $jobs] > 0 || [dict size $running] > 0} {
 
 # The record.
 set bad 0
+set misses {}
 set fh [open [file join $root docs crossings.md] w]
 puts $fh "# Kahsep at the crossings (schematic)\n"
 puts $fh "Written by tools/crossings.tcl (`make crossings`); do not edit by hand. Each block's shortest"
@@ -100,9 +101,17 @@ foreach c $corners {
         puts $fh "### $b\n"
         puts $fh "Printed: `[string map {` '} $first]`\n"
         set table [file join $root build signoff crossings $b-$cn spec table.md]
-        if {$code != 0 || ![file exists $table] || [regexp {not measured} $text]} {
+        # signoff sim exits 1 when a row is missed or not measured: only a run with no table, a
+        # row not measured, or another exit code is a run without a figure; a missed row is in
+        # the table and in the list of misses at the end.
+        if {![file exists $table] || [regexp {not measured} $text] || ($code != 0 && ![regexp {missed on the} $text])} {
             incr bad
             puts $fh "**No figure** (exit $code): see the run's log under build/signoff/crossings/$b-$cn.\n"
+        }
+        foreach line [split $text \n] {
+            if {[regexp {^row (\S+), missed on the (\w+): (.*)$} $line -> row src what]} {
+                lappend misses "| $cn | $b | $row | $what |"
+            }
         }
         if {[file exists $table]} {
             set tf [open $table r]
@@ -112,6 +121,11 @@ foreach c $corners {
         }
     }
 }
+puts $fh "## Rows missed at the crossings\n"
+puts $fh "Every row that a run printed as missed, as signoff sim printed it. A row that the sign-off"
+puts $fh "holds at fewer corners (its `corners` and reason in signoff/kahsep.toml) is printed here too.\n"
+puts $fh "| Corner | Bench | Row | Figure |\n|---|---|---|---|"
+foreach m $misses { puts $fh $m }
 close $fh
 puts "crossings: docs/crossings.md written; [expr {[llength $corners] * [llength $benches]}] runs, $bad without a figure"
 exit [expr {$bad > 0}]

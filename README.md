@@ -19,27 +19,42 @@ ref_cgm (regulated beta multiplier, start-up, enable) --> ib_lna1, ib_lna2, ib_g
 ## Results
 
 From the schematic: the four leaf cells as xschem netlists with estimated wire loads
-(cap_cpara) and the kit's junction areas; no layout is drawn or extracted yet. Every figure is
-from the sign-off run of 2026-12-23 (`signoff run signoff/kahsep.toml`, the circuit as of
-commit 1d9f6b6), whose benches print them; "worst" is over the three corners tt (1.2 V, 27 C),
-slow (ss, 0.9 V, -40 C, rppd and cmim wcs) and fast (ff, 1.3 V, 105 C, bcs).
+(cap_cpara) and the kit's junction areas; no layout is drawn or extracted yet. Figures are from
+the whole sign-off run of 2026-12-23 on commit ad6f88c (`signoff run signoff/kahsep.toml`, 35 min
+on 8 cores), whose benches print them, except where a line names the frontend mismatch run of the
+same day on commit ea3a4e1 (`signoff sim signoff/kahsep.toml frontend --corner tt --at temp=27
+--at vdd=1.2 --samples 8`: in the whole run, sample 2's operating point fell back to ngspice's
+transient one, which voids a run, and that commit starts the whole circuit's operating point from
+gmin stepping). "Worst" is over the three corners tt (1.2 V, 27 C), slow (ss, 0.9 V, -40 C, rppd
+and cmim wcs) and fast (ff, 1.3 V, 105 C, bcs); "box" adds every corner at 0.9 and 1.3 V and -40
+and 105 C.
 
-| Row (specification) | Limit | tt | Worst corner | Source | State |
+| Row (specification) | Limit | tt | Worst | Source | State |
 |---|---|---|---|---|---|
-| function_tt: IF purity, 300 MHz over other IF lines | >= 20 dB, tt | 72.74 dB | - | schematic | met |
-| function: the same at every corner | >= 20 dB | 72.74 dB | 71.92 dB (slow) | schematic | met |
-| conversion_gain | >= 12 dB | 19.89 dB | 17.81 dB (slow) | schematic | met |
-| conversion_gain_mismatch (8 samples, tt) | >= 12 dB | 3 of 8 samples measured: 19.45 to 20.71 dB | - | schematic | pending: 5 samples give no figure (reference current outside +-5%, R6) |
-| cg_spread_db (goal) | <= 3 dB | - | corners alone: 2.08 dB | schematic | pending, with the mismatch row |
-| s11 at 3.5 GHz | <= -8 dB | -26.51 dB | -22.95 dB (fast) | schematic | met |
-| lna_nf (.noise, source at 290 K) | <= 4.5 dB | 1.79 dB | 2.15 dB (fast) | schematic | met |
-| input_p1db | >= -30 dBm, tt and slow | -23.52 dBm | -26.44 dBm (slow) | schematic | met |
-| gmr_spread_pct (goal): gm*R of the reference | <= 10% | gm*R 1.778 | 2.10% | schematic | met |
-| startup from a 10 us ramp | <= 20 us | 9.08 us | 11.70 us (slow) | schematic | met |
-| power at 1.2 V | <= 18 mW, tt | 14.99 mW | - | schematic | met |
+| function_tt: IF purity, 300 MHz over other IF lines | >= 20 dB, tt | 72.98 dB | - | schematic | met |
+| function: the same at every corner | >= 20 dB | 72.98 dB | 62.44 dB (slow) | schematic | met |
+| conversion_gain | >= 12 dB | 19.79 dB | 18.61 dB (slow); box 17.63 dB (slow, 0.9 V, 105 C) | schematic | met |
+| conversion_gain_mismatch (8 samples, tt) | >= 12 dB | 19.47 to 20.03 dB (mismatch run) | - | schematic | met in the mismatch run |
+| cg_spread_db (goal): corners and mismatch | <= 3 dB | - | 1.42 dB (18.61 to 20.03 dB) | schematic | met in the mismatch run |
+| cg_box_spread_db (the project's goal): corners, box and mismatch | <= 3 dB | - | 2.40 dB (17.63 to 20.03 dB; the first cut 4.47 dB over the box) | schematic | met in the mismatch run |
+| lo_if_mismatch (design review C9): LO line at the IF, 8 samples | <= -20 dBc | -45.4 to -21.0 dBc (mismatch run) | -71.0 dBc at the corners (fast) | schematic | met in the mismatch run |
+| s11 at 3.5 GHz | <= -8 dB | -16.53 dB | -15.95 dB (fast) | schematic | met |
+| lna_nf (.noise, source at 290 K) | <= 4.5 dB | 1.94 dB | 2.28 dB (fast) | schematic | met |
+| input_p1db | >= -30 dBm, tt and slow | -25.05 dBm | -27.07 dBm (slow) | schematic | met |
+| gmr_spread_pct (goal): gm*R of the reference | <= 10% | gm*R 1.9315 | 1.37% (corners and box) | schematic | met |
+| startup from a 10 us ramp | <= 20 us | 8.92 us | 13.49 us (slow) | schematic | met |
+| power at 1.2 V | <= 18 mW, tt | 16.67 mW | - | schematic | met |
+| off current, en low, whole circuit (design review C6) | <= 1 uA, tt | 0.039 uA | 4.31 uA of leakage at fast (stretch row) | schematic | met |
 | model_agreement | <= 1 dB | - | - | model | pending: the model is not built |
 | iip3 (stretch) | >= -20 dBm | - | - | extracted | not built |
 | cascade_nf (stretch, estimate) | <= 7 dB | - | - | schematic | not built |
+
+Open in that run, each in signoff/pending with its cause: the mixer's gm sink 35.4 mV over
+Vdsat at slow (50 mV), its quad tail current moving 11.0% with the LO at slow (10%), the LNA's
+stage-2 overdrive 0.118 V (0.2 V, three recorded attempts), and the project's own block goals on
+the gain over the box: LNA 1.31 dB (1.0) and mixer 1.76 dB (0.8). The crossings of passives
+against transistors, run outside CI (`make crossings`, docs/crossings.md), miss five rows, listed
+in signoff/pending.
 
 The project's own rows (review findings, budgets, the coil models) are in
 signoff/kahsep.toml; the review's findings and what answers each are in docs/review.md. What is
@@ -90,15 +105,17 @@ way has a note in docs/notes/.
 
 ## Run times (design review R9)
 
-Measured on this machine (8 cores), 2026-12-23, commit 1d9f6b6:
+Measured on this machine (8 cores), 2026-12-23:
 
 | Run | Time |
 |---|---|
-| one `frontend` run at slow (`signoff sim ... frontend --corner slow --samples 0`, its nominal run) | 30 s |
-| one `compression` run at slow (`signoff sim ... compression --corner slow --samples 0`) | 95 s |
-| the whole `signoff run signoff/kahsep.toml` (40 bench runs, 13 of them frontend and 2 compression, then the fault's start-up runs), two runs | 2 min 1 s and 2 min 35 s |
+| the whole circuit's operating point at tt, before and after `rshunt=1e12` (docs/notes/sim-operating-point-time.md) | 115 s, 8 s |
+| the frontend bench at every point of the box at tt (`signoff sim ... frontend --corner tt --samples 0`, 7 runs at once) | 5 min 48 s |
+| one `compression` run at tt, beside 12 other runs | 14 min |
+| the whole `signoff run signoff/kahsep.toml` on commit ad6f88c (25 frontend, 2 compression, 24 mixer and 122 other bench runs, then the fault's start-up runs) | 35 min 24 s (248 CPU-minutes) |
+| `make crossings` (45 runs, 8 at a time) | 21 min |
 
-| `bash .ci/run` on a clean clone with an empty HOME (netlists, 65 tests, the whole sign-off run) | 2 min 15 s |
-
-The benches' `minutes` are set from these: 5 for frontend and 15 for compression. On 2 cores
-the whole run should take about four times as long.
+The benches' `minutes` are set from these: 20 for frontend, 30 for compression and mixer. On 2
+cores the whole run would take about 2 hours 10 minutes (its CPU time over two), over CI's
+limit: the whole circuit's transient costs 7 ms an iteration in the devices' equations (about
+470 transistors and rppd, most of them the unit instances that mismatch needs).
