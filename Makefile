@@ -57,7 +57,7 @@ r7: netlist
 
 # Each block's shortest bench at the crossings of the specification's ranges (slow transistors
 # with fast passives and the reverse, fast and hot at low supply), outside CI; the record is
-# docs/crossings.md (tools/crossings.tcl writes it, failures too). About 21 minutes on 8 cores.
+# docs/crossings.md (tools/crossings.tcl writes it, failures too). About 16 minutes on 8 cores.
 .PHONY: crossings
 crossings: netlist
 	tclsh tools/crossings.tcl

@@ -1,9 +1,11 @@
 * Kahsep frontend bench: the whole circuit, -40 dBm RF at 3.5 GHz, LO 3.2 GHz at 0 dBm
 *
-* Prints (Kahsep architecture, Bench conventions): cg_db, if_purity_db, power_mw, settle_db,
-* i_quad_ma and if_cm_v (computed by meas/post.tcl from tran.raw), and iref_ua and gmr (from the
-* operating point). The run fails on a failed or fallback operating point, on an iref_ua outside
-* +-5% of 50 uA, and on a conversion gain that has not settled.
+* Prints (Kahsep architecture, Bench conventions): cg_db, if_purity_db, lo_if_dbc, power_mw,
+* settle_db, i_quad_ma and if_cm_v (computed by meas/post.tcl from tran.raw), and iref_ua, gmr,
+* ota_mv, istart_ua (from the operating point). The run fails on a failed or fallback operating
+* point, on a wrong operating point of the reference by what the run shows (gm*R out of its band,
+* its amplifier unbalanced, its injector on: design review C2), and on a conversion gain that has
+* not settled.
 .include spice/coils.spice
 .include spice/lna.spice
 .include spice/mixer.spice

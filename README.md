@@ -113,7 +113,7 @@ Measured on this machine (8 cores), 2026-12-23:
 | the frontend bench at every point of the box at tt (`signoff sim ... frontend --corner tt --samples 0`, 7 runs at once) | 5 min 48 s |
 | one `compression` run at tt, beside 12 other runs | 14 min |
 | the whole `signoff run signoff/kahsep.toml` on commit ad6f88c (25 frontend, 2 compression, 24 mixer and 122 other bench runs, then the fault's start-up runs) | 35 min 24 s (248 CPU-minutes) |
-| `make crossings` (45 runs, 8 at a time) | 21 min |
+| `make crossings` (45 runs, 8 at a time) | 15 min 33 s |
 
 The benches' `minutes` are set from these: 20 for frontend, 30 for compression and mixer. On 2
 cores the whole run would take about 2 hours 10 minutes (its CPU time over two), over CI's

@@ -5,7 +5,7 @@ bench, run once with `signoff sim build/crossings.toml BENCH --corner C --at tem
 at the
 crossings that the three corners and the box rows do not reach (the leaves as xschem netlists
 with estimated wire loads: schematic figures). Run of 2026-12-23
-on commit e53302e with uncommitted changes.
+on commit 8906115 with uncommitted changes.
 
 | Corner | Process | vdd | temp | passives | crossing |
 |---|---|---|---|---|---|
@@ -77,8 +77,6 @@ Printed: `lna fast_low temp=105.0 vdd=0.9: iref_ua=63.77, gmr=1.9069, ota_mv=-0.
 
 Printed: `lna_ac fast_low temp=105.0 vdd=0.9: iref_ua=63.77, gmr=1.9069, ota_mv=-0.97677, istart_ua=0.00097953, i_m1_ma=6.256, i_m2_ma=3.0596, irep1_ua=758.22, irep2_ua=377.92, ratio1=0.99011, ratio2=0.97151, vov2_v=0.12603, vov2_eff_v=0.31615, hr_m1_mv=93.951, hr_mc_mv=351.26, hr_mr1_mv=72.032, hr_mrc_mv=82.324, hr_m2_mv=92.439, hr_mc2_mv=327.8, hr_mr2_mv=73.285, hr_mrc2_mv=94.828, headroom_mv=72.032, vb1_v=0.58649, vb2_v=0.61325, vx1_v=0.34467, vx2_v=0.35701, vc1_v=0.78165, vc2_v=0.79544, g1_db=17.741, glna_db=15.602, peak_ghz=3.47 and 12 more`
 
-**No figure** (exit 1): see the run's log under build/signoff/crossings/lna_ac-fast_low.
-
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | stage 1 gain, Vs/2 to d1 at 3.5 GHz (architecture budget, review R2) | at least 15 | 17.741 | dB | fast_low temp=105.0 vdd=0.9 | 17.741 | 17.741 | met on the schematic |
@@ -101,8 +99,6 @@ Printed: `lna_ac fast_low temp=105.0 vdd=0.9: iref_ua=63.77, gmr=1.9069, ota_mv=
 ### mixer
 
 Printed: `mixer fast_low temp=105.0 vdd=0.9: iref_ua=63.768, gmr=1.9069, ota_mv=-1.0076, istart_ua=0.00097953, vdd_v=0.9, i_gm_ma=3.1698, i_quad_off_ma=2.4139, gm_per_iref=49.709, quad_per_iref=37.854, vb_gm_v=0.69701, ibgm_v=0.49637, ibq_v=0.57448, lo_sweep=1, margin_mgs_mv=66.717, margin_mt_mv=74.628, vdsat_margin_mv=66.717, t2_max=1.9463, t2_35=1.7214, t2_f1=3.7047e+09, t2_f2=3.7331e+09, t2_peak_ghz=3.7189, t2_cost_db=0.2249, settle_db=0.0005, mix_cg_db=2.451, i_quad_ma=2.5539, lo_if_dbc=-127.26, if_cm_v=0.7502, mix_lo_spread_db=0.4829, i_quad_lo_spread_pct=5.482`
-
-**No figure** (exit 1): see the run's log under build/signoff/crossings/mixer-fast_low.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -135,8 +131,6 @@ Printed: `supply fast_low temp=105.0 vdd=0.9: iref_ua=63.765, gmr=1.9068, ota_mv
 ### power_down
 
 Printed: `power_down fast_low temp=105.0 vdd=0.9: ioff_op_ua=3.6145, idd_off=3.6145e-06, ioff_ua=3.6145`
-
-**No figure** (exit 1): see the run's log under build/signoff/crossings/power_down-fast_low.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -224,8 +218,6 @@ Printed: `lna ss_bcs_cold temp=-40.0 vdd=0.9: iref_ua=48.187, gmr=1.8827, ota_mv
 
 Printed: `lna_ac ss_bcs_cold temp=-40.0 vdd=0.9: iref_ua=48.187, gmr=1.8827, ota_mv=-1.9786, istart_ua=1.1099e-09, i_m1_ma=4.6273, i_m2_ma=2.2561, irep1_ua=566.37, irep2_ua=281.01, ratio1=0.98041, ratio2=0.96341, vov2_v=0.13492, vov2_eff_v=0.23708, hr_m1_mv=54.511, hr_mc_mv=522.02, hr_mr1_mv=47.554, hr_mrc_mv=371.16, hr_m2_mv=51.004, hr_mc2_mv=507.9, hr_mr2_mv=45.309, hr_mrc2_mv=383.62, headroom_mv=45.309, vb1_v=0.72341, vb2_v=0.7426, vx1_v=0.23969, vx2_v=0.24603, vc1_v=0.83743, vc2_v=0.84356, g1_db=18.01, glna_db=15.947, peak_ghz=3.53 and 12 more`
 
-**No figure** (exit 1): see the run's log under build/signoff/crossings/lna_ac-ss_bcs_cold.
-
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | stage 1 gain, Vs/2 to d1 at 3.5 GHz (architecture budget, review R2) | at least 15 | 18.01 | dB | ss_bcs_cold temp=-40.0 vdd=0.9 | 18.01 | 18.01 | met on the schematic |
@@ -248,8 +240,6 @@ Printed: `lna_ac ss_bcs_cold temp=-40.0 vdd=0.9: iref_ua=48.187, gmr=1.8827, ota
 ### mixer
 
 Printed: `mixer ss_bcs_cold temp=-40.0 vdd=0.9: iref_ua=48.187, gmr=1.8827, ota_mv=-1.9832, istart_ua=1.1099e-09, vdd_v=0.9, i_gm_ma=2.3467, i_quad_off_ma=1.79, gm_per_iref=48.7, quad_per_iref=37.147, vb_gm_v=0.76388, ibgm_v=0.65269, ibq_v=0.66694, lo_sweep=1, margin_mgs_mv=37.028, margin_mt_mv=51.091, vdsat_margin_mv=37.028, t2_max=2.8943, t2_35=2.6826, t2_f1=3.6755e+09, t2_f2=3.7009e+09, t2_peak_ghz=3.6882, t2_cost_db=0.21165, settle_db=0.0009, mix_cg_db=3.49, i_quad_ma=1.9768, lo_if_dbc=-121.14, if_cm_v=0.7825, mix_lo_spread_db=0.3477, i_quad_lo_spread_pct=9.449`
-
-**No figure** (exit 1): see the run's log under build/signoff/crossings/mixer-ss_bcs_cold.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -369,8 +359,6 @@ Printed: `lna ss_bcs_hot temp=105.0 vdd=0.9: iref_ua=62.025, gmr=1.8792, ota_mv=
 
 Printed: `lna_ac ss_bcs_hot temp=105.0 vdd=0.9: iref_ua=62.025, gmr=1.8792, ota_mv=-4.8166, istart_ua=1.5859e-05, i_m1_ma=5.9424, i_m2_ma=2.8676, irep1_ua=724.92, irep2_ua=356.41, ratio1=0.98367, ratio2=0.9655, vov2_v=0.13789, vov2_eff_v=0.3039, hr_m1_mv=49.284, hr_mc_mv=421.83, hr_mr1_mv=38.04, hr_mrc_mv=255.9, hr_m2_mv=42.89, hr_mc2_mv=406.63, hr_mr2_mv=33.821, hr_mrc2_mv=272.55, headroom_mv=33.821, vb1_v=0.69843, vb2_v=0.72172, vx1_v=0.28859, vx2_v=0.29423, vc1_v=0.82763, vc2_v=0.83223, g1_db=17.873, glna_db=15.476, peak_ghz=3.51 and 12 more`
 
-**No figure** (exit 1): see the run's log under build/signoff/crossings/lna_ac-ss_bcs_hot.
-
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | stage 1 gain, Vs/2 to d1 at 3.5 GHz (architecture budget, review R2) | at least 15 | 17.873 | dB | ss_bcs_hot temp=105.0 vdd=0.9 | 17.873 | 17.873 | met on the schematic |
@@ -394,8 +382,6 @@ Printed: `lna_ac ss_bcs_hot temp=105.0 vdd=0.9: iref_ua=62.025, gmr=1.8792, ota_
 
 Printed: `mixer ss_bcs_hot temp=105.0 vdd=0.9: iref_ua=62.025, gmr=1.8792, ota_mv=-4.828, istart_ua=1.5859e-05, vdd_v=0.9, i_gm_ma=3.0444, i_quad_off_ma=2.3059, gm_per_iref=49.084, quad_per_iref=37.178, vb_gm_v=0.76653, ibgm_v=0.60855, ibq_v=0.67042, lo_sweep=1, margin_mgs_mv=30.548, margin_mt_mv=38.098, vdsat_margin_mv=30.548, t2_max=2.1381, t2_35=1.9246, t2_f1=3.6896e+09, t2_f2=3.7193e+09, t2_peak_ghz=3.7045, t2_cost_db=0.21351, settle_db=0.0009, mix_cg_db=2.5275, i_quad_ma=2.4597, lo_if_dbc=-128.35, if_cm_v=0.7554, mix_lo_spread_db=0.4092, i_quad_lo_spread_pct=6.25`
 
-**No figure** (exit 1): see the run's log under build/signoff/crossings/mixer-ss_bcs_hot.
-
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | mixer conversion gain, gp-gn at 3.5 GHz to IF at 300 MHz, LO 0 dBm (budget 2 to 4 dB) | at least 2 | 2.5275 | dB | ss_bcs_hot temp=105.0 vdd=0.9 | 2.5275 | 2.5275 | met on the schematic |
@@ -416,8 +402,6 @@ Printed: `mixer ss_bcs_hot temp=105.0 vdd=0.9: iref_ua=62.025, gmr=1.8792, ota_m
 ### supply
 
 Printed: `supply ss_bcs_hot temp=105.0 vdd=0.9: iref_ua=62.014, gmr=1.879, ota_mv=-4.959, istart_ua=1.5746e-05, dev_m1_pct=3.8544, dev_m2_pct=5.5148, dev_gm_pct=2.327, dev_quad_pct=3.1086, i_m1_ma=0.24658, i_m2_ma=0.12087, i_gm_ma=3.1143, i_quad_ma=2.376`
-
-**No figure** (exit 1): see the run's log under build/signoff/crossings/supply-ss_bcs_hot.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -516,8 +500,6 @@ Printed: `lna ff_wcs_cold temp=-40.0 vdd=1.3: iref_ua=40.416, gmr=1.9409, ota_mv
 
 Printed: `lna_ac ff_wcs_cold temp=-40.0 vdd=1.3: iref_ua=40.416, gmr=1.9409, ota_mv=2.1761, istart_ua=2.4837e-06, i_m1_ma=4.0438, i_m2_ma=1.9657, irep1_ua=482.66, irep2_ua=241.09, ratio1=1.0054, ratio2=0.97841, vov2_v=0.11127, vov2_eff_v=0.23573, hr_m1_mv=116.62, hr_mc_mv=858.91, hr_mr1_mv=84.608, hr_mrc_mv=204.22, hr_m2_mv=122.82, hr_mc2_mv=835.4, hr_mr2_mv=91.465, hr_mrc2_mv=207.38, headroom_mv=84.608, vb1_v=0.60472, vb2_v=0.62466, vx1_v=0.30336, vx2_v=0.32021, vc1_v=0.77311, vc2_v=0.79074, g1_db=18.394, glna_db=16.359, peak_ghz=3.55 and 12 more`
 
-**No figure** (exit 1): see the run's log under build/signoff/crossings/lna_ac-ff_wcs_cold.
-
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | stage 1 gain, Vs/2 to d1 at 3.5 GHz (architecture budget, review R2) | at least 15 | 18.394 | dB | ff_wcs_cold temp=-40.0 vdd=1.3 | 18.394 | 18.394 | met on the schematic |
@@ -540,8 +522,6 @@ Printed: `lna_ac ff_wcs_cold temp=-40.0 vdd=1.3: iref_ua=40.416, gmr=1.9409, ota
 ### mixer
 
 Printed: `mixer ff_wcs_cold temp=-40.0 vdd=1.3: iref_ua=40.416, gmr=1.9409, ota_mv=2.1753, istart_ua=2.4837e-06, vdd_v=1.3, i_gm_ma=2.0271, i_quad_off_ma=1.5461, gm_per_iref=50.156, quad_per_iref=38.254, vb_gm_v=0.66687, ibgm_v=0.53533, ibq_v=0.5593, lo_sweep=1, margin_mgs_mv=72.297, margin_mt_mv=91.179, vdsat_margin_mv=65.639, t2_max=2.4031, t2_35=2.2412, t2_f1=3.3579e+09, t2_f2=3.3767e+09, t2_peak_ghz=3.3673, t2_cost_db=0.1619, settle_db=0.0001, mix_cg_db=2.8842, i_quad_ma=1.7172, lo_if_dbc=-110.22, if_cm_v=1.1782, mix_lo_spread_db=0.2587, i_quad_lo_spread_pct=9.963`
-
-**No figure** (exit 1): see the run's log under build/signoff/crossings/mixer-ff_wcs_cold.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -661,8 +641,6 @@ Printed: `lna ff_wcs_hot temp=105.0 vdd=1.3: iref_ua=50.911, gmr=1.949, ota_mv=2
 
 Printed: `lna_ac ff_wcs_hot temp=105.0 vdd=1.3: iref_ua=50.911, gmr=1.949, ota_mv=2.7918, istart_ua=0.0015525, i_m1_ma=5.1577, i_m2_ma=2.5047, irep1_ua=608.7, irep2_ua=304.1, ratio1=1.0168, ratio2=0.98839, vov2_v=0.10276, vov2_eff_v=0.30171, hr_m1_mv=144.61, hr_mc_mv=725.46, hr_mr1_mv=96.037, hr_mrc_mv=46.213, hr_m2_mv=151.96, hr_mc2_mv=695.6, hr_mr2_mv=104.66, hr_mrc2_mv=49.98, headroom_mv=46.213, vb1_v=0.55986, vb2_v=0.58522, vx1_v=0.38469, vx2_v=0.40592, vc1_v=0.78439, vc2_v=0.80707, g1_db=18.666, glna_db=16.56, peak_ghz=3.54 and 12 more`
 
-**No figure** (exit 1): see the run's log under build/signoff/crossings/lna_ac-ff_wcs_hot.
-
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | stage 1 gain, Vs/2 to d1 at 3.5 GHz (architecture budget, review R2) | at least 15 | 18.666 | dB | ff_wcs_hot temp=105.0 vdd=1.3 | 18.666 | 18.666 | met on the schematic |
@@ -718,8 +696,6 @@ Printed: `supply ff_wcs_hot temp=105.0 vdd=1.3: iref_ua=50.911, gmr=1.949, ota_m
 
 Printed: `power_down ff_wcs_hot temp=105.0 vdd=1.3: ioff_op_ua=4.3127, idd_off=4.3127e-06, ioff_ua=4.3127`
 
-**No figure** (exit 1): see the run's log under build/signoff/crossings/power_down-ff_wcs_hot.
-
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | whole front end's supply current with en low, tt (Kahsep architecture, Budgets) | at most 1 | 4.3127 | uA | ff_wcs_hot temp=105.0 vdd=1.3 | 4.3127 | 4.3127 | missed on the schematic |
@@ -728,8 +704,6 @@ Printed: `power_down ff_wcs_hot temp=105.0 vdd=1.3: ioff_op_ua=4.3127, idd_off=4
 ### frontend
 
 Printed: `frontend ff_wcs_hot temp=105.0 vdd=1.3: iref_ua=50.911, gmr=1.949, ota_mv=2.7809, istart_ua=0.0015464, vdd_v=1.3, settle_db=0.0006, cg_db=19.011, if_purity_db=75.677, lo_if_dbc=-77.42, power_mw=18.61, i_quad_ma=2.0996, if_cm_v=1.1525`
-
-**No figure** (exit 1): see the run's log under build/signoff/crossings/frontend-ff_wcs_hot.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -745,3 +719,31 @@ Printed: `frontend ff_wcs_hot temp=105.0 vdd=1.3: iref_ua=50.911, gmr=1.949, ota
 | conversion gain at every corner with vdd 0.9 and 1.3 V and temp -40 and 105 C, highest (40 dB is only a bar that makes the row report it) | at most 40 | 19.011 | dB | ff_wcs_hot temp=105.0 vdd=1.3 | 19.011 | 19.011 | met on the schematic (stretch) |
 | 3.2 GHz line of the differential IF over the 300 MHz line, every corner | at most -20 | -77.42 | dBc | ff_wcs_hot temp=105.0 vdd=1.3 | -77.42 | -77.42 | met on the schematic |
 
+## Rows missed at the crossings
+
+Every row that a run printed as missed, as signoff sim printed it. A row that the sign-off
+holds at fewer corners (its `corners` and reason in signoff/kahsep.toml) is printed here too.
+
+| Corner | Bench | Row | Figure |
+|---|---|---|---|
+| fast_low | lna_ac | lna_stage2_overdrive | 0.126028 V (at least 0.2) at fast_low temp=105.0 vdd=0.9 |
+| fast_low | mixer | mixer_quad_current | 2.5539 mA (at least 1.8, at most 2.2) at fast_low temp=105.0 vdd=0.9 |
+| fast_low | power_down | off_current | 3.61452 uA (at most 1) at fast_low temp=105.0 vdd=0.9 |
+| ss_bcs_cold | lna_ac | lna_stage2_overdrive | 0.134924 V (at least 0.2) at ss_bcs_cold temp=-40.0 vdd=0.9 |
+| ss_bcs_cold | lna_ac | lna_headroom | 45.3093 mV (at least 50) at ss_bcs_cold temp=-40.0 vdd=0.9 |
+| ss_bcs_cold | mixer | mixer_bias_headroom | 0.763878 V (at most 0.75) at ss_bcs_cold temp=-40.0 vdd=0.9 |
+| ss_bcs_cold | mixer | mixer_vdsat_margin | 37.0283 mV (at least 50) at ss_bcs_cold temp=-40.0 vdd=0.9 |
+| ss_bcs_hot | lna_ac | lna_stage2_overdrive | 0.137891 V (at least 0.2) at ss_bcs_hot temp=105.0 vdd=0.9 |
+| ss_bcs_hot | lna_ac | lna_headroom | 33.8211 mV (at least 50) at ss_bcs_hot temp=105.0 vdd=0.9 |
+| ss_bcs_hot | mixer | mixer_quad_current | 2.4597 mA (at least 1.8, at most 2.2) at ss_bcs_hot temp=105.0 vdd=0.9 |
+| ss_bcs_hot | mixer | mixer_bias_headroom | 0.766526 V (at most 0.75) at ss_bcs_hot temp=105.0 vdd=0.9 |
+| ss_bcs_hot | mixer | mixer_vdsat_margin | 30.548 mV (at least 50) at ss_bcs_hot temp=105.0 vdd=0.9 |
+| ss_bcs_hot | supply | supply_m2 | 5.51483 % (at most 5) at ss_bcs_hot temp=105.0 vdd=0.9 |
+| ff_wcs_cold | lna_ac | lna_r_d1_high | 101.842 ohm (at most 100) at ff_wcs_cold temp=-40.0 vdd=1.3 |
+| ff_wcs_cold | lna_ac | lna_stage2_overdrive | 0.111272 V (at least 0.2) at ff_wcs_cold temp=-40.0 vdd=1.3 |
+| ff_wcs_cold | mixer | mixer_quad_current | 1.7172 mA (at least 1.8, at most 2.2) at ff_wcs_cold temp=-40.0 vdd=1.3 |
+| ff_wcs_hot | lna_ac | lna_r_d1_high | 100.114 ohm (at most 100) at ff_wcs_hot temp=105.0 vdd=1.3 |
+| ff_wcs_hot | lna_ac | lna_stage2_overdrive | 0.102762 V (at least 0.2) at ff_wcs_hot temp=105.0 vdd=1.3 |
+| ff_wcs_hot | lna_ac | lna_headroom | 46.213 mV (at least 50) at ff_wcs_hot temp=105.0 vdd=1.3 |
+| ff_wcs_hot | power_down | off_current | 4.31269 uA (at most 1) at ff_wcs_hot temp=105.0 vdd=1.3 |
+| ff_wcs_hot | frontend | power | 18.6098 mW (at most 18) at ff_wcs_hot temp=105.0 vdd=1.3 |

@@ -15,7 +15,7 @@ named in README's Results, unless a line names another run); a figure from a sin
 | R3: diode replicas set devices at Vds = vdd | Cascode with a Vds-matched cascoded replica in each LNA stage; tail sinks under the gm pair and the quad with replicas at their own Vds; the reference's amplifier holds its loop NMOS drains equal | `supply` bench, each stage's current at vdd 0.9, 1.2, 1.3 V at every corner (rows `supply_*`, CI); `frontend` at tt, 0.9 and 1.3 V (goals `cg_supply_rise_db`, `cg_supply_fall_db`, CI) | Gain 18.94 / 19.79 / 19.98 dB at 0.9 / 1.2 / 1.3 V (tt): rise 0.19 dB, fall 0.85 dB (limit 1 dB). Stage currents over the supply: see README, Results (the supply bench's figures of the CI run). |
 | R4: transformers tuned as two tanks split | Balun: primary untuned, secondary tuned and damped by RB; T2: tuned across both windings as one network, with little cap_cmim in its tuning | `lna_ac` (`n_peaks`, `peak_ghz`; rows `lna_single_peak`, `lna_peak_low/high`, and the cap corner's cost `lna_d1_detune`, `lna_sec_detune`, CI); `mixer` (T2's network gain from an .ac: row `mixer_t2_cap_cost`, CI) | Balun: one peak at every corner, 3.55 GHz at tt. What the cap_cmim corner costs at 3.5 GHz: d1 0.089 dB, balun secondary 0.031 dB, T2 0.280 dB (worst corner each; limit 0.3 dB, design review C3). Whole sign-off run of 2026-12-23. |
 | R5: the start-up row could pass a dead reference | Start-up injector M16 with sensor M15; runs to 60 us; `en` rows | `startup` (rows `startup`, `startup_box`, CI); `enable` (rows `enable_restart`, `enable_restart_box`, `enable_off_current`, CI); the fault `open_injector` (CI) | Start-up 8.92 us tt, 13.49 slow, 7.78 fast, at most 13.49 us over the box (limit 20 us); restart from `en` 0.76 / 2.61 / 0.82 us; the reference with `en` low 0.015 / 0.008 / 0.894 uA. The fault is caught: with the injector's drain open the start-up row fails at every corner. Whole sign-off run of 2026-12-23. |
-| R6: a wrong operating point passed silently | `post` (meas/post.tcl) voids a run on a failed or fallback operating point, an ngspice error, or a reference current outside +-5% of its corner's design value; settling from three windows | tcltest `post.test` (fallback log, partial current, missing current, garbled figure, wrong corner); every bench that needs the reference runs the post (CI) | The tests pass (`tclsh tests/all.tcl`). The current band of R6 was replaced by the run's own operating-point check (C2 below). Run once outside CI (2026-12-23, a copy with the open-injector patch, `lna` at tt): with a .nodeset at half current (the PMOS gate at 0.80 V) and with one at the zero state, the operating point still came to the full current (50.016 uA) and the bench printed its usual figures; this reference's operating point does not stop at a partial current, so the case did not arise. The frontend and compression benches were not run so. |
+| R6: a wrong operating point passed silently | `post` (meas/post.tcl) voids a run on a failed or fallback operating point or an ngspice error, and judges the reference's operating point from the run itself (C2 below); settling from three windows | tcltest `post.test` (fallback log, partial current, dead, latched, injecting, missing and garbled figures); every bench that needs the reference runs the post (CI) | The tests pass (`tclsh tests/all.tcl`). The first cut's band of +-5% on the reference current was replaced by C2's check. Run once outside CI on the first cut (2026-12-23, a copy with the open-injector patch, `lna` at tt): with a .nodeset at half current (the PMOS gate at 0.80 V) and with one at the zero state, the operating point still came to the full current (50.016 uA) and the bench printed its usual figures; this reference's operating point does not stop at a partial current, so the case did not arise. The frontend and compression benches were not run so. |
 | R7: the compression reference was read before the circuit settled | LO legs start at 0 V; 40 ns pre-roll with its own settle check; return step within 0.1 dB | `compression` (row `input_p1db` at tt and slow, CI); synthetic cases in `benches.test` | ip1db -25.05 dBm at tt, -27.07 at slow (limit -30 dBm); returns within 0.014 dB, pre-roll settled to 0.002 dB (whole sign-off run of 2026-12-23). Pre-roll doubled to 80 ns (`make r7`), run on the first cut only: -23.50 dBm at tt (moved 0.018 dB) and -26.40 at slow (0.041 dB). |
 | R8: constant gm fixed on a long device | Reference gm NMOS M1 is six RF units (4 um, 0.13 um); PMOS mirrors 2 um long | `reference` bench: `gmr` and each stage replica's gm times its load rppd at every corner (goals `gmr_spread_pct`, `stage1_gmr_spread_pct`, `stage2_gmr_spread_pct`, `gmpair_gmr_spread_pct`, CI), and over the box (`ref_gmr_box_*`, goal `ref_gmr_box_spread_pct`) | gm*R 1.9315 at tt, 1.905 to 1.922 over the corners and the box: 1.37% spread (limit 10%). Stage products: 2.90% (stage 1), 3.14% (stage 2), 0.44% (gm pair) (limit 5%). Whole sign-off run of 2026-12-23. |
 | R9: CI time | Benches' `minutes` set from timed runs; the whole circuit's operating point and transient made cheaper (docs/notes/sim-operating-point-time.md) | README, "Run times" | See README. |
