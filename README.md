@@ -19,25 +19,22 @@ ref_cgm (regulated beta multiplier, start-up, enable) --> ib_lna1, ib_lna2, ib_g
 ## Results
 
 From the schematic: the four leaf cells as xschem netlists with estimated wire loads
-(cap_cpara) and the kit's junction areas; no layout is drawn or extracted yet. Figures are from
-the whole sign-off run of 2026-12-23 on commit ad6f88c (`signoff run signoff/kahsep.toml`, 35 min
-on 8 cores), whose benches print them, except where a line names the frontend mismatch run of the
-same day on commit ea3a4e1 (`signoff sim signoff/kahsep.toml frontend --corner tt --at temp=27
---at vdd=1.2 --samples 8`: in the whole run, sample 2's operating point fell back to ngspice's
-transient one, which voids a run, and that commit starts the whole circuit's operating point from
-gmin stepping). "Worst" is over the three corners tt (1.2 V, 27 C), slow (ss, 0.9 V, -40 C, rppd
-and cmim wcs) and fast (ff, 1.3 V, 105 C, bcs); "box" adds every corner at 0.9 and 1.3 V and -40
-and 105 C.
+(cap_cpara) and the kit's junction areas; no layout is drawn or extracted yet. Every figure is
+from the CI run of 2026-12-23 on a clean clone of commit b93a435 with an empty HOME (`bash
+.ci/run`, whose `signoff run signoff/kahsep.toml` prints them; 38 min 56 s on 8 cores, verdict
+SIGNOFF OPEN: every failing item is on the pending list). "Worst" is over the three corners tt
+(1.2 V, 27 C), slow (ss, 0.9 V, -40 C, rppd and cmim wcs) and fast (ff, 1.3 V, 105 C, bcs); "box"
+adds every corner at 0.9 and 1.3 V and -40 and 105 C.
 
 | Row (specification) | Limit | tt | Worst | Source | State |
 |---|---|---|---|---|---|
 | function_tt: IF purity, 300 MHz over other IF lines | >= 20 dB, tt | 72.98 dB | - | schematic | met |
 | function: the same at every corner | >= 20 dB | 72.98 dB | 62.44 dB (slow) | schematic | met |
 | conversion_gain | >= 12 dB | 19.79 dB | 18.61 dB (slow); box 17.63 dB (slow, 0.9 V, 105 C) | schematic | met |
-| conversion_gain_mismatch (8 samples, tt) | >= 12 dB | 19.47 to 20.03 dB (mismatch run) | - | schematic | met in the mismatch run |
-| cg_spread_db (goal): corners and mismatch | <= 3 dB | - | 1.42 dB (18.61 to 20.03 dB) | schematic | met in the mismatch run |
-| cg_box_spread_db (the project's goal): corners, box and mismatch | <= 3 dB | - | 2.40 dB (17.63 to 20.03 dB; the first cut 4.47 dB over the box) | schematic | met in the mismatch run |
-| lo_if_mismatch (design review C9): LO line at the IF, 8 samples | <= -20 dBc | -45.4 to -21.0 dBc (mismatch run) | -71.0 dBc at the corners (fast) | schematic | met in the mismatch run |
+| conversion_gain_mismatch (8 samples, tt) | >= 12 dB | 19.47 to 20.03 dB | - | schematic | met |
+| cg_spread_db (goal): corners and mismatch | <= 3 dB | - | 1.42 dB (18.61 to 20.03 dB) | schematic | met |
+| cg_box_spread_db (the project's goal): corners, box and mismatch | <= 3 dB | - | 2.40 dB (17.63 to 20.03 dB; the first cut 4.47 dB over the box) | schematic | met |
+| lo_if_mismatch (design review C9): LO line at the IF, 8 samples | <= -20 dBc | -45.4 to -21.0 dBc | -71.0 dBc at the corners (fast) | schematic | met |
 | s11 at 3.5 GHz | <= -8 dB | -16.53 dB | -15.95 dB (fast) | schematic | met |
 | lna_nf (.noise, source at 290 K) | <= 4.5 dB | 1.94 dB | 2.28 dB (fast) | schematic | met |
 | input_p1db | >= -30 dBm, tt and slow | -25.05 dBm | -27.07 dBm (slow) | schematic | met |
@@ -114,8 +111,9 @@ Measured on this machine (8 cores), 2026-12-23:
 | one `compression` run at tt, beside 12 other runs | 14 min |
 | the whole `signoff run signoff/kahsep.toml` on commit ad6f88c (25 frontend, 2 compression, 24 mixer and 122 other bench runs, then the fault's start-up runs) | 35 min 24 s (248 CPU-minutes) |
 | `make crossings` (45 runs, 8 at a time) | 15 min 33 s |
+| `bash .ci/run` on a clean clone of commit b93a435 with an empty HOME (netlists, 88 tests, the whole sign-off run) | 38 min 56 s (286 CPU-minutes) |
 
 The benches' `minutes` are set from these: 20 for frontend, 30 for compression and mixer. On 2
-cores the whole run would take about 2 hours 10 minutes (its CPU time over two), over CI's
+cores CI would take about 2 hours 25 minutes (its CPU time over two), over CI's 120-minute
 limit: the whole circuit's transient costs 7 ms an iteration in the devices' equations (about
 470 transistors and rppd, most of them the unit instances that mismatch needs).
