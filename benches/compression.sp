@@ -50,10 +50,10 @@ Rpkg vpkg vdd 0.3
 Ven en 0 {vdd}
 Xdut rf_in lo_p lo_n if_p if_n en vdd 0 kahsep
 
-* The operating point starts from gmin stepping (noopiter): in mismatch sample 2 at tt the direct
-* Newton step, both gmin steppings and source stepping failed and only ngspice's transient
-* fallback found it, which voids the run; with noopiter all 25 points and samples of the
-* sign-off converge without the fallback (docs/notes/sim-operating-point-time.md).
+* The operating point starts from gmin stepping (noopiter), as in the frontend bench, whose
+* operating point is this one: there the direct Newton step and every stepping failed in a
+* mismatch sample and only ngspice's transient fallback, which voids a run, found it
+* (docs/notes/sim-operating-point-time.md).
 .option noopiter
 
 * The transient: the pre-roll, nine steps, 4 ps at most a step, with the transient's own

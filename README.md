@@ -50,8 +50,9 @@ Open in that run, each in signoff/pending with its cause: the mixer's gm sink 35
 Vdsat at slow (50 mV), its quad tail current moving 11.0% with the LO at slow (10%), the LNA's
 stage-2 overdrive 0.118 V (0.2 V, three recorded attempts), and the project's own block goals on
 the gain over the box: LNA 1.31 dB (1.0) and mixer 1.76 dB (0.8). The crossings of passives
-against transistors, run outside CI (`make crossings`, docs/crossings.md), miss five rows, listed
-in signoff/pending.
+against transistors, run outside CI (`make crossings` of 2026-12-23, docs/crossings.md, schematic),
+keep the conversion gain at 17.99 to 19.47 dB but miss five headroom and resistor rows, listed in
+signoff/pending (docs/notes/crossings-passives-against-transistors.md).
 
 The project's own rows (review findings, budgets, the coil models) are in
 signoff/kahsep.toml; the review's findings and what answers each are in docs/review.md. What is

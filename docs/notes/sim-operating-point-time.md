@@ -4,8 +4,8 @@
 every frontend run was stopped at its 5-minute limit, so the conversion-gain rows and the goals
 on them had no figure.
 
-**Cause.** Two, read off the frontend deck at tt (`ngspice -b` on the run folder's deck, 8 cores
-shared by 4 runs):
+**Cause.** Two, read off the frontend deck at tt (schematic; `ngspice -b` on the run folder's deck,
+8 cores shared by 4 runs):
 
 - The operating point. Dynamic and true gmin stepping both failed and source stepping finished
   it (115 s). The rppd's internal nodes and the reference's zero-current branch make the first
@@ -22,7 +22,7 @@ shared by 4 runs):
 | reltol 1e-4, 2 ps, 50 ns | 29 403 | 592 s (3 runs at once) | 19.807 |
 | reltol 1e-4, 4 ps, 50 ns | 21 917 | 538 s (3 runs at once) | 19.792 |
 | reltol 1e-3, 2 ps, 50 ns | - | 383 s | 19.822 |
-| reltol 1e-3, 4 ps, 50 ns (now) | 15 310 | 268 s | 19.785 |
+| reltol 1e-3, 4 ps, 50 ns | 15 310 | 268 s | 19.785 |
 
 **Then.** At reltol 1e-3 the window gains scatter by about 0.003 dB, and at slow, 105 C the
 settle check refused them (17.621, 17.618, 17.621 dB: ratio -1.15). Runs of 100 ns at slow, 105 C
@@ -57,3 +57,18 @@ stepping first) every one of the 25 frontend decks of that run converged without
 compression decks set it.
 The supply bench (the whole circuit's operating point at 0.9, 1.2 and 1.3 V) fell back the same
 way at tt in that run; with noopiter its decks at tt, slow and fast converged in 16, 5 and 17 s.
+
+**What it did to the gain** (schematic). The settings move the conversion gain by about 0.02 dB,
+the same way everywhere, so the spread does not move:
+
+| point | before | after (CI run of README, Results) |
+|---|---|---|
+| tt, 1.2 V, 27 C | 19.806 dB (reltol 1e-4, 2 ps, 60 ns; scratch copy of the deck) | 19.787 dB |
+| ss, 0.9 V, 105 C | 17.646 dB (reltol 1e-4, 4 ps, 100 ns, window at 50 ns; scratch) | 17.632 dB |
+| ff, 1.3 V, -40 C | 19.942 dB (reltol 1e-3, 4 ps, 50 ns; `signoff sim` of the whole box at fast) | 19.920 dB |
+
+The mismatch samples that converged without noopiter (7 of 8, whole sign-off run on commit
+ad6f88c) gave the same gains to 0.001 dB with it (CI run); sample 2, which gave no figure
+before, gives 20.018 dB. The mixer's `en` switch (docs/notes/mixer-enable.md) drops 2.9 mV across
+MPEN at tt; the gain at tt was 19.785 dB before it (reltol 1e-3, 50 ns) and 19.787 dB after it
+(reltol 3e-4, 50 ns), inside the settings' own 0.02 dB.
