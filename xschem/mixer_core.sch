@@ -30,32 +30,32 @@ the pair's common source cs at every corner and supply; the quad replica MTQ und
 Figures in these comments are from the schematic, scratch operating-point runs of mixer_core with ref_cgm (Kahsep notes
 'Mixer: the gm sink under the 0.75 V limit' and 'Mixer: bias lines and replica stacks').} -900 -1000 0 0 0.2 0.2 {}
 T {gm pair, its sink MGS, the gm line gl and its replica stack (fed by ib_gm = 2 Iu)} -900 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MG1 l=0.13u w=100u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MG1 l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=gp}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=dp}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=cs}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {MG1: 25 RF units (4 um, L 0.13 um), 1.25 mA at the reference unit's density (R8)} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MG2 l=0.13u w=100u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MG1: 100 um (L 0.13 um) as 20 fingers of 5 um, drawn as four units A B B A A B B A with MG2; 1.25 mA at the reference unit's density (R8)} -60 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MG2 l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 0 0 0 {name=l5 lab=gn}
 C {lab_pin.sym} 820 -30 0 0 {name=l6 lab=dn}
 C {lab_pin.sym} 820 30 0 0 {name=l7 lab=cs}
 C {lab_pin.sym} 820 0 0 0 {name=l8 lab=vss}
 T {MG2: as MG1; one matched pair, ABBA in layout} 740 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MGS l=1u w=5100u ng=1275 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MGS l=1u w=5100u ng=51 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 0 0 0 {name=l9 lab=gsh}
 C {lab_pin.sym} 1620 -30 0 0 {name=l10 lab=cs}
 C {lab_pin.sym} 1620 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 1620 0 0 0 {name=l12 lab=vss}
 T {MGS: 51 sink units, 2.5 mA; Vds = cs = vb_gm - Vgs(pair); gate held by RGF} 1540 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MGR0 l=1u w=100u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MGR0 l=1u w=100u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2380 0 0 0 {name=l13 lab=gl}
 C {lab_pin.sym} 2420 -30 0 0 {name=l14 lab=cr}
 C {lab_pin.sym} 2420 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 2420 0 0 0 {name=l16 lab=vss}
 T {MGR0, MGR1: gm replica, 2 sink units carrying ib_gm less DG's share;
 drain cr at the pair's cs within 20 mV (MCG), so MGS = 25.5 x MGR} 2340 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 0 {name=MGR1 l=1u w=100u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 0 {name=MGR1 l=1u w=100u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3180 0 0 0 {name=l17 lab=gl}
 C {lab_pin.sym} 3220 -30 0 0 {name=l18 lab=cr}
 C {lab_pin.sym} 3220 30 0 0 {name=l19 lab=vss}
@@ -95,108 +95,108 @@ C {lab_pin.sym} 8000 30 0 0 {name=l40 lab=gsh}
 T {RGF: 20 k: MGS's gate held on its own 34 pF (0.7 us):
 the tail's and cs's steps do not reach the gm current} 7940 50 0 0 0.2 0.2 {}
 T {switching quad (repeated instances), its tail sink MT, the quad line gt and its replica stack (fed by ib_quad = 2 Iu)} -900 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 420 0 0 {name=MQ1a l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 420 0 0 {name=MQ1a l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 420 0 0 {name=l41 lab=gq_p}
 C {lab_pin.sym} 20 390 0 0 {name=l42 lab=if_p}
 C {lab_pin.sym} 20 450 0 0 {name=l43 lab=sp}
 C {lab_pin.sym} 20 420 0 0 {name=l44 lab=vss}
-T {MQ1..MQ4, four instances each of W 20 um (5 fingers), L 0.13 um: 80 um a switch, half the unit density
+T {MQ1..MQ4, four instances each of W 20 um (2 fingers of 10 um), L 0.13 um: 80 um a switch, half the unit density
 with the LO off; four instances average the kit's per-instance length error (the LO at the IF, review C9); cross-quad in layout} -60 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 420 0 0 {name=MQ1b l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 420 0 0 {name=MQ1b l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 420 0 0 {name=l45 lab=gq_p}
 C {lab_pin.sym} 420 390 0 0 {name=l46 lab=if_p}
 C {lab_pin.sym} 420 450 0 0 {name=l47 lab=sp}
 C {lab_pin.sym} 420 420 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 420 0 0 {name=MQ1c l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 420 0 0 {name=MQ1c l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 420 0 0 {name=l49 lab=gq_p}
 C {lab_pin.sym} 820 390 0 0 {name=l50 lab=if_p}
 C {lab_pin.sym} 820 450 0 0 {name=l51 lab=sp}
 C {lab_pin.sym} 820 420 0 0 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 420 0 0 {name=MQ1d l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 420 0 0 {name=MQ1d l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 420 0 0 {name=l53 lab=gq_p}
 C {lab_pin.sym} 1220 390 0 0 {name=l54 lab=if_p}
 C {lab_pin.sym} 1220 450 0 0 {name=l55 lab=sp}
 C {lab_pin.sym} 1220 420 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 420 0 0 {name=MQ2a l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 420 0 0 {name=MQ2a l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 420 0 0 {name=l57 lab=gq_n}
 C {lab_pin.sym} 1620 390 0 0 {name=l58 lab=if_n}
 C {lab_pin.sym} 1620 450 0 0 {name=l59 lab=sp}
 C {lab_pin.sym} 1620 420 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 420 0 0 {name=MQ2b l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 420 0 0 {name=MQ2b l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 420 0 0 {name=l61 lab=gq_n}
 C {lab_pin.sym} 2020 390 0 0 {name=l62 lab=if_n}
 C {lab_pin.sym} 2020 450 0 0 {name=l63 lab=sp}
 C {lab_pin.sym} 2020 420 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 420 0 0 {name=MQ2c l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 420 0 0 {name=MQ2c l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2380 420 0 0 {name=l65 lab=gq_n}
 C {lab_pin.sym} 2420 390 0 0 {name=l66 lab=if_n}
 C {lab_pin.sym} 2420 450 0 0 {name=l67 lab=sp}
 C {lab_pin.sym} 2420 420 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 420 0 0 {name=MQ2d l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 420 0 0 {name=MQ2d l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2780 420 0 0 {name=l69 lab=gq_n}
 C {lab_pin.sym} 2820 390 0 0 {name=l70 lab=if_n}
 C {lab_pin.sym} 2820 450 0 0 {name=l71 lab=sp}
 C {lab_pin.sym} 2820 420 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 420 0 0 {name=MQ3a l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 420 0 0 {name=MQ3a l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3180 420 0 0 {name=l73 lab=gq_p}
 C {lab_pin.sym} 3220 390 0 0 {name=l74 lab=if_n}
 C {lab_pin.sym} 3220 450 0 0 {name=l75 lab=sn}
 C {lab_pin.sym} 3220 420 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 420 0 0 {name=MQ3b l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 420 0 0 {name=MQ3b l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3580 420 0 0 {name=l77 lab=gq_p}
 C {lab_pin.sym} 3620 390 0 0 {name=l78 lab=if_n}
 C {lab_pin.sym} 3620 450 0 0 {name=l79 lab=sn}
 C {lab_pin.sym} 3620 420 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 420 0 0 {name=MQ3c l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 420 0 0 {name=MQ3c l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3980 420 0 0 {name=l81 lab=gq_p}
 C {lab_pin.sym} 4020 390 0 0 {name=l82 lab=if_n}
 C {lab_pin.sym} 4020 450 0 0 {name=l83 lab=sn}
 C {lab_pin.sym} 4020 420 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4400 420 0 0 {name=MQ3d l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 420 0 0 {name=MQ3d l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4380 420 0 0 {name=l85 lab=gq_p}
 C {lab_pin.sym} 4420 390 0 0 {name=l86 lab=if_n}
 C {lab_pin.sym} 4420 450 0 0 {name=l87 lab=sn}
 C {lab_pin.sym} 4420 420 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 420 0 0 {name=MQ4a l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 420 0 0 {name=MQ4a l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4780 420 0 0 {name=l89 lab=gq_n}
 C {lab_pin.sym} 4820 390 0 0 {name=l90 lab=if_p}
 C {lab_pin.sym} 4820 450 0 0 {name=l91 lab=sn}
 C {lab_pin.sym} 4820 420 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5200 420 0 0 {name=MQ4b l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5200 420 0 0 {name=MQ4b l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5180 420 0 0 {name=l93 lab=gq_n}
 C {lab_pin.sym} 5220 390 0 0 {name=l94 lab=if_p}
 C {lab_pin.sym} 5220 450 0 0 {name=l95 lab=sn}
 C {lab_pin.sym} 5220 420 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 420 0 0 {name=MQ4c l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 420 0 0 {name=MQ4c l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5580 420 0 0 {name=l97 lab=gq_n}
 C {lab_pin.sym} 5620 390 0 0 {name=l98 lab=if_p}
 C {lab_pin.sym} 5620 450 0 0 {name=l99 lab=sn}
 C {lab_pin.sym} 5620 420 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6000 420 0 0 {name=MQ4d l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 420 0 0 {name=MQ4d l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5980 420 0 0 {name=l101 lab=gq_n}
 C {lab_pin.sym} 6020 390 0 0 {name=l102 lab=if_p}
 C {lab_pin.sym} 6020 450 0 0 {name=l103 lab=sn}
 C {lab_pin.sym} 6020 420 0 0 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6800 420 0 0 {name=MT l=1u w=1008u ng=252 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6800 420 0 0 {name=MT l=1u w=1008u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6780 420 0 0 {name=l105 lab=gt}
 C {lab_pin.sym} 6820 390 0 0 {name=l106 lab=tail}
 C {lab_pin.sym} 6820 450 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 6820 420 0 0 {name=l108 lab=vss}
 T {MT: 42 quad-line units, 2.0 mA at LO 0 dBm (R1);
 Vds = tail, 35 to 170 mV over cs from LO off to +3 dBm} 6740 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7600 420 0 0 {name=MTQ0 l=1u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7600 420 0 0 {name=MTQ0 l=1u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7580 420 0 0 {name=l109 lab=gt}
 C {lab_pin.sym} 7620 390 0 0 {name=l110 lab=tq}
 C {lab_pin.sym} 7620 450 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 7620 420 0 0 {name=l112 lab=vss}
 T {MTQ0, MTQ1: quad replica, 2 units;
 drain tq at the LO-off tail plus 25 mV (MQC)} 7540 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8400 420 0 0 {name=MTQ1 l=1u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8400 420 0 0 {name=MTQ1 l=1u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 8380 420 0 0 {name=l113 lab=gt}
 C {lab_pin.sym} 8420 390 0 0 {name=l114 lab=tq}
 C {lab_pin.sym} 8420 450 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 8420 420 0 0 {name=l116 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9200 420 0 0 {name=MQC l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9200 420 0 0 {name=MQC l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 9180 420 0 0 {name=l117 lab=vbg}
 C {lab_pin.sym} 9220 390 0 0 {name=l118 lab=ib_quad}
 C {lab_pin.sym} 9220 450 0 0 {name=l119 lab=tq}
@@ -214,7 +214,7 @@ C {lab_pin.sym} 10800 390 0 0 {name=l125 lab=ib_quad}
 C {lab_pin.sym} 10800 450 0 0 {name=l126 lab=gt}
 T {R1Q: 35 k: lifts ib_quad above gt (MQC saturated at 105 C)} 10740 470 0 0 0.2 0.2 {}
 T {vb_gm and the quad-gate level vbg: a local mirror of a current that rises with temperature} -900 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 840 0 0 {name=MNB l=1u w=100u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 840 0 0 {name=MNB l=1u w=100u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 840 0 0 {name=l127 lab=gnb}
 C {lab_pin.sym} 20 810 0 0 {name=l128 lab=nb}
 C {lab_pin.sym} 20 870 0 0 {name=l129 lab=nbs}
@@ -240,14 +240,14 @@ C {lab_pin.sym} 1620 810 0 0 {name=l138 lab=pd}
 C {lab_pin.sym} 1620 870 0 0 {name=l139 lab=nb}
 C {lab_pin.sym} 1620 840 0 0 {name=l140 lab=vss}
 T {MNC: cascode: MNB's drain near cs at every supply} 1540 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 840 0 0 {name=MPD l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 840 0 0 {name=MPD l=2u w=160u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 840 0 0 {name=l141 lab=pd}
 C {lab_pin.sym} 2420 870 0 0 {name=l142 lab=pd}
 C {lab_pin.sym} 2420 810 0 0 {name=l143 lab=vdd}
 C {lab_pin.sym} 2420 840 0 0 {name=l144 lab=vdd}
 T {MPD, MPO: local mirror, W/L 80, weak inversion:
 MPO holds at 0.15 V across it (vbg 0.75 V at 0.9 V)} 2340 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 840 0 0 {name=MPO l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 840 0 0 {name=MPO l=2u w=160u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3180 840 0 0 {name=l145 lab=pd}
 C {lab_pin.sym} 3220 870 0 0 {name=l146 lab=vbg}
 C {lab_pin.sym} 3220 810 0 0 {name=l147 lab=vdd}
@@ -279,8 +279,8 @@ C {lab_pin.sym} 6380 2000 0 0 {name=l901 lab=en}
 C {lab_pin.sym} 6420 1970 0 0 {name=l902 lab=vdd}
 C {lab_pin.sym} 6420 2030 0 0 {name=l903 lab=enbm}
 C {lab_pin.sym} 6420 2000 0 0 {name=l904 lab=vdd}
-T {MIP3, MIN3: inverter, enbm = not en (minimum devices: it drives two gates)} 6340 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7000 2000 0 0 {name=MIN3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MIP3, MIN3: inverter, enbm = not en (0.5 um devices, the kit generator's least clean width: it drives two gates)} 6340 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7000 2000 0 0 {name=MIN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6980 2000 0 0 {name=l905 lab=en}
 C {lab_pin.sym} 7020 1970 0 0 {name=l906 lab=enbm}
 C {lab_pin.sym} 7020 2030 0 0 {name=l907 lab=vss}
@@ -357,52 +357,4 @@ C {sg13g2_pr/cap_cmim.sym} 5600 1260 0 0 {name=CT model=cap_cmim w=36e-6 l=36e-6
 C {lab_pin.sym} 5600 1230 0 0 {name=l187 lab=tail}
 C {lab_pin.sym} 5600 1290 0 0 {name=l188 lab=vss}
 T {CT: 1.9 pF, RF ground at the secondary centre tap} 5540 1310 0 0 0.2 0.2 {}
-T {estimated wire loads (cap_cpara), about 0.1 fF/um of route} -900 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1680 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 1650 0 0 {name=l189 lab=gp}
-C {lab_pin.sym} 0 1710 0 0 {name=l190 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 160 1680 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 160 1650 0 0 {name=l191 lab=gn}
-C {lab_pin.sym} 160 1710 0 0 {name=l192 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 320 1680 0 0 {name=CW3 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 320 1650 0 0 {name=l193 lab=dp}
-C {lab_pin.sym} 320 1710 0 0 {name=l194 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 480 1680 0 0 {name=CW4 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 480 1650 0 0 {name=l195 lab=dn}
-C {lab_pin.sym} 480 1710 0 0 {name=l196 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 640 1680 0 0 {name=CW5 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 640 1650 0 0 {name=l197 lab=sp}
-C {lab_pin.sym} 640 1710 0 0 {name=l198 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 1680 0 0 {name=CW6 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 800 1650 0 0 {name=l199 lab=sn}
-C {lab_pin.sym} 800 1710 0 0 {name=l200 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 960 1680 0 0 {name=CW7 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 960 1650 0 0 {name=l201 lab=tail}
-C {lab_pin.sym} 960 1710 0 0 {name=l202 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1120 1680 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1120 1650 0 0 {name=l203 lab=cs}
-C {lab_pin.sym} 1120 1710 0 0 {name=l204 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1280 1680 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1280 1650 0 0 {name=l205 lab=gq_p}
-C {lab_pin.sym} 1280 1710 0 0 {name=l206 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1440 1680 0 0 {name=CW10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1440 1650 0 0 {name=l207 lab=gq_n}
-C {lab_pin.sym} 1440 1710 0 0 {name=l208 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 1680 0 0 {name=CW11 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1600 1650 0 0 {name=l209 lab=lo_p}
-C {lab_pin.sym} 1600 1710 0 0 {name=l210 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1760 1680 0 0 {name=CW12 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1760 1650 0 0 {name=l211 lab=lo_n}
-C {lab_pin.sym} 1760 1710 0 0 {name=l212 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1920 1680 0 0 {name=CW13 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1920 1650 0 0 {name=l213 lab=if_p}
-C {lab_pin.sym} 1920 1710 0 0 {name=l214 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2080 1680 0 0 {name=CW14 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2080 1650 0 0 {name=l215 lab=if_n}
-C {lab_pin.sym} 2080 1710 0 0 {name=l216 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2240 1680 0 0 {name=CW15 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2240 1650 0 0 {name=l217 lab=vb_gm}
-C {lab_pin.sym} 2240 1710 0 0 {name=l218 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2400 1680 0 0 {name=CW16 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2400 1650 0 0 {name=l219 lab=gsh}
-C {lab_pin.sym} 2400 1710 0 0 {name=l220 lab=vss}
+T {wire loads: none here; the layout (layout/mixer_core.tcl) is extracted and simulated in its place} -900 1560 0 0 0.2 0.2 {}
