@@ -21,6 +21,9 @@ proc ::kahsep::bench::run {bench dir figs} {
         compression {
             ::kahsep::bench::compression $dir $figs
         }
+        iip3 {
+            ::kahsep::bench::iip3 $dir $figs
+        }
         default {
             error "post: unknown bench '$bench'"
         }
@@ -309,4 +312,198 @@ proc ::kahsep::bench::compression {dir figs} {
         error "compression: the gain after the staircase moved $moved dB from the pre-roll's (limit 0.1 dB)"
     }
     puts [format "ip1db_dbm = %.3f" [::kahsep::fig::ip1db [lrange $steps 0 end-1] $ref]]
+}
+
+# iip3: two tones of equal available power from one 50 ohm source, f1 < f2 (the deck prints
+# f1_mhz and f2_mhz), mixed by the bench conventions' LO (f_lo) to IF lines at f1 - f_lo and
+# f2 - f_lo, with third-order products at 2*f1 - f2 and 2*f2 - f1 (IF 2*if1 - if2 and
+# 2*if2 - if1). The deck printed preroll_ns and step_ns; tran.raw holds time, v(src), v(if_p),
+# v(if_n). The pre-roll at the lowest level has the settle check of compression on the f1 line's
+# gain (its last three windows); its last window is the first step, and each later step is
+# measured on its last window. Each step's input is the mean available power of the two tones,
+# read off the source's EMF (they must agree within iip3_tone_match_db). Two sides:
+#   lower: the f1 line and the 2*f1 - f2 product; upper: the f2 line and the 2*f2 - f1 product.
+# Over the steps inside [iip3_fit_lo_dbm, iip3_fit_hi_dbm] (each side): least-squares slopes of
+# the IF lines in dB against the input in dBm, which must lie within iip3_fund_slope and
+# iip3_im3_slope, or there is no figure; then the intercept of the lines of slope 1 and 3
+# through those steps, IIP3 = mean over the steps of (Pin + (P_fund - P_im3)/2). Prints the
+# steps, the slopes, the fitted range and iip3_lo_dbm, iip3_hi_dbm and iip3_dbm, the lower of
+# the two (docs/notes/bench-iip3.md).
+namespace eval ::kahsep::bench {
+    # Steps whose input lies in this range (dBm a tone, +-0.5 dB) make the fit: the products
+    # 16 dB or more over the transient's own error (about -72 dBc at the IF), the fundamentals
+    # under 0.4 dB compressed, at tt on the schematic.
+    variable iip3_fit_lo_dbm -42.0
+    variable iip3_fit_hi_dbm -34.0
+    variable iip3_fund_slope {0.9 1.1}
+    variable iip3_im3_slope {2.5 3.5}
+    variable iip3_tone_match_db 0.1
+}
+
+proc ::kahsep::bench::iip3 {dir figs} {
+    variable f_lo
+    variable window
+    variable settle_max_db
+    variable iip3_fit_lo_dbm
+    variable iip3_fit_hi_dbm
+    variable iip3_tone_match_db
+    need $figs {preroll_ns step_ns f1_mhz f2_mhz}
+    foreach name {preroll_ns step_ns f1_mhz f2_mhz} {
+        if {![string is double -strict [dict get $figs $name]]} {
+            error "iip3: $name is not a number: '[dict get $figs $name]'"
+        }
+    }
+    set pre [expr {[dict get $figs preroll_ns] * 1e-9}]
+    set step [expr {[dict get $figs step_ns] * 1e-9}]
+    if {$pre < 3 * $window || $step < 2 * $window} {
+        error "iip3: pre-roll $pre s and steps $step s are too short for their windows"
+    }
+    set f1 [expr {[dict get $figs f1_mhz] * 1e6}]
+    set f2 [expr {[dict get $figs f2_mhz] * 1e6}]
+    if {!($f_lo < $f1 && $f1 < $f2)} {
+        error "iip3: the tones must lie above the LO, f1 below f2: f_lo $f_lo, f1 $f1, f2 $f2 Hz"
+    }
+    set lines [dict create if1 [expr {$f1 - $f_lo}] if2 [expr {$f2 - $f_lo}] \
+        im3_lo [expr {2.0 * $f1 - $f2 - $f_lo}] im3_hi [expr {2.0 * $f2 - $f1 - $f_lo}]]
+    foreach f [list $f1 $f2 {*}[dict values $lines]] {
+        if {abs($f * $window - round($f * $window)) > 1e-6 || !($f > 0)} {
+            error "iip3: $f Hz is not a positive multiple of 1/$window s: the tones are not coherent on the window"
+        }
+    }
+    if {[llength [lsort -unique -real [dict values $lines]]] != 4} {
+        error "iip3: the IF lines [dict values $lines] Hz are not four distinct lines"
+    }
+    set plot [tran $dir]
+    set t [::kahsep::raw::vec $plot time]
+    set src [::kahsep::raw::vec $plot v(src)]
+    set ifd [::kahsep::fig::diff [::kahsep::raw::vec $plot v(if_p)] [::kahsep::raw::vec $plot v(if_n)]]
+    set tend [lindex $t end]
+    # Pre-roll: the f1 line's gain over its last three windows.
+    set cgs {}
+    foreach k {3 2 1} {
+        set t0 [expr {$pre - $k * $window}]
+        lassign [::kahsep::dft::slice $t $src $t0 $window] ts ss
+        lassign [::kahsep::dft::slice $t $ifd $t0 $window] ti xi
+        set vs [::kahsep::dft::amplitude $ts $ss $f1 $t0 $window]
+        set a [::kahsep::dft::amplitude $ti $xi [dict get $lines if1] $t0 $window]
+        lappend cgs [expr {[::kahsep::fig::db20 $a] - [::kahsep::fig::db20 [expr {$vs / 2.0}]]}]
+    }
+    set settle [::kahsep::fig::settle $cgs]
+    puts [format "settle_db = %.4f" $settle]
+    if {$settle > $settle_max_db} {
+        error "iip3: pre-roll gain not settled: $settle dB still to move"
+    }
+    set nsteps [expr {int(floor(($tend - $pre) / $step + 1e-6))}]
+    if {$nsteps < 2} {
+        error "iip3: the run ends at $tend s, with $nsteps steps after the pre-roll"
+    }
+    # Each step: {pin_dbm if1_db if2_db im3_lo_db im3_hi_db}.
+    set steps {}
+    for {set k 0} {$k <= $nsteps} {incr k} {
+        set t0 [expr {$pre + $k * $step - $window}]
+        lassign [::kahsep::dft::slice $t $src $t0 $window] ts ss
+        lassign [::kahsep::dft::slice $t $ifd $t0 $window] ti xi
+        set p {}
+        foreach f [list $f1 $f2] {
+            set vs [::kahsep::dft::amplitude $ts $ss $f $t0 $window]
+            if {!($vs > 0)} {
+                error "iip3: step $k has no tone at $f Hz in the source"
+            }
+            lappend p [expr {10.0 * log10($vs * $vs / (8.0 * 50.0) / 1e-3)}]
+        }
+        lassign $p p1 p2
+        if {abs($p1 - $p2) > $iip3_tone_match_db} {
+            error [format "iip3: step %d's tones are not of equal power: %.3f and %.3f dBm" $k $p1 $p2]
+        }
+        set row [list [expr {($p1 + $p2) / 2.0}]]
+        foreach name {if1 if2 im3_lo im3_hi} {
+            lappend row [::kahsep::fig::db20 [::kahsep::dft::amplitude $ti $xi [dict get $lines $name] $t0 $window]]
+        }
+        lassign $row pin a1 a2 m1 m2
+        puts [format "step_%d_dbm = %.3f" $k $pin]
+        puts [format "step_%d_im3_lo_dbc = %.2f" $k [expr {$m1 - $a1}]]
+        puts [format "step_%d_im3_hi_dbc = %.2f" $k [expr {$m2 - $a2}]]
+        if {$k > 0 && !($pin > [lindex $steps end 0])} {
+            error "iip3: the input does not rise from step [expr {$k - 1}] to step $k"
+        }
+        lappend steps $row
+    }
+    # The fit's steps.
+    set fit {}
+    foreach row $steps {
+        set pin [lindex $row 0]
+        if {$pin >= $iip3_fit_lo_dbm - 0.5 && $pin <= $iip3_fit_hi_dbm + 0.5} {
+            lappend fit $row
+        }
+    }
+    if {[llength $fit] < 3} {
+        error "iip3: [llength $fit] steps within the fit range $iip3_fit_lo_dbm to $iip3_fit_hi_dbm dBm, three needed"
+    }
+    puts [format "fit_lo_dbm = %.3f" [lindex $fit 0 0]]
+    puts [format "fit_hi_dbm = %.3f" [lindex $fit end 0]]
+    puts "fit_steps = [llength $fit]"
+    set bad {}
+    set res {}
+    foreach side {lo hi} fcol {1 2} mcol {3 4} {
+        lassign [iip3_side $fit $fcol $mcol] sf sm ip
+        puts [format "fund_%s_slope = %.3f" $side $sf]
+        puts [format "im3_%s_slope = %.3f" $side $sm]
+        set why [iip3_slopes_bad $sf $sm]
+        if {$why ne ""} {
+            lappend bad "$side side: $why"
+        }
+        lappend res $ip
+    }
+    if {[llength $bad] > 0} {
+        error "iip3: the lines are not those of a third-order intercept over the fit: [join $bad {; }]"
+    }
+    lassign $res ip_lo ip_hi
+    puts [format "iip3_lo_dbm = %.3f" $ip_lo]
+    puts [format "iip3_hi_dbm = %.3f" $ip_hi]
+    lassign [::kahsep::fig::worst $res min] ip
+    puts [format "iip3_dbm = %.3f" $ip]
+}
+
+# One side of the fit: rows {pin ...}, the columns of the fundamental and of the product (dB).
+# Returns {fund_slope im3_slope iip3_dbm}: the least-squares slopes of both lines against pin,
+# and the intercept of the lines of slope 1 and 3 through the points,
+# mean(pin + (fund - im3) / 2).
+proc ::kahsep::bench::iip3_side {rows fcol mcol} {
+    set n [llength $rows]
+    set sx 0.0
+    foreach r $rows {
+        set sx [expr {$sx + [lindex $r 0]}]
+    }
+    set mx [expr {$sx / $n}]
+    set sxx 0.0
+    set sxf 0.0
+    set sxm 0.0
+    set ip 0.0
+    foreach r $rows {
+        set dx [expr {[lindex $r 0] - $mx}]
+        set sxx [expr {$sxx + $dx * $dx}]
+        set sxf [expr {$sxf + $dx * [lindex $r $fcol]}]
+        set sxm [expr {$sxm + $dx * [lindex $r $mcol]}]
+        set ip [expr {$ip + [lindex $r 0] + ([lindex $r $fcol] - [lindex $r $mcol]) / 2.0}]
+    }
+    if {!($sxx > 0)} {
+        error "iip3: the fit's steps all have the same input"
+    }
+    return [list [expr {$sxf / $sxx}] [expr {$sxm / $sxx}] [expr {$ip / $n}]]
+}
+
+# Why a pair of fitted slopes is not that of a fundamental and a third-order product, or "".
+proc ::kahsep::bench::iip3_slopes_bad {sf sm} {
+    variable iip3_fund_slope
+    variable iip3_im3_slope
+    set why {}
+    lassign $iip3_fund_slope lo hi
+    if {$sf < $lo || $sf > $hi} {
+        lappend why [format "fundamental slope %.3f outside %s to %s" $sf $lo $hi]
+    }
+    lassign $iip3_im3_slope lo hi
+    if {$sm < $lo || $sm > $hi} {
+        lappend why [format "IM3 slope %.3f outside %s to %s" $sm $lo $hi]
+    }
+    return [join $why ", "]
 }

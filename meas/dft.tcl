@@ -104,3 +104,38 @@ proc ::kahsep::dft::segment {w a b xa s} {
     set sa [expr {sin($w * $a)}]
     return [list [expr {$pr * $ca + $pi_ * $sa}] [expr {$pi_ * $ca - $pr * $sa}]]
 }
+
+# The part of a waveform that a window [t0, t0+T] needs: its points from the last one at or
+# before t0 to the first one at or after t0+T. Returns {t x}. bin gives the same answer on the
+# slice as on the whole waveform, and a long run with many windows reads each point a few times
+# instead of once for every bin. The window must lie within t.
+proc ::kahsep::dft::slice {t x t0 T} {
+    set n [llength $t]
+    if {$n != [llength $x]} {
+        error "dft: [llength $t] times but [llength $x] values"
+    }
+    if {$n < 2} {
+        error "dft: fewer than two points"
+    }
+    set t1 [expr {$t0 + $T}]
+    if {$t0 < [lindex $t 0] - 1e-18 || $t1 > [lindex $t end] + 1e-18} {
+        error "dft: window $t0 to $t1 s is not inside the waveform's [lindex $t 0] to [lindex $t end] s"
+    }
+    # Bisection for the last point at or before t0 (t increases; bin checks that on the slice).
+    set lo 0
+    set hi [expr {$n - 1}]
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[lindex $t $mid] <= $t0} {
+            set lo $mid
+        } else {
+            set hi $mid
+        }
+    }
+    set first $lo
+    set last $first
+    while {$last < $n - 1 && [lindex $t $last] < $t1} {
+        incr last
+    }
+    return [list [lrange $t $first $last] [lrange $x $first $last]]
+}
