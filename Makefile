@@ -1,15 +1,22 @@
 # Kahsep receive front end: build and checks.
 #
 #   make netlist   xschem netlists of the four leaf cells into build/xschem/
+#   make layout    the mixer core's layout: Magic draws layout/mixer_core.tcl, then EXTBlock is
+#                  added over its rppd, into build/layout/mixer_core.gds
+#   make layout-png  the layout's picture for the datasheet, docs/mixer_core_layout.png
 #   make test      the measurement code's tcltest suite
-#   make signoff   the whole sign-off run (minutes; ends SIGNOFF PASS, OPEN or FAIL)
-#   make check     all three, as CI runs them
+#   make signoff   the whole sign-off runs, signoff/kahsep.toml and signoff/mixer_core.toml
+#                  (minutes; each ends SIGNOFF PASS, OPEN or FAIL)
+#   make check     netlists, layout, tests and sign-off, as CI runs them
 
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# A Python with KLayout's module (the machine's $PYTHON_EXE; .ci/run checks it).
+PYTHON_EXE ?= python3
 HOME ?= /tmp
 
 CELLS := ref_cgm lna_cs1 lna_cs2 mixer_core
@@ -21,7 +28,7 @@ PORTS_lna_cs1    := rf_in lg_a lg_b ls d1 ib en vdd vss
 PORTS_lna_cs2    := d1 d2 ib en vdd vss
 PORTS_mixer_core := gp gn vb_gm dp dn sp sn tail lo_p lo_n if_p if_n ib_gm ib_quad en vdd vss
 
-.PHONY: all netlist test signoff check clean
+.PHONY: all netlist layout layout-png test signoff check clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -37,13 +44,44 @@ build/xschem/%.spice: xschem/%.sch
 	@got="$$(grep -m1 -i '^\.subckt' $@ | cut -d' ' -f2-)"; want="$* $(PORTS_$*)"; \
 	  if [ "$$got" != "$$want" ]; then echo "netlist: $@ ports are '$$got', expected '$$want'"; rm -f $@; exit 1; fi
 
+# The mixer core's layout, drawn from nothing each time (a .mag left from an earlier run would
+# be loaded under the new drawing). Magic exits 0 when its script fails, so its log is read
+# (tools/extblock.py --log) and its GDS must be there. Magic's writer leaves EXTBlock
+# (111/0) off the rppd: tools/extblock.py adds it and checks that the GDS holds at least as many
+# rppd as the schematic (instances of rppd, times their m). The sign-off takes
+# build/layout/mixer_core.gds, not the .mag.
+# CORE_TCL names another drawing script, run the same way (from the project's root, writing
+# build/layout/mixer_core_magic.gds).
+CORE_TCL ?= layout/mixer_core.tcl
+layout: build/layout/mixer_core.gds
+
+build/layout/mixer_core.gds: $(CORE_TCL) $(filter-out $(CORE_TCL),$(wildcard layout/*.tcl)) \
+		tools/extblock.py build/xschem/mixer_core.spice
+	@rm -rf build/layout && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $(CORE_TCL) < /dev/null \
+	    > build/layout/mixer_core_magic.log 2>&1 || { tail -n 30 build/layout/mixer_core_magic.log; exit 1; }
+	@test -s build/layout/mixer_core_magic.gds || { tail -n 30 build/layout/mixer_core_magic.log; \
+	    echo "layout: Magic wrote no build/layout/mixer_core_magic.gds"; exit 1; }
+	@n="$$(awk 'tolower($$1) ~ /^x/ { r = 0; m = 1; for (i = 2; i <= NF; i++) { if ($$i == "rppd") r = 1; \
+	    if ($$i ~ /^m=/) m = substr($$i, 3) } if (r) n += m } END { print n + 0 }' build/xschem/mixer_core.spice)"; \
+	  echo "$(PYTHON_EXE) tools/extblock.py build/layout/mixer_core_magic.gds $@ --top mixer_core --rppd $$n"; \
+	  $(PYTHON_EXE) tools/extblock.py build/layout/mixer_core_magic.gds $@ --top mixer_core --rppd "$$n" \
+	    --log build/layout/mixer_core_magic.log
+
+layout-png: layout
+	$(PYTHON_EXE) tools/layout_png.py build/layout/mixer_core.gds docs/mixer_core_layout.png --top mixer_core
+
 test:
 	tclsh tests/all.tcl
 
-signoff: netlist
-	signoff run signoff/kahsep.toml
+# Both configurations run, and either failing fails the target.
+signoff: netlist layout
+	@rc=0; \
+	  signoff run signoff/kahsep.toml || rc=1; \
+	  signoff run signoff/mixer_core.toml || rc=1; \
+	  exit $$rc
 
-check: netlist test signoff
+check: netlist layout test signoff
 
 clean:
 	rm -rf build

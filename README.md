@@ -65,6 +65,10 @@ cores):
 
     make signoff
 
+The mixer core's layout: `make layout` (Magic draws layout/mixer_core.tcl; tools/extblock.py adds
+EXTBlock over its rppd, into build/layout/mixer_core.gds, which signoff/mixer_core.toml signs off);
+`make layout-png` renders it into docs/mixer_core_layout.png.
+
 Tests (what CI runs, `bash .ci/run` on a clean clone: netlists, the measurement code's tcltest
 suite, and the whole sign-off run):
 
