@@ -472,16 +472,18 @@ T 174.4 [lindex [D MG1_0 dx] 0] [expr {[lindex [D MG1_3 d] 1] + 0.5}]
 T 175.2 [lindex [D MG2_0 dx] 0] [expr {[lindex [D MG2_3 d] 1] + 0.5}]
 
 # ---- the quad: sources down to sp/sn, drains and gates up to if_p/if_n and gq_p/gq_n ----
-# Q1 row (sources at 96): sp 92.0, sn 92.8; if_p 108.0, if_n 108.8, gq_p 109.6, gq_n 110.4
-# Q2 row (sources at 118): sp 113.6, sn 114.4; if_p 130.6, if_n 131.4, gq_p 132.2, gq_n 133.0
-# Risers right of the array: tail 134.2, sp 135.4, sn 136.1, if_p 136.8, if_n 137.5, gq_p 138.2,
-# gq_n 138.9.
+# Q1 row (sources at 96): sp 92.0, sn 92.8; if_p 108.0, if_n 108.8, gq_p 110.4, gq_n 111.2
+# Q2 row (sources at 118): sp 113.6, sn 114.4; if_p 130.6, if_n 131.4, gq_p 133.0, gq_n 133.8
+# Risers right of the array: tail 134.2, sp 135.4, sn 136.1, if_p 136.8, if_n 137.5, gq_p 139.6,
+# gq_n 140.3. The IF and LO tracks and risers are kept apart by a vss shield (track 109.6 and
+# 132.2, riser 138.5): the LO beside one IF line only put the LO on the IF differentially
+# (-22.7 dBc at tt; docs/notes/layout-lo-at-if.md).
 set quad {
     MQ1 {sp if_p gq_p} MQ2 {sp if_n gq_n} MQ3 {sn if_n gq_p} MQ4 {sn if_p gq_n}
 }
-array set rk {tail 134.2 sp 135.4 sn 136.1 if_p 136.8 if_n 137.5 gq_p 138.2 gq_n 138.9}
-array set tq1 {sp 92.0 sn 92.8 if_p 108.0 if_n 108.8 gq_p 109.6 gq_n 110.4}
-array set tq2 {sp 113.6 sn 114.4 if_p 130.6 if_n 131.4 gq_p 132.2 gq_n 133.0}
+array set rk {tail 134.2 sp 135.4 sn 136.1 if_p 136.8 if_n 137.5 gq_p 139.6 gq_n 140.3}
+array set tq1 {sp 92.0 sn 92.8 if_p 108.0 if_n 108.8 gq_p 110.4 gq_n 111.2}
+array set tq2 {sp 113.6 sn 114.4 if_p 130.6 if_n 131.4 gq_p 133.0 gq_n 133.8}
 array set first {}
 foreach u {a b c d} {
     foreach {m nets} $quad {
@@ -505,6 +507,10 @@ R $rk(if_p) $tq1(if_p) $tq2(if_p)
 R $rk(if_n) $tq1(if_n) $tq2(if_n)
 R $rk(gq_p) $tq1(gq_p) $tq2(gq_p)
 R $rk(gq_n) $tq1(gq_n) $tq2(gq_n)
+# the vss shield between the IF and the LO: a track over each row, a riser between the IF and
+# LO risers, down to the substrate tie under Q1
+T 109.6 [expr {$xq + 0.5}] 138.5; T 132.2 [expr {$xq + 0.5}] 138.5
+stack 1 3 138.5 94.45; R 138.5 94.45 109.6; R 138.5 109.6 132.2
 
 # ---- the tail: MT's drains up by a riser to the port on the top edge ----
 dto MT 88.0 $rk(tail); stack 2 4 $rk(tail) 88.0
@@ -525,25 +531,25 @@ proc topdown {x y} { tv $x $y; via 4 $x $y }
 # LO coupling caps CLO1 (lo_p -> gq_p) and CLO2 (lo_n -> gq_n), 17 um, one above the other at the
 # right edge: the same shape, the same distance from the quad's gate risers; the LO ports on
 # their top plates.
-cap CLO1 17 153.0 101.0
-cap CLO2 17 153.0 122.5
+cap CLO1 17 154.0 101.0
+cap CLO2 17 154.0 122.5
 foreach {c y net} {CLO1 101.0 gq_p CLO2 122.5 gq_n} {
-    P m5 142.6 [expr {$y - 0.5}] 144.0 [expr {$y + 0.5}]
+    P m5 142.6 [expr {$y - 0.5}] 145.5 [expr {$y + 0.5}]
     via 4 143.0 $y; via 3 143.0 $y; T $y $rk($net) 143.0
     R $rk($net) $y [expr {$net eq "gq_p" ? $tq1(gq_p) : $tq1(gq_n)}]
 }
-# IF caps CIFP (if_p), CIFN (if_n) to vss, 16 um
-cap CIFP 16 153.0 143.0
-cap CIFN 16 153.0 162.5
-foreach {c y net} {CIFP 143.0 if_p CIFN 162.5 if_n} {
-    P m6 141.2 [expr {$y - 0.82}] 146.0 [expr {$y + 0.82}]
-    topdown 142.0 $y; via 3 142.0 $y; T $y $rk($net) 142.0
-    R $rk($net) $tq2($net) $y
-}
+# IF caps CIFP (if_p), CIFN (if_n) to vss, 16 um, side by side over the LO caps and as far from
+# each: each IF line sees the LO caps alike. Their bottom plates are one vss sheet.
+cap CIFP 16 145.0 150.0
+cap CIFN 16 163.0 150.0
+P m5 153.0 146.0 155.0 154.0
+V m6 145.0 137.58 142.6 1.64; topdown 145.0 138.4
+V m6 163.0 157.4 161.32 1.64; topdown 163.0 160.5
 # IF loads RL1 (vdd -> if_p), RL2 (vdd -> if_n): rppd 4.72 x 2 um
 res RL1 4.72 2 120.0 140.0
 res RL2 4.72 2 127.0 146.0
-lassign [dict get [res_get RL1] b] x y; via 1 $x $y; via 2 $x $y; T $y $x 167.0; via 3 $rk(if_p) $y; pin if_p m3 166.8 $y
+lassign [dict get [res_get RL1] b] x y; via 1 $x $y; via 2 $x $y; T $y $x 176.0; via 3 $rk(if_p) $y; R $rk(if_p) $tq2(if_p) $y
+via 3 145.0 138.4; pin if_p m3 175.8 $y
 lassign [dict get [res_get RL2] b] x y; via 1 $x $y; via 2 $x $y; T $y $x $rk(if_n); via 3 $rk(if_n) $y
 # the pair's tuning cap CP (dp over dn) over the sinks' top, 11 um
 cap CP 11 48.0 154.0
@@ -585,7 +591,7 @@ R 39.5 154.0 175.2
 # ---- ports on the edges, rails around ----
 # The core's outline: vss guard ring (p+ tie, Metal1, Metal2) and the vdd ring on Metal5 over it,
 # 2 um wide, centred 2.5 um outside the content; ports cross them on Metal3, Metal4, TopMetal1.
-set X0 -3.5; set Y0 -3.5; set X1 167.0; set Y1 179.5
+set X0 -3.5; set Y0 -3.5; set X1 176.0; set Y1 179.5
 foreach {layer} {m1 m2 m5} {
     P $layer $X0 $Y0 $X1 [expr {$Y0 + 2.0}]
     P $layer $X0 [expr {$Y1 - 2.0}] $X1 $Y1
@@ -614,10 +620,7 @@ foreach n {RL1 RL2} {
     stack 1 4 $x $y; via 4 $x $y; V m5 $x $y [expr {$Y1 - 1.0}] 1.0
 }
 # the IF caps' bottom plates to the vss ring
-foreach y {143.0 162.5} {
-    P m5 160.0 [expr {$y - 0.5}] 164.0 [expr {$y + 0.5}]
-    stack 1 4 163.8 $y; via 4 163.8 $y; H m1 $y 163.8 [expr {$X1 - 1.0}] 0.4
-}
+P m5 171.0 149.5 173.2 150.5; stack 1 4 172.8 150.0; via 4 172.8 150.0; H m1 150.0 172.8 [expr {$X1 - 1.0}] 0.4
 # bottom edge: en, ib_gm, ib_quad (Metal4)
 foreach {name x} [list en 4.8 ib_gm [lindex [dict get [res_get R1_0] b] 0] ib_quad [lindex [dict get [res_get R1Q_0] b] 0]] {
     V m4 $x $Y0 0.0; pin $name m4 $x [expr {$Y0 + 0.2}]
@@ -632,9 +635,9 @@ via 3 $rk(sn) 152.0; V m4 $rk(sn) $tq2(sn) $Y1
 V m4 $rk(tail) 86.3 $Y1
 foreach {name x} [list dp 56.5 dn 39.5 sp $rk(sp) sn $rk(sn) tail $rk(tail)] { pin $name m4 $x [expr {$Y1 - 0.2}] }
 # right edge: lo_p, lo_n on TopMetal1 from the LO caps' top plates; if_p, if_n on Metal3
-H m6 101.0 160.0 $X1 2.0; pin lo_p m6 [expr {$X1 - 0.2}] 101.0
-H m6 122.5 160.0 $X1 2.0; pin lo_n m6 [expr {$X1 - 0.2}] 122.5
-via 3 $rk(if_n) 160.0; T 160.0 $rk(if_n) $X1; pin if_n m3 [expr {$X1 - 0.2}] 160.0
+H m6 101.0 161.0 $X1 2.0; pin lo_p m6 [expr {$X1 - 0.2}] 101.0
+H m6 122.5 161.0 $X1 2.0; pin lo_n m6 [expr {$X1 - 0.2}] 122.5
+R $rk(if_n) $tq2(if_n) 160.5; T 160.5 $rk(if_n) $X1; via 3 163.0 160.5; pin if_n m3 [expr {$X1 - 0.2}] 160.5
 # GDS of the flattened cell: Magic's hierarchical output leaves the implant (pSD) off an rppd
 # whose area the top cell's wiring crosses; flat, every implant is generated as the generator
 # draws it.
