@@ -8,15 +8,21 @@
 *
 * Prints from the operating point (LO legs at 0 V: the quad at its LO-off bias):
 *   iref_ua, gmr, ota_mv, istart_ua  the reference's operating point (judged by post)
-*   vdd_v, i_gm_ma (gm sink MGS), i_quad_off_ma (tail sink MT, LO off)
+*   vdd_v, i_gm_ma (the gm pair's current, T2's primary: MGS's), i_quad_off_ma (the quad's
+*                                    tail current, T2's secondary: MT's, LO off)
 *   gm_per_iref, quad_per_iref       those two currents over the reference current (design 50
 *                                    and 40 at every corner: the mismatch rows take their spread)
 *   vb_gm_v                          vb_gm, the balun's centre tap (under the mirrors' 0.75 V)
 *   ibgm_v, ibq_v                    the two nodes that the reference's outputs feed
+* and writes core_op.txt (every device's operating values and the sinks' net voltages), from
+* which meas/post.tcl prints
 *   vdsat_margin_mv                  least Vds - Vdsat (the PSP model's vds and vdss) over the
 *                                    current-setting devices: the sinks MGS and MT and their
 *                                    replicas MGR0, MGR1, MTQ0, MTQ1 (review C4, C10); and each
 *                                    sink's own: margin_mgs_mv, margin_mt_mv
+* No device inside mixer_core is named, so that the deck runs as well on the core's extracted
+* netlist, whose devices are renumbered (Kahsep note "Benches: no device named inside a drawn
+* cell").
 * Then an .ac from 2 to 6 GHz at that operating point, the quad at its LO-off bias (its four
 * switches at one current: the input it shows T2's secondary on average over an LO period):
 *   t2_peak_ghz   frequency of the largest |v(sp,sn) / v(gp,gn)|, T2's network gain
@@ -92,8 +98,16 @@ echo "gmr = $&gmr"
 echo "ota_mv = $&ota_mv"
 echo "istart_ua = $&istart_ua"
 let vdd_v = v(vdd)
-let i_gm_ma = @n.xmix.xcore.xmgs.nsg13_lv_nmos[ids]*1e3
-let i_quad_off_ma = @n.xmix.xcore.xmt.nsg13_lv_nmos[ids]*1e3
+* The gm pair's and the quad tail's DC currents, from T2's windings, outside mixer_core (no
+* device inside the core is named: a drawn core's extracted netlist renumbers them, one device
+* a finger). spice/coils.spice's xfmr_ct: LP1 runs from the end p1 (dp) to the centre tap (vdd),
+* LP2 from the tap to p2 (dn); LS1 from s1 (sp) to the tap (tail), LS2 from the tap to s2 (sn).
+* At DC the drains dp, dn carry only MG1 and MG2, whose sources carry the sink MGS; tail carries
+* only the sink MT:
+*   I_gm   = i(LP2) - i(LP1)   the current from vdd into dp and dn: the gm pair's, MGS's
+*   I_quad = i(LS1) - i(LS2)   the current out of the tap into tail: MT's (the LO is off here)
+let i_gm_ma = (i(l.xmix.xt2.lp2) - i(l.xmix.xt2.lp1))*1e3
+let i_quad_off_ma = (i(l.xmix.xt2.ls1) - i(l.xmix.xt2.ls2))*1e3
 let gm_per_iref = i_gm_ma*1e3/iref_ua
 let quad_per_iref = i_quad_off_ma*1e3/iref_ua
 let vb_gm_v = v(vb_gm)
@@ -113,18 +127,12 @@ set dosweep = 0
 if lo_sweep > 0.5
   set dosweep = 1
 end
-* Vds - Vdsat of each current-setting device, mV (PSP's own vds and vdss operating values)
-let margin_mgs_mv = (@n.xmix.xcore.xmgs.nsg13_lv_nmos[vds]-@n.xmix.xcore.xmgs.nsg13_lv_nmos[vdss])*1e3
-let margin_mt_mv = (@n.xmix.xcore.xmt.nsg13_lv_nmos[vds]-@n.xmix.xcore.xmt.nsg13_lv_nmos[vdss])*1e3
-let m_mgr0 = (@n.xmix.xcore.xmgr0.nsg13_lv_nmos[vds]-@n.xmix.xcore.xmgr0.nsg13_lv_nmos[vdss])*1e3
-let m_mgr1 = (@n.xmix.xcore.xmgr1.nsg13_lv_nmos[vds]-@n.xmix.xcore.xmgr1.nsg13_lv_nmos[vdss])*1e3
-let m_mtq0 = (@n.xmix.xcore.xmtq0.nsg13_lv_nmos[vds]-@n.xmix.xcore.xmtq0.nsg13_lv_nmos[vdss])*1e3
-let m_mtq1 = (@n.xmix.xcore.xmtq1.nsg13_lv_nmos[vds]-@n.xmix.xcore.xmtq1.nsg13_lv_nmos[vdss])*1e3
-compose margins values $&margin_mgs_mv $&margin_mt_mv $&m_mgr0 $&m_mgr1 $&m_mtq0 $&m_mtq1
-let vdsat_margin_mv = vecmin(margins)
-echo "margin_mgs_mv = $&margin_mgs_mv"
-echo "margin_mt_mv = $&margin_mt_mv"
-echo "vdsat_margin_mv = $&vdsat_margin_mv"
+* Vds - Vdsat of the current-setting devices: the PSP model's own vds and vdss of every device
+* (show), and the voltages of the nets that the sinks and their replicas sit on, into
+* core_op.txt; meas/post.tcl picks each sink's fingers by those nets, its length and its drawn
+* width (meas/devices.tcl) and prints margin_mgs_mv, margin_mt_mv and vdsat_margin_mv.
+show n : vds vgs vsb vdss l w > core_op.txt
+print v(xmix.xcore.gsh) v(xmix.xcore.gl) v(xmix.xcore.gt) v(xmix.xcore.cs) v(xmix.xcore.cr) v(xmix.xcore.tq) v(xmix.tail) >> core_op.txt
 
 * T2's network gain, quad at its LO-off bias
 ac lin 401 2g 6g

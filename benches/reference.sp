@@ -23,7 +23,9 @@
 *                 them ([vds], [vdss], both positive for either polarity); each also as *_margin_mv
 *   stage1_gmr    100 x gm of lna_cs1's replica (one unit) x RD1, its d1 load rppd
 *   stage2_gmr    50 x gm of lna_cs2's replica x RB, the balun's damping rppd
-*   gmpair_gmr    gm of mixer_core's MG1 (one side of the gm pair, 25 units) x RL1, its IF load rppd
+*   gmpair_gmr    gm of one side of mixer_core's gm pair (MG1, 25 units) x RL, its IF load rppd,
+*                 from the run's nets and T2's currents (below); gmpair_gm_ms and gmpair_rl_ohm
+*                 are the two factors
 *                 (design review R8: each stage's gm tracks 1/R_ref, so each of these holds
 *                 within +-5% over the corners; taken from a second instance, the whole circuit
 *                 xfe with its RF and LO sources idle, where each replica sits in its own stage)
@@ -70,6 +72,11 @@ XCifp if_p 0 cap_cmim w=11.5u l=11.5u m=1
 XCifn if_n 0 cap_cmim w=11.5u l=11.5u m=1
 Vddfe vddfe 0 {vdd}
 Xfe rf_in lo_p lo_n if_p if_n vddfe vddfe 0 kahsep
+* Probes of the gm pair for gmpair_gmr: a current between its gates and one between its drains,
+* both nets outside mixer_core. No DC: the operating point is the circuit's own; each carries an
+* AC current in one of two .ac runs.
+Igm xfe.gp xfe.gn dc 0 ac 0
+Igd xfe.xmix.dp xfe.xmix.dn dc 0 ac 0
 
 .control
 op
@@ -137,9 +144,55 @@ let margin_mv = vecmin(margins)
 echo "margin_mv = $&margin_mv"
 let stage1_gmr = 100 * @n.xfe.xlna.xs1.xmr1.nsg13_lv_nmos[gm] * @n.xfe.xlna.xs1.xrd1.nr1[r_dc]
 let stage2_gmr = 50 * @n.xfe.xlna.xs2.xmr2.nsg13_lv_nmos[gm] * @n.xfe.xlna.xrb.nr1[r_dc]
-let gmpair_gmr = @n.xfe.xmix.xcore.xmg1.nsg13_lv_nmos[gm] * @n.xfe.xmix.xcore.xrl1.nr1[r_dc]
 echo "stage1_gmr = $&stage1_gmr"
 echo "stage2_gmr = $&stage2_gmr"
+* gm*R of the gm pair, naming no device inside mixer_core, so that the deck runs as well on the
+* core's extracted netlist, whose devices are renumbered (Kahsep note "Benches: no device named
+* inside a drawn cell"). In spice/coils.spice's xfmr_ct, LP1 runs from the end p1 (dp) to the
+* centre tap (vdd) and LP2 from the tap to p2 (dn); LS1 from s1 (sp) to the tap (tail) and LS2
+* from the tap to s2 (sn).
+*  RL: the IF loads RL1 = RL2 run from vdd to if_p and if_n and, the LO idle, carry at DC the
+*    quad's whole tail current I_quad = i(LS1) - i(LS2) between them, so
+*      RL = (v(vdd) - (v(if_p) + v(if_n))/2) / (I_quad/2)
+*    (the rppd's own V/I, as its r_dc)
+*  gm: two .ac runs at 1 kHz, where T2 and the balun are short windings: (a) 1 mA ac from Igm
+*    between the gates, (b) 1 mA ac from Igd between the drains. In each, the pair's gate
+*    difference vg = v(gp) - v(gn), its drain difference vd = v(dp) - v(dn) and its differential
+*    drain current id = id1 - id2 = -i(LP1) - i(LP2) - 2 Igd (Igd takes its current from dp and
+*    gives it to dn). Both drives are differential, so the common source cs stays at AC ground,
+*    each side gives id = gm vg + gds vd, and the two runs give
+*      gm = (id_a vd_b - id_b vd_a) / (vg_a vd_b - vg_b vd_a)
+*    one side's gm at its own operating point, as the PSP model's (run a alone, id_a/vg_a,
+*    reads 0.7% lower at tt: the windings' 10 ohm at each drain).
+*  gmpair_gmr = gm RL
+let iquad = i(l.xfe.xmix.xt2.ls1) - i(l.xfe.xmix.xt2.ls2)
+let rl_ohm = (v(vddfe) - (v(if_p) + v(if_n))/2)/(iquad/2)
+set rl_v = $&rl_ohm
+let iprobe = 1e-3
+set iprobe_v = $&iprobe
+alter igm acmag = $iprobe_v
+ac lin 1 1k 1k
+let vg = real(v(xfe.gp) - v(xfe.gn))
+let vd = real(v(xfe.xmix.dp) - v(xfe.xmix.dn))
+let id = real(-i(l.xfe.xmix.xt2.lp1) - i(l.xfe.xmix.xt2.lp2))
+set vga_v = $&vg
+set vda_v = $&vd
+set ida_v = $&id
+alter igm acmag = 0
+alter igd acmag = $iprobe_v
+ac lin 1 1k 1k
+let vgb = real(v(xfe.gp) - v(xfe.gn))
+let vdb = real(v(xfe.xmix.dp) - v(xfe.xmix.dn))
+let idb = real(-i(l.xfe.xmix.xt2.lp1) - i(l.xfe.xmix.xt2.lp2)) - 2*$iprobe_v
+let vga = $vga_v
+let vda = $vda_v
+let ida = $ida_v
+let gm_pair = (ida*vdb - idb*vda)/(vga*vdb - vgb*vda)
+let rl_ohm = $rl_v
+let gmpair_gmr = gm_pair*rl_ohm
+let gmpair_gm_ms = gm_pair*1e3
+echo "gmpair_gm_ms = $&gmpair_gm_ms"
+echo "gmpair_rl_ohm = $&rl_ohm"
 echo "gmpair_gmr = $&gmpair_gmr"
 .endc
 .end

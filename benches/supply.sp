@@ -6,6 +6,15 @@
 * 1.2 and 1.3 V. Printed, for M1 (lna_cs1), M2 (lna_cs2), the gm pair's sink and the quad's tail
 * sink: the largest move from the current at 1.2 V, percent (dev_*_pct), and each current at
 * 1.2 V (i_*_ma). iref_ua is the reference's current at the corner's own supply.
+*
+* The two mixer currents are read in T2's windings, outside mixer_core, so that the deck runs as
+* well on the core's extracted netlist, whose devices are renumbered (Kahsep note "Benches: no
+* device named inside a drawn cell"). In spice/coils.spice's xfmr_ct, LP1 runs from the end p1
+* (dp) to the centre tap (vdd) and LP2 from the tap to p2 (dn); LS1 from s1 (sp) to the tap
+* (tail) and LS2 from the tap to s2 (sn). At DC dp and dn carry only the gm pair, whose sources
+* carry the sink MGS, and tail only the tail sink MT (the LO is idle):
+*   gm pair's current  I_gm   = i(LP2) - i(LP1)
+*   quad's tail current I_quad = i(LS1) - i(LS2)
 .include spice/coils.spice
 .include spice/lna.spice
 .include spice/mixer.spice
@@ -55,9 +64,9 @@ let i1a = @n.xdut.xlna.xs1.xm1.nsg13_lv_nmos[ids]
 set i1a_v = $&i1a
 let i2a = @n.xdut.xlna.xs2.xm2.nsg13_lv_nmos[ids]
 set i2a_v = $&i2a
-let iga = @n.xdut.xmix.xcore.xmgs.nsg13_lv_nmos[ids]
+let iga = i(l.xdut.xmix.xt2.lp2) - i(l.xdut.xmix.xt2.lp1)
 set iga_v = $&iga
-let iqa = @n.xdut.xmix.xcore.xmt.nsg13_lv_nmos[ids]
+let iqa = i(l.xdut.xmix.xt2.ls1) - i(l.xdut.xmix.xt2.ls2)
 set iqa_v = $&iqa
 alter vdd dc = 1.2
 alter ven dc = 1.2
@@ -66,9 +75,9 @@ let i1b = @n.xdut.xlna.xs1.xm1.nsg13_lv_nmos[ids]
 set i1b_v = $&i1b
 let i2b = @n.xdut.xlna.xs2.xm2.nsg13_lv_nmos[ids]
 set i2b_v = $&i2b
-let igb = @n.xdut.xmix.xcore.xmgs.nsg13_lv_nmos[ids]
+let igb = i(l.xdut.xmix.xt2.lp2) - i(l.xdut.xmix.xt2.lp1)
 set igb_v = $&igb
-let iqb = @n.xdut.xmix.xcore.xmt.nsg13_lv_nmos[ids]
+let iqb = i(l.xdut.xmix.xt2.ls1) - i(l.xdut.xmix.xt2.ls2)
 set iqb_v = $&iqb
 alter vdd dc = 1.3
 alter ven dc = 1.3
@@ -77,9 +86,9 @@ let i1c = @n.xdut.xlna.xs1.xm1.nsg13_lv_nmos[ids]
 set i1c_v = $&i1c
 let i2c = @n.xdut.xlna.xs2.xm2.nsg13_lv_nmos[ids]
 set i2c_v = $&i2c
-let igc = @n.xdut.xmix.xcore.xmgs.nsg13_lv_nmos[ids]
+let igc = i(l.xdut.xmix.xt2.lp2) - i(l.xdut.xmix.xt2.lp1)
 set igc_v = $&igc
-let iqc = @n.xdut.xmix.xcore.xmt.nsg13_lv_nmos[ids]
+let iqc = i(l.xdut.xmix.xt2.ls1) - i(l.xdut.xmix.xt2.ls2)
 set iqc_v = $&iqc
 let i1a = $i1a_v
 let i2a = $i2a_v
@@ -93,19 +102,20 @@ let i1c = $i1c_v
 let i2c = $i2c_v
 let igc = $igc_v
 let iqc = $iqc_v
-* the larger of two moves: max(a, b) = (a + b + |a - b|)/2
-let da = abs(i1a/i1b - 1)
-let dc = abs(i1c/i1b - 1)
-let dev_m1_pct = 50*(da + dc + abs(da - dc))
-let da = abs(i2a/i2b - 1)
-let dc = abs(i2c/i2b - 1)
-let dev_m2_pct = 50*(da + dc + abs(da - dc))
-let da = abs(iga/igb - 1)
-let dc = abs(igc/igb - 1)
-let dev_gm_pct = 50*(da + dc + abs(da - dc))
-let da = abs(iqa/iqb - 1)
-let dc = abs(iqc/iqb - 1)
-let dev_quad_pct = 50*(da + dc + abs(da - dc))
+* the larger of two moves: max(a, b) = (a + b + |a - b|)/2; each stage has its own vectors, so
+* that a current that could not be read leaves no other stage's move under its name
+let d1a = abs(i1a/i1b - 1)
+let d1c = abs(i1c/i1b - 1)
+let dev_m1_pct = 50*(d1a + d1c + abs(d1a - d1c))
+let d2a = abs(i2a/i2b - 1)
+let d2c = abs(i2c/i2b - 1)
+let dev_m2_pct = 50*(d2a + d2c + abs(d2a - d2c))
+let dga = abs(iga/igb - 1)
+let dgc = abs(igc/igb - 1)
+let dev_gm_pct = 50*(dga + dgc + abs(dga - dgc))
+let dqa = abs(iqa/iqb - 1)
+let dqc = abs(iqc/iqb - 1)
+let dev_quad_pct = 50*(dqa + dqc + abs(dqa - dqc))
 let i_m1_ma = i1b*1e3
 let i_m2_ma = i2b*1e3
 let i_gm_ma = igb*1e3

@@ -177,6 +177,7 @@ proc ::kahsep::bench::tail_current {plot t t0 T} {
 # +3 dBm or off furthest from its 0 dBm value, in percent of it).
 proc ::kahsep::bench::mixer {dir figs} {
     need $figs {lo_sweep}
+    mixer_margins $dir
     set sweep [dict get $figs lo_sweep]
     if {![string is double -strict $sweep]} {
         error "mixer: lo_sweep is not a number: '$sweep'"
@@ -211,6 +212,55 @@ proc ::kahsep::bench::mixer {dir figs} {
         lassign [::kahsep::fig::worst $diq max] ispread
         puts [format "i_quad_lo_spread_pct = %.3f" $ispread]
     }
+}
+
+# The current-setting devices of mixer_core, picked from the deck's core_op.txt (show and print
+# at the operating point, LO off; meas/devices.tcl) by their nets, never by their names: the gm
+# pair's sink MGS (gate gsh, drain cs), its replica MGR0 + MGR1 (gl, cr), the quad's tail sink MT
+# (gt, tail) and its replica MTQ0 + MTQ1 (gt, tq), each an NMOS of L 1 um with its source at
+# vss, and the drawn width of each class's fingers together (xschem/mixer_core.sch; the test
+# mixer-classes-schematic holds this table to it). The line diodes DG (gl, gl) and DQ (gt, gt)
+# are classes too, not judged: a diode whose nets sat at a sink's voltages would join that
+# sink, and the widths must still add up.
+namespace eval ::kahsep::bench {
+    variable core_prefix n.xmix.xcore.
+    variable core_nets {
+        gsh xmix.xcore.gsh gl xmix.xcore.gl gt xmix.xcore.gt cs xmix.xcore.cs
+        cr xmix.xcore.cr tq xmix.xcore.tq tail xmix.tail
+    }
+    #                   class gate drain  width      length
+    variable core_sinks {
+        {MGS gsh cs   5100e-6 1e-6}
+        {MGR gl  cr   200e-6  1e-6}
+        {MT  gt  tail 1008e-6 1e-6}
+        {MTQ gt  tq   48e-6   1e-6}
+        {DG  gl  gl   4e-6    1e-6}
+        {DQ  gt  gt   4e-6    1e-6}
+    }
+    variable core_judged {MGS MGR MT MTQ}
+}
+
+# Prints margin_mgs_mv and margin_mt_mv (each sink's least Vds - Vdsat over its fingers) and
+# vdsat_margin_mv (the least over MGS, MGR, MT, MTQ; design review C4, C10), mV, and one line of
+# text a class (devices found, their width, the worst finger).
+proc ::kahsep::bench::mixer_margins {dir} {
+    variable core_prefix
+    variable core_nets
+    variable core_sinks
+    variable core_judged
+    set listing [::kahsep::dev::read_show [file join $dir core_op.txt]]
+    set found [::kahsep::dev::pick $listing $core_prefix $core_nets $core_sinks]
+    set margins {}
+    foreach name $core_judged {
+        set c [dict get $found $name]
+        puts [format "mixer_core %s: %d devices, W %.6g um, least Vds - Vdsat %.3f mV at %s" $name \
+            [dict get $c n] [expr {[dict get $c w] * 1e6}] [expr {[dict get $c margin] * 1e3}] [dict get $c worst]]
+        lappend margins [expr {[dict get $c margin] * 1e3}]
+    }
+    puts [format "margin_mgs_mv = %.4f" [expr {[dict get $found MGS margin] * 1e3}]]
+    puts [format "margin_mt_mv = %.4f" [expr {[dict get $found MT margin] * 1e3}]]
+    lassign [::kahsep::fig::worst $margins min] least
+    puts [format "vdsat_margin_mv = %.4f" $least]
 }
 
 # One transient of the mixer bench: a dict of iq (the tail current, A), cm (IF common mode, V),

@@ -15,6 +15,7 @@ source [file join $here logcheck.tcl]
 source [file join $here raw.tcl]
 source [file join $here dft.tcl]
 source [file join $here figures.tcl]
+source [file join $here devices.tcl]
 source [file join $here benches.tcl]
 
 proc fail {msg} {

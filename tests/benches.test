@@ -162,10 +162,14 @@ proc mixer_raw {path gain iq cm {lo_dbc ""}} {
     write_raw $path {time v(if_p) v(if_n) v(gp) v(gn) i(vdd) i(l.xmix.xt2.ls1) i(l.xmix.xt2.ls2)} \
         [list $tm $ifp $ifn $gp $gn [const $tm -5e-3] [const $tm [expr {$iq / 2.0}]] [const $tm [expr {-$iq / 2.0}]]]
 }
-proc mixer_log {dir sweep} {
+# The run's log, and the core's operating-point listing (the schematic's at tt) unless told not
+proc mixer_log {dir sweep {listing 1}} {
     set fh [open [file join $dir run.log] w]
     puts $fh "iref_ua = 50.0\ngmr = 1.7783\nota_mv = -5.1\nistart_ua = 1.4e-05\nvdd_v = 1.2\nlo_sweep = $sweep"
     close $fh
+    if {$listing} {
+        file copy -force [file join $::cases devices mixer_tt_schematic.txt] [file join $dir core_op.txt]
+    }
 }
 
 test mixer-1 {gain, LO line, common mode and the spreads over the LO level of a known run} -setup {
@@ -179,10 +183,21 @@ test mixer-1 {gain, LO line, common mode and the spreads over the LO level of a 
     lassign [runpost mixer $dir] code out
     list $code [format %.2f [fig $out mix_cg_db]] [format %.3f [fig $out i_quad_ma]] \
         [format %.2f [fig $out lo_if_dbc]] [format %.3f [fig $out if_cm_v]] \
-        [format %.2f [fig $out mix_lo_spread_db]] [format %.2f [fig $out i_quad_lo_spread_pct]]
+        [format %.2f [fig $out mix_lo_spread_db]] [format %.2f [fig $out i_quad_lo_spread_pct]] \
+        [fig $out margin_mgs_mv] [fig $out margin_mt_mv] [fig $out vdsat_margin_mv]
 } -cleanup {
     removeDirectory mx
-} -result {0 3.00 2.000 -40.00 0.950 0.40 9.00}
+} -result {0 3.00 2.000 -40.00 0.950 0.40 9.00 75.4890 91.2710 72.5020}
+
+test mixer-no-listing {a run without the core's operating-point listing gives no figure} -setup {
+    set dir [makeDirectory mx5]
+    mixer_raw [file join $dir tran.raw] 3.0 2.0e-3 1.0 -40.0
+    mixer_log $dir 0 0
+} -body {
+    runpost mixer $dir
+} -cleanup {
+    removeDirectory mx5
+} -match glob -result {1 *no such file*core_op.txt*}
 
 test mixer-2 {the spreads pick the worst run whichever LO level it is} -setup {
     set dir [makeDirectory mx2]

@@ -3,7 +3,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 set ::root [file dirname [file dirname [file normalize [info script]]]]
 set ::cases [file join $::root tests cases]
-foreach f {design logcheck raw dft figures benches} {
+foreach f {design logcheck raw dft figures devices benches} {
     source [file join $::root meas $f.tcl]
 }
 

@@ -40,6 +40,8 @@ test slip-mixer-scale {a 3.00 dB mixer reads 3.00 dB} -setup {
     write_raw [file join $dir tran.raw] {time v(if_p) v(if_n) v(gp) v(gn) i(vdd) i(l.xmix.xt2.ls1) i(l.xmix.xt2.ls2)} \
         [list $t $ifp $ifn $gp $gn [const $t -5e-3] [const $t 1e-3] [const $t -1e-3]]
     writelog $dir "vdd_v = 1.2\nlo_sweep = 0"
+    # the core's operating-point listing, which the mixer's post reads too (the schematic's, tt)
+    file copy [file join $::cases devices mixer_tt_schematic.txt] [file join $dir core_op.txt]
 } -body {
     lassign [runpost mixer $dir] code out
     list $code [format %.2f [fig $out mix_cg_db]]
