@@ -22,6 +22,10 @@
 
 units microns
 snap internal
+# T2's tuning caps, um a side (cap_cmim): what the extracted wiring leaves to tune the primary
+# (dp-dn) and the secondary (sp-sn) to 3.5 GHz (docs/notes/layout-t2-retune.md)
+set cp 10.4
+set cs 4.5
 drc off
 set outdir build/layout
 file mkdir $outdir
@@ -238,7 +242,7 @@ set xb [row 6.0 40.0 0.8 {
 ptap 6.0 38.3 62.0 38.6
 # small rppd beside row B: RS (MNB's degeneration), RGS (under the vbg diodes), RGI (vbg to vb_gm)
 res RS 2 9.73 [expr {$xb + 1.5}] 47.0
-res RGS 1 12.8 [expr {$xb + 4.0}] 47.0
+res RGS 1 15.5 [expr {$xb + 4.0}] 48.5
 res RGI 0.5 3.575 [expr {$xb + 6.0}] 47.0
 
 # ---- row C: the long rppd as segments in series, columns at a 1.4 um pitch from x 66, centred
@@ -551,15 +555,15 @@ res RL2 4.72 2 127.0 146.0
 lassign [dict get [res_get RL1] b] x y; via 1 $x $y; via 2 $x $y; T $y $x 176.0; via 3 $rk(if_p) $y; R $rk(if_p) $tq2(if_p) $y
 via 3 145.0 138.4; pin if_p m3 175.8 $y
 lassign [dict get [res_get RL2] b] x y; via 1 $x $y; via 2 $x $y; T $y $x $rk(if_n); via 3 $rk(if_n) $y
-# the pair's tuning cap CP (dp over dn) over the sinks' top, 11 um
-cap CP 11 48.0 154.0
-P m6 53.0 153.18 57.0 154.82; topdown 56.5 154.0
-P m5 38.9 153.5 42.5 154.5; via 4 39.5 154.0
-# the secondary's tuning cap CS (sp over sn), 6 um
-cap CS 6 113.0 152.0
+# the pair's tuning cap CP (dp over dn) over the sinks' top
+cap CP $cp 48.0 154.0
+P m6 [expr {48.0 + $cp/2.0 - 1.0}] 153.18 57.0 154.82; topdown 56.5 154.0
+P m5 38.9 153.5 [expr {48.0 - $cp/2.0}] 154.5; via 4 39.5 154.0
+# the secondary's tuning cap CS (sp over sn)
+cap CS $cs 113.0 152.0
 V m6 113.0 152.0 158.82 1.64
 topdown 113.0 158.0; via 3 113.0 158.0; T 158.0 113.0 $rk(sp)
-P m5 108.2 151.5 109.6 152.5; via 4 108.6 152.0; via 3 108.6 152.0; T 152.0 108.6 $rk(sn)
+P m5 108.2 151.5 [expr {113.0 - $cs/2.0}] 152.5; via 4 108.6 152.0; via 3 108.6 152.0; T 152.0 108.6 $rk(sn)
 # the tail's bypass CT (tail to vss), 3 x 20.785 um over MT
 set ctx [expr {([lindex [D MT d] 0] + [lindex [D MT d] 1])/2.0}]
 foreach dx {-22.5 0 22.5} { cap CT_[incr ctn] 20.785 [expr {$ctx + $dx}] 72.45 }

@@ -264,7 +264,7 @@ C {lab_pin.sym} 4780 840 0 0 {name=l153 lab=vbg}
 C {lab_pin.sym} 4820 810 0 0 {name=l154 lab=vbg}
 C {lab_pin.sym} 4820 870 0 0 {name=l155 lab=rg}
 C {lab_pin.sym} 4820 840 0 0 {name=l156 lab=vss}
-C {sg13g2_pr/rppd.sym} 5600 840 0 0 {name=RGS w=1e-6 l=12.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5600 840 0 0 {name=RGS w=1e-6 l=15.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5600 810 0 0 {name=l157 lab=rg}
 C {lab_pin.sym} 5600 870 0 0 {name=l158 lab=vss}
 T {RGS: 3.4 k: vb_gm 0.745 V at slow (row: 0.75 V), so cs = vb_gm - Vgs(pair) is 0.13 V there;
@@ -345,12 +345,12 @@ about -4 dB more on the LO line at 3.2 GHz (review C9)} 2740 1310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3200 1260 0 0 {name=CIFN model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3200 1230 0 0 {name=l181 lab=if_n}
 C {lab_pin.sym} 3200 1290 0 0 {name=l182 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 4000 1260 0 0 {name=CP model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4000 1260 0 0 {name=CP model=cap_cmim w=10.4e-6 l=10.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4000 1230 0 0 {name=l183 lab=dp}
 C {lab_pin.sym} 4000 1290 0 0 {name=l184 lab=dn}
 T {CP, CS: 0.18 pF and 0.054 pF across T2 primary and secondary (9 nH, 3 nH): one coupled network,
 a single peak at 3.53 GHz (R4), mostly tuned by the devices' own capacitance: the cap_cmim corner costs 0.2 to 0.28 dB (C3)} 3940 1310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4800 1260 0 0 {name=CS model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4800 1260 0 0 {name=CS model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4800 1230 0 0 {name=l185 lab=sp}
 C {lab_pin.sym} 4800 1290 0 0 {name=l186 lab=sn}
 C {sg13g2_pr/cap_cmim.sym} 5600 1260 0 0 {name=CT model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}

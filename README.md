@@ -60,14 +60,14 @@ not met or not built is in signoff/pending, which CI prints.
 
 ## Commands
 
-Set-up and the main run (netlists from xschem, then the whole sign-off, about 2 minutes on 8
-cores):
+Set-up and the main run (netlists from xschem, the layout, then both sign-offs; see "Run times"):
 
     make signoff
 
 The mixer core's layout: `make layout` (Magic draws layout/mixer_core.tcl; tools/extblock.py adds
-EXTBlock over its rppd, into build/layout/mixer_core.gds, which signoff/mixer_core.toml signs off);
-`make layout-png` renders it into docs/mixer_core_layout.png.
+EXTBlock over its rppd, into build/layout/mixer_core.gds, which signoff/mixer_core.toml signs off
+and signoff/kahsep.toml simulates); `make layout-png` renders it into docs/mixer_core_layout.png.
+`make signoff` runs both configurations.
 
 Tests (what CI runs, `bash .ci/run` on a clean clone: netlists, the measurement code's tcltest
 suite, and the whole sign-off run):
@@ -87,7 +87,7 @@ pending list; SIGNOFF FAIL, that something else failed. While working, one bench
 | `ref_cgm` | xschem/ref_cgm.sch | `en ib_lna1 ib_lna2 ib_gm ib_quad vdd vss` |
 | `lna_cs1` | xschem/lna_cs1.sch | `rf_in lg_a lg_b ls d1 ib en vdd vss` |
 | `lna_cs2` | xschem/lna_cs2.sch | `d1 d2 ib en vdd vss` |
-| `mixer_core` | xschem/mixer_core.sch | `gp gn vb_gm dp dn sp sn tail lo_p lo_n if_p if_n ib_gm ib_quad en vdd vss` |
+| `mixer_core` | xschem/mixer_core.sch, layout/mixer_core.tcl (drawn) | `gp gn vb_gm dp dn sp sn tail lo_p lo_n if_p if_n ib_gm ib_quad en vdd vss` |
 | coils | spice/coils.spice | `coil a b`, `xfmr p1 p2 s1 s2`, `xfmr_ct p1 p2 pc s1 s2 sc` |
 | `lna` | spice/lna.spice | `rf_in gp gn vb_gm ib1 ib2 en vdd vss` |
 | `mixer` | spice/mixer.spice | `gp gn vb_gm lo_p lo_n if_p if_n ib_gm ib_quad en vdd vss` |
@@ -98,8 +98,10 @@ mixer_core have none, and en low left branches of them on (the LNA's cascode cla
 start-up feed RST); the whole circuit then drew 21.6 and 2.8 uA.
 
 Benches (plain ngspice decks in benches/): `frontend`, `compression`, `lna`, `reference`,
-`startup` (the specification's rows), and the project's own `enable`, `mixer`, `lna_ac`,
-`supply`, `coils`. Measurement code (Tcl, meas/): raw-file reading, single-bin DFT, conversion
+`startup`, `iip3` (the specification's rows), and the project's own `enable`, `mixer`, `lna_ac`,
+`supply`, `coils`. Layout tools: tools/extblock.py (EXTBlock over the rppd of Magic's GDS),
+tools/layout_png.py (the layout's picture); planted faults in tests/faults/ (a circuit slip in
+ref_cgm, caught by the startup row; a layout slip in the cross-quad, caught by LVS). Measurement code (Tcl, meas/): raw-file reading, single-bin DFT, conversion
 gain, compression point, worst pick, settle extrapolation, the operating-point checks; its tests
 in tests/ (`tclsh tests/all.tcl`), their inputs in tests/cases/. The shared design decisions
 (RF unit device, bias currents, headroom) are in docs/design.md; each design failure met on the
