@@ -32,13 +32,18 @@ XCifn if_n 0 cap_cmim w=11.5u l=11.5u m=1
 Vdd vsup 0 {vdd}
 Lpkg vsup vpkg 1n
 Rpkg vpkg vdd 0.3
-Ven en 0 {vdd}
+Ven en vdd 0
 Xdut rf_in lo_p lo_n if_p if_n en vdd 0 kahsep
 
 * The operating points start from gmin stepping (noopiter), as in the frontend bench: at tt the
 * direct Newton step and every stepping failed and ngspice's transient fallback voided the run
 * (docs/notes/sim-operating-point-time.md).
 .option noopiter
+* The operating point's first guess for the quad-gate level vbg, 0.74 V, the mixer core's own
+* bias loop (MPD/MPO, MNC/MNB, MVB over RGS): with the extracted core, cold box points, a
+* mismatch sample and the supply steps otherwise ended in ngspice's transient fallback
+* (docs/notes/sim-op-extracted-core.md). A guess only: the solution is the circuit's.
+.nodeset v(xdut.xmix.xcore.vbg)=0.74
 
 .control
 * Each op makes a new plot, so each current is kept in a control variable (set) and made a
@@ -57,51 +62,30 @@ echo "iref_ua = $&iref_ua"
 echo "gmr = $&gmr"
 echo "ota_mv = $&ota_mv"
 echo "istart_ua = $&istart_ua"
-alter vdd dc = 0.9
-alter ven dc = 0.9
-op
-let i1a = @n.xdut.xlna.xs1.xm1.nsg13_lv_nmos[ids]
-set i1a_v = $&i1a
-let i2a = @n.xdut.xlna.xs2.xm2.nsg13_lv_nmos[ids]
-set i2a_v = $&i2a
-let iga = i(l.xdut.xmix.xt2.lp2) - i(l.xdut.xmix.xt2.lp1)
-set iga_v = $&iga
-let iqa = i(l.xdut.xmix.xt2.ls1) - i(l.xdut.xmix.xt2.ls2)
-set iqa_v = $&iqa
-alter vdd dc = 1.2
-alter ven dc = 1.2
-op
-let i1b = @n.xdut.xlna.xs1.xm1.nsg13_lv_nmos[ids]
-set i1b_v = $&i1b
-let i2b = @n.xdut.xlna.xs2.xm2.nsg13_lv_nmos[ids]
-set i2b_v = $&i2b
-let igb = i(l.xdut.xmix.xt2.lp2) - i(l.xdut.xmix.xt2.lp1)
-set igb_v = $&igb
-let iqb = i(l.xdut.xmix.xt2.ls1) - i(l.xdut.xmix.xt2.ls2)
-set iqb_v = $&iqb
-alter vdd dc = 1.3
-alter ven dc = 1.3
-op
-let i1c = @n.xdut.xlna.xs1.xm1.nsg13_lv_nmos[ids]
-set i1c_v = $&i1c
-let i2c = @n.xdut.xlna.xs2.xm2.nsg13_lv_nmos[ids]
-set i2c_v = $&i2c
-let igc = i(l.xdut.xmix.xt2.lp2) - i(l.xdut.xmix.xt2.lp1)
-set igc_v = $&igc
-let iqc = i(l.xdut.xmix.xt2.ls1) - i(l.xdut.xmix.xt2.ls2)
-set iqc_v = $&iqc
-let i1a = $i1a_v
-let i2a = $i2a_v
-let iga = $iga_v
-let iqa = $iqa_v
-let i1b = $i1b_v
-let i2b = $i2b_v
-let igb = $igb_v
-let iqb = $iqb_v
-let i1c = $i1c_v
-let i2c = $i2c_v
-let igc = $igc_v
-let iqc = $iqc_v
+* the three supplies in one DC sweep of Vdd, each point starting from the one before (ngspice's
+* continuation): separate operating points after 'alter' fell back to ngspice's transient
+* operating point at slow with the extracted mixer core (docs/notes/sim-op-extracted-core.md).
+* en follows the die's vdd through Ven (0 V). Points 0.9, 1.0, 1.1, 1.2, 1.3 V: index 0, 3, 4.
+save @n.xdut.xlna.xs1.xm1.nsg13_lv_nmos[ids] @n.xdut.xlna.xs2.xm2.nsg13_lv_nmos[ids] l.xdut.xmix.xt2.lp1#branch l.xdut.xmix.xt2.lp2#branch l.xdut.xmix.xt2.ls1#branch l.xdut.xmix.xt2.ls2#branch v(vdd)
+dc vdd 0.9 1.3 0.1
+let i1 = @n.xdut.xlna.xs1.xm1.nsg13_lv_nmos[ids]
+let i2 = @n.xdut.xlna.xs2.xm2.nsg13_lv_nmos[ids]
+let ig = l.xdut.xmix.xt2.lp2#branch - l.xdut.xmix.xt2.lp1#branch
+let iq = l.xdut.xmix.xt2.ls1#branch - l.xdut.xmix.xt2.ls2#branch
+let npts = length(i1)
+echo "supply_points = $&npts"
+let i1a = i1[0]
+let i2a = i2[0]
+let iga = ig[0]
+let iqa = iq[0]
+let i1b = i1[3]
+let i2b = i2[3]
+let igb = ig[3]
+let iqb = iq[3]
+let i1c = i1[4]
+let i2c = i2[4]
+let igc = ig[4]
+let iqc = iq[4]
 * the larger of two moves: max(a, b) = (a + b + |a - b|)/2; each stage has its own vectors, so
 * that a current that could not be read leaves no other stage's move under its name
 let d1a = abs(i1a/i1b - 1)

@@ -535,8 +535,8 @@ proc topdown {x y} { tv $x $y; via 4 $x $y }
 # LO coupling caps CLO1 (lo_p -> gq_p) and CLO2 (lo_n -> gq_n), 17 um, one above the other at the
 # right edge: the same shape, the same distance from the quad's gate risers; the LO ports on
 # their top plates.
-cap CLO1 17 154.0 101.0
-cap CLO2 17 154.0 122.5
+cap CLO1 20 154.0 101.0
+cap CLO2 20 154.0 122.5
 foreach {c y net} {CLO1 101.0 gq_p CLO2 122.5 gq_n} {
     P m5 142.6 [expr {$y - 0.5}] 145.5 [expr {$y + 0.5}]
     via 4 143.0 $y; via 3 143.0 $y; T $y $rk($net) 143.0

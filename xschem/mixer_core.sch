@@ -321,12 +321,12 @@ with CLO a 150 MHz high pass} -60 1310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 1260 0 0 {name=RLO2 w=0.5e-6 l=5.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1230 0 0 {name=l169 lab=vbg}
 C {lab_pin.sym} 400 1290 0 0 {name=l170 lab=gq_n}
-C {sg13g2_pr/cap_cmim.sym} 800 1260 0 0 {name=CLO1 model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 1260 0 0 {name=CLO1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1230 0 0 {name=l171 lab=lo_p}
 C {lab_pin.sym} 800 1290 0 0 {name=l172 lab=gq_p}
-T {CLO1, CLO2: 0.43 pF LO coupling: more of the LO on the gates than 0.3 pF,
+T {CLO1, CLO2: 0.60 pF LO coupling (20 um; 17 um before the drawn wiring loaded the gates): more of the LO on the gates,
 so -3 dBm still switches the quad at fast (review R1)} 740 1310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 1260 0 0 {name=CLO2 model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 1260 0 0 {name=CLO2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1230 0 0 {name=l173 lab=lo_n}
 C {lab_pin.sym} 1200 1290 0 0 {name=l174 lab=gq_n}
 C {sg13g2_pr/rppd.sym} 1600 1260 0 0 {name=RL1 w=4.72e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
