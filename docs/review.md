@@ -2,10 +2,12 @@
 
 The *Kahsep design review of the plan* found ten faults (R1 to R10); each needs a test or a run.
 This table names, for each, the test or run that answers it in the project, and its result.
-Figures are from the schematic (the leaves as xschem netlists with estimated wire loads; no
-layout is extracted yet); the run that made each is named. "CI" means a row or goal of
-`signoff run signoff/kahsep.toml`, run on every landing (figures here from its run of 2026-12-23
-named in README's Results, unless a line names another run); a figure from a single
+Figures in the two tables are from the schematic (the leaves as xschem netlists with estimated
+wire loads), from the clean-clone CI run of commit b93a435 (2026-12-23), before the mixer core
+was drawn; the run that made each is named. The mixer core is now drawn and every
+whole-circuit bench simulates its extraction: the figures with the extracted core, and what
+moved, are in README's Results and docs/notes/layout-*.md. "CI" means a row or goal of
+`signoff run signoff/kahsep.toml`, run on every landing; a figure from a single
 `signoff sim ... --corner C` run names it so.
 
 | Finding | Fix in the design | Test or run | Result |
@@ -19,7 +21,7 @@ named in README's Results, unless a line names another run); a figure from a sin
 | R7: the compression reference was read before the circuit settled | LO legs start at 0 V; 40 ns pre-roll with its own settle check; return step within 0.1 dB | `compression` (row `input_p1db` at tt and slow, CI); synthetic cases in `benches.test` | ip1db -25.05 dBm at tt, -27.07 at slow (limit -30 dBm); returns within 0.014 dB, pre-roll settled to 0.002 dB (whole sign-off run of 2026-12-23). Pre-roll doubled to 80 ns (`make r7`), run on the first cut only: -23.50 dBm at tt (moved 0.018 dB) and -26.40 at slow (0.041 dB). |
 | R8: constant gm fixed on a long device | Reference gm NMOS M1 is six RF units (4 um, 0.13 um); PMOS mirrors 2 um long | `reference` bench: `gmr` and each stage replica's gm times its load rppd at every corner (goals `gmr_spread_pct`, `stage1_gmr_spread_pct`, `stage2_gmr_spread_pct`, `gmpair_gmr_spread_pct`, CI), and over the box (`ref_gmr_box_*`, goal `ref_gmr_box_spread_pct`) | gm*R 1.9315 at tt, 1.905 to 1.922 over the corners and the box: 1.37% spread (limit 10%). Stage products: 2.90% (stage 1), 3.14% (stage 2), 0.44% (gm pair) (limit 5%). Whole sign-off run of 2026-12-23. |
 | R9: CI time | Benches' `minutes` set from timed runs; the whole circuit's operating point and transient made cheaper (docs/notes/sim-operating-point-time.md) | README, "Run times" | See README. |
-| R10: the plan's second step (corners closed and the core drawn) did not fit its time | Corner closure first, the core's drawing next | CI with only recorded misses and unbuilt parts pending | See signoff/pending: the mixer's sink margin and quad spread at slow, the LNA's stage-2 overdrive, the block gain-spread goals, and the parts not built (model, iip3, cascade_nf, the core's layout, its faults). |
+| R10: the plan's second step (corners closed and the core drawn) did not fit its time | Corner closure first, the core's drawing next | CI with only recorded misses and unbuilt parts pending | See signoff/pending: the open rows, and the parts not built (the model, its agreement row and its circuit fault, cascade_nf). The core's layout, its fault and the iip3 bench are built (README, Results). |
 
 ## The review of the first cut (C1 to C10)
 
