@@ -58,6 +58,27 @@ The project's own rows (review findings, budgets, the coil models) are in
 signoff/kahsep.toml; the review's findings and what answers each are in docs/review.md. What is
 not met or not built is in signoff/pending, which CI prints.
 
+## Layout of the mixer core
+
+![mixer_core layout](docs/mixer_core_layout.png)
+
+The mixer core (cell mixer_core) is drawn in Magic by layout/mixer_core.tcl with the kit's device
+generators: the gm pair as four units a side in the order A B B A A B B A between dummies, over
+its sink MGS (three 17-finger units of 100 um fingers between substrate tie columns, its
+replicas at the row's ends); the quad as a common-centroid cross-quad of sixteen 20 um units in
+two rows, over the tail MT (42 fingers, replicas at its ends); the bias row, the rppd array
+(long resistors as series segments), the LO coupling caps and the IF caps at the right edge, a
+vss shield between the IF and LO wiring; cap_cmim on Metal5/TopMetal1 over the sinks; a p+
+guard ring with Metal1/Metal2 (vss) and a Metal5 ring (vdd) around; every port labelled on
+metal on the edges (gp, gn, vb_gm left; dp, dn, sp, sn, tail on top, where T2 sits; lo_p, lo_n,
+if_p, if_n right; ib_gm, ib_quad, en at the bottom). 179.7 x 183.0 um, 32,885 um^2 (the
+sign-off's mixer_core.area_um2). signoff/mixer_core.toml (kind analog): DRC clean in the kit's
+KLayout deck, LVS matched against the xschem netlist, capacitance extracted (227 MOS, 50 rppd
+segments, 20 cap_cmim and the wiring's capacitors), and its own row `core_gain` (the mixer's
+conversion gain on the extracted core, at least 1 dB, every corner); the planted fault
+`quad_gates_straight` (the cross-quad's sn-side gates wired straight, tests/faults/) fails its
+LVS. What the drawing changed and why: docs/notes/layout-*.md.
+
 ## Commands
 
 Set-up and the main run (netlists from xschem, the layout, then both sign-offs; see "Run times"):
