@@ -18,41 +18,47 @@ ref_cgm (regulated beta multiplier, start-up, enable) --> ib_lna1, ib_lna2, ib_g
 
 ## Results
 
-From the schematic: the four leaf cells as xschem netlists with estimated wire loads
-(cap_cpara) and the kit's junction areas; no layout is drawn or extracted yet. Every figure is
-from the CI run of 2026-12-23 on a clean clone of commit b93a435 with an empty HOME (`bash
-.ci/run`, whose `signoff run signoff/kahsep.toml` prints them; 38 min 56 s on 8 cores, verdict
-SIGNOFF OPEN: every failing item is on the pending list). "Worst" is over the three corners tt
-(1.2 V, 27 C), slow (ss, 0.9 V, -40 C, rppd and cmim wcs) and fast (ff, 1.3 V, 105 C, bcs); "box"
-adds every corner at 0.9 and 1.3 V and -40 and 105 C.
+The whole circuit with the mixer core's **extracted layout** (Magic's devices and wiring
+capacitance of layout/mixer_core.tcl; coils lumped outside it) and the other leaves (ref_cgm,
+lna_cs1, lna_cs2) as xschem netlists with estimated wire loads. Every figure is from the CI run
+of 2026-12-23 on a clean clone of commit bc4d13a with an empty HOME (`bash .ci/run`, which runs
+`signoff run` on signoff/kahsep.toml and signoff/mixer_core.toml; 37 min 50 s on 8 cores). That
+run ended SIGNOFF FAIL for kahsep: runs lost to ngspice's transient operating point and a
+compression run over its 30-minute time-out were not yet on the pending list (they are now,
+with the time-out raised; docs/notes/sim-op-extracted-core.md). mixer_core: SIGNOFF PASS.
+"Worst" is over the corners tt (1.2 V, 27 C), slow (ss, 0.9 V, -40 C, rppd and cmim wcs) and fast
+(ff, 1.3 V, 105 C, bcs); "box" adds the corners at 0.9 and 1.3 V and -40 and 105 C.
 
 | Row (specification) | Limit | tt | Worst | Source | State |
 |---|---|---|---|---|---|
-| function_tt: IF purity, 300 MHz over other IF lines | >= 20 dB, tt | 72.98 dB | - | schematic | met |
-| function: the same at every corner | >= 20 dB | 72.98 dB | 62.44 dB (slow) | schematic | met |
-| conversion_gain | >= 12 dB | 19.79 dB | 18.61 dB (slow); box 17.63 dB (slow, 0.9 V, 105 C) | schematic | met |
-| conversion_gain_mismatch (8 samples, tt) | >= 12 dB | 19.47 to 20.03 dB | - | schematic | met |
-| cg_spread_db (goal): corners and mismatch | <= 3 dB | - | 1.42 dB (18.61 to 20.03 dB) | schematic | met |
-| cg_box_spread_db (the project's goal): corners, box and mismatch | <= 3 dB | - | 2.40 dB (17.63 to 20.03 dB; the first cut 4.47 dB over the box) | schematic | met |
-| lo_if_mismatch (design review C9): LO line at the IF, 8 samples | <= -20 dBc | -45.4 to -21.0 dBc | -71.0 dBc at the corners (fast) | schematic | met |
-| s11 at 3.5 GHz | <= -8 dB | -16.53 dB | -15.95 dB (fast) | schematic | met |
-| lna_nf (.noise, source at 290 K) | <= 4.5 dB | 1.94 dB | 2.28 dB (fast) | schematic | met |
-| input_p1db | >= -30 dBm, tt and slow | -25.05 dBm | -27.07 dBm (slow) | schematic | met |
-| gmr_spread_pct (goal): gm*R of the reference | <= 10% | gm*R 1.9315 | 1.37% (corners and box) | schematic | met |
-| startup from a 10 us ramp | <= 20 us | 8.92 us | 13.49 us (slow) | schematic | met |
-| power at 1.2 V | <= 18 mW, tt | 16.67 mW | - | schematic | met |
-| off current, en low, whole circuit (design review C6) | <= 1 uA, tt | 0.039 uA | 4.31 uA of leakage at fast (stretch row) | schematic | met |
+| function_tt / function: IF purity | >= 20 dB | 69.27 dB | 62.80 dB (slow) | extracted core | met |
+| conversion_gain | >= 12 dB | 20.35 dB | 19.54 dB (slow); box 18.37 dB (slow, 0.9 V, 105 C) | extracted core | met |
+| conversion_gain_mismatch (8 samples, tt) | >= 12 dB | 20.17 to 20.68 dB (7 samples) | sample 4 void (transient operating point) | extracted core | pending |
+| cg_spread_db (goal), cg_box_spread_db (own goal) | <= 3 dB | - | no figure (sample 4 and two box points void); the measured points span 18.37 to 20.68 dB, 2.31 dB | extracted core | pending |
+| lo_if (every corner), lo_if_mismatch (samples) | <= -20 dBc | -52.7 dBc | -51.9 dBc (fast); samples -39.8 to -23.4 dBc (7) | extracted core | met / pending (sample 4) |
+| s11 at 3.5 GHz | <= -8 dB | -16.53 dB | -15.95 dB (fast) | schematic (LNA) | met |
+| lna_nf (.noise) | <= 4.5 dB | 1.94 dB | 2.28 dB (fast) | schematic (LNA, extracted core as its load) | met |
+| input_p1db | >= -30 dBm, tt and slow | over the time-out in that run | -26.95 dBm (slow) | extracted core | met at slow; tt re-run with 60 min |
+| gmr_spread_pct (goal) | <= 10% | gm*R 1.9315 | 1.37% | schematic (reference) | met |
+| startup from a 10 us ramp | <= 20 us | 8.92 us | 13.49 us (slow) | extracted core | met |
+| power at 1.2 V | <= 18 mW, tt | 16.99 mW | - | extracted core | met |
+| off current, en low (design review C6) | <= 1 uA, tt | 0.046 uA | - | extracted core | met |
+| iip3 (stretch) | >= -20 dBm | -15.64 dBm | -17.93 dBm (slow) | extracted core | met |
+| mixer core's own row core_gain (signoff/mixer_core.toml) | >= 1 dB | 3.70 dB | 3.47 dB (fast) | extracted core | met |
 | model_agreement | <= 1 dB | - | - | model | pending: the model is not built |
-| iip3 (stretch) | >= -20 dBm | - | - | extracted | not built |
-| cascade_nf (stretch, estimate) | <= 7 dB | - | - | schematic | not built |
+| cascade_nf (stretch, estimate) | <= 7 dB | - | - | - | not built |
 
-Open in that run, each in signoff/pending with its cause: the mixer's gm sink 35.4 mV over
-Vdsat at slow (50 mV), its quad tail current moving 11.0% with the LO at slow (10%), the LNA's
-stage-2 overdrive 0.118 V (0.2 V, three recorded attempts), and the project's own block goals on
-the gain over the box: LNA 1.31 dB (1.0) and mixer 1.76 dB (0.8). The crossings of passives
-against transistors, run outside CI (`make crossings` of 2026-12-23, docs/crossings.md, schematic),
-keep the conversion gain at 17.99 to 19.47 dB but miss five headroom and resistor rows, listed in
-signoff/pending (docs/notes/crossings-passives-against-transistors.md).
+The mixer alone on its extracted core: gain 3.47 to 3.70 dB at the corners (budget 2 to 4),
+T2's tuning 0.02 to 0.27 dB under its peak (limit 0.3), the gain's LO spread at most 0.44 dB
+(0.5), the tail current's LO spread 10.5% at slow (10%: pending), the sinks' replicas at most
+37 mV over Vdsat, -1 mV at fast (50 mV: pending). What moved from the schematic, and why, is in
+docs/notes/layout-*.md: the fingers as drawn lowered vb_gm 33 mV (RGS retuned), the wiring
+detuned T2 (CP, CS made smaller), loaded the LO gates (CLO larger), and put the LO on the IF
+(-22.7 dBc before a vss shield; -52.7 dBc after). Open, each in signoff/pending with its cause:
+those, the LNA's stage-2 overdrive, the block gain-spread goals (LNA 1.31 dB, mixer 1.55 dB
+over the box), and the rows and goals that lose runs to the transient operating point. The
+crossings of passives against transistors (`make crossings`, docs/crossings.md) were run on the
+schematic before the core was drawn and not since.
 
 The project's own rows (review findings, budgets, the coil models) are in
 signoff/kahsep.toml; the review's findings and what answers each are in docs/review.md. What is
@@ -145,3 +151,7 @@ The benches' `minutes` are set from these: 20 for frontend, 30 for compression a
 cores CI would take about 2 hours 25 minutes (its CPU time over two), over CI's 120-minute
 limit: the whole circuit's transient costs 7 ms an iteration in the devices' equations (about
 470 transistors and rppd, most of them the unit instances that mismatch needs).
+| `make layout` (Magic draws the core, then EXTBlock), 2026-12-23 | 3 s |
+| signoff/mixer_core.toml's drawn checks on the core: DRC (the kit's KLayout deck), LVS, extraction | 8 s, 5 s, 4 s |
+| one frontend run at tt with the extracted core (`signoff sim ... --at temp=27 --at vdd=1.2`, alone) | 3 min 28 s |
+| `bash .ci/run` on a clean clone of commit bc4d13a with an empty HOME (the extracted core in every whole-circuit bench; a compression run reached its 30-minute time-out) | 37 min 50 s |
