@@ -146,12 +146,12 @@ Measured on this machine (8 cores), 2026-12-23:
 | the whole `signoff run signoff/kahsep.toml` on commit ad6f88c (25 frontend, 2 compression, 24 mixer and 122 other bench runs, then the fault's start-up runs) | 35 min 24 s (248 CPU-minutes) |
 | `make crossings` (45 runs, 8 at a time) | 15 min 33 s |
 | `bash .ci/run` on a clean clone of commit b93a435 with an empty HOME (netlists, 88 tests, the whole sign-off run) | 38 min 56 s (286 CPU-minutes) |
-
-The benches' `minutes` are set from these: 20 for frontend, 30 for compression and mixer. On 2
-cores CI would take about 2 hours 25 minutes (its CPU time over two), over CI's 120-minute
-limit: the whole circuit's transient costs 7 ms an iteration in the devices' equations (about
-470 transistors and rppd, most of them the unit instances that mismatch needs).
 | `make layout` (Magic draws the core, then EXTBlock), 2026-12-23 | 3 s |
 | signoff/mixer_core.toml's drawn checks on the core: DRC (the kit's KLayout deck), LVS, extraction | 8 s, 5 s, 4 s |
 | one frontend run at tt with the extracted core (`signoff sim ... --at temp=27 --at vdd=1.2`, alone) | 3 min 28 s |
 | `bash .ci/run` on a clean clone of commit bc4d13a with an empty HOME (the extracted core in every whole-circuit bench; a compression run reached its 30-minute time-out) | 37 min 50 s |
+
+The benches' `minutes` are set from these: 20 for frontend, 60 for compression (the extracted core passed 30 at tt under CI's load), 30 for mixer. On 2
+cores CI would take about 2 hours 25 minutes (its CPU time over two), over CI's 120-minute
+limit: the whole circuit's transient costs 7 ms an iteration in the devices' equations (about
+470 transistors and rppd, most of them the unit instances that mismatch needs).
