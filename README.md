@@ -22,10 +22,11 @@ The whole circuit with the mixer core's **extracted layout** (Magic's devices an
 capacitance of layout/mixer_core.tcl; coils lumped outside it) and the other leaves (ref_cgm,
 lna_cs1, lna_cs2) as xschem netlists with estimated wire loads. Every figure is from the CI run
 of 2026-12-23 on a clean clone of commit bc4d13a with an empty HOME (`bash .ci/run`, which runs
-`signoff run` on signoff/kahsep.toml and signoff/mixer_core.toml; 37 min 50 s on 8 cores). That
-run ended SIGNOFF FAIL for kahsep: runs lost to ngspice's transient operating point and a
-compression run over its 30-minute time-out were not yet on the pending list (they are now,
-with the time-out raised; docs/notes/sim-op-extracted-core.md). mixer_core: SIGNOFF PASS.
+`signoff run` on signoff/kahsep.toml and signoff/mixer_core.toml; 37 min 50 s on 8 cores), and
+the input compression at tt from the next one, on commit 1339bc4 (41 min 15 s, exit 0: kahsep
+SIGNOFF OPEN, every failing item on the pending list; mixer_core SIGNOFF PASS), which gave the
+same figures otherwise. Runs lost to ngspice's transient operating point leave some rows
+without a complete figure (docs/notes/sim-op-extracted-core.md; pending).
 "Worst" is over the corners tt (1.2 V, 27 C), slow (ss, 0.9 V, -40 C, rppd and cmim wcs) and fast
 (ff, 1.3 V, 105 C, bcs); "box" adds the corners at 0.9 and 1.3 V and -40 and 105 C.
 
@@ -38,7 +39,7 @@ with the time-out raised; docs/notes/sim-op-extracted-core.md). mixer_core: SIGN
 | lo_if (every corner), lo_if_mismatch (samples) | <= -20 dBc | -52.7 dBc | -51.9 dBc (fast); samples -39.8 to -23.4 dBc (7) | extracted core | met / pending (sample 4) |
 | s11 at 3.5 GHz | <= -8 dB | -16.53 dB | -15.95 dB (fast) | schematic (LNA) | met |
 | lna_nf (.noise) | <= 4.5 dB | 1.94 dB | 2.28 dB (fast) | schematic (LNA, extracted core as its load) | met |
-| input_p1db | >= -30 dBm, tt and slow | over the time-out in that run | -26.95 dBm (slow) | extracted core | met at slow; tt re-run with 60 min |
+| input_p1db | >= -30 dBm, tt and slow | -25.04 dBm (run of 1339bc4) | -26.95 dBm (slow) | extracted core | met |
 | gmr_spread_pct (goal) | <= 10% | gm*R 1.9315 | 1.37% | schematic (reference) | met |
 | startup from a 10 us ramp | <= 20 us | 8.92 us | 13.49 us (slow) | extracted core | met |
 | power at 1.2 V | <= 18 mW, tt | 16.99 mW | - | extracted core | met |
@@ -150,6 +151,7 @@ Measured on this machine (8 cores), 2026-12-23:
 | signoff/mixer_core.toml's drawn checks on the core: DRC (the kit's KLayout deck), LVS, extraction | 8 s, 5 s, 4 s |
 | one frontend run at tt with the extracted core (`signoff sim ... --at temp=27 --at vdd=1.2`, alone) | 3 min 28 s |
 | `bash .ci/run` on a clean clone of commit bc4d13a with an empty HOME (the extracted core in every whole-circuit bench; a compression run reached its 30-minute time-out) | 37 min 50 s |
+| `bash .ci/run` on a clean clone of commit 1339bc4 with an empty HOME (compression's time-out 60 minutes; exit 0, SIGNOFF OPEN and PASS) | 41 min 15 s |
 
 The benches' `minutes` are set from these: 20 for frontend, 60 for compression (the extracted core passed 30 at tt under CI's load), 30 for mixer. On 2
 cores CI would take about 2 hours 25 minutes (its CPU time over two), over CI's 120-minute
