@@ -49,6 +49,11 @@ without a complete figure (docs/notes/sim-op-extracted-core.md; pending).
 | model_agreement | <= 1 dB | - | - | model | pending: the model is not built |
 | cascade_nf (stretch, estimate) | <= 7 dB | - | - | - | not built |
 
+At the box's crossings the gain moved with the drawn core from the schematic's (run of b93a435)
+17.63 to 18.37 dB at ss, 0.9 V, 105 C and 19.92 to 20.48 dB at ff, 1.3 V, -40 C; under mismatch
+from 19.47..20.03 to 20.17..20.68 dB (seven samples; the eighth voids): about +0.6 dB, mostly the
+mixer's larger LO drive and T2's retuning (runs of bc4d13a and 1339bc4, extracted core).
+
 The mixer alone on its extracted core: gain 3.47 to 3.70 dB at the corners (budget 2 to 4),
 T2's tuning 0.02 to 0.27 dB under its peak (limit 0.3), the gain's LO spread at most 0.44 dB
 (0.5), the tail current's LO spread 10.5% at slow (10%: pending), the sinks' replicas at most
