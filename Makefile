@@ -7,7 +7,9 @@
 #   make test      the measurement code's tcltest suite
 #   make signoff   the whole sign-off runs, signoff/kahsep.toml and signoff/mixer_core.toml
 #                  (minutes; each ends SIGNOFF PASS, OPEN or FAIL)
-#   make check     netlists, layout, tests and sign-off, as CI runs them
+#   make datasheet docs/datasheet.md from the sign-off's output in build/signoff (tools/datasheet.tcl)
+#   make check     netlists, layout, tests and sign-off, as CI runs them, then the datasheet of
+#                  that run into build/datasheet.md (the committed docs/datasheet.md is left alone)
 
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -28,7 +30,7 @@ PORTS_lna_cs1    := rf_in lg_a lg_b ls d1 ib en vdd vss
 PORTS_lna_cs2    := d1 d2 ib en vdd vss
 PORTS_mixer_core := gp gn vb_gm dp dn sp sn tail lo_p lo_n if_p if_n ib_gm ib_quad en vdd vss
 
-.PHONY: all netlist layout layout-png test signoff check clean
+.PHONY: all netlist layout layout-png test signoff datasheet check clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -81,7 +83,24 @@ signoff: netlist layout
 	  signoff run signoff/mixer_core.toml || rc=1; \
 	  exit $$rc
 
+# The datasheet from a sign-off run's output (tools/datasheet.tcl says what it reads and what
+# fails it). DATASHEET_VALUES and DATASHEET_CORE are the two configurations' output folders,
+# DATASHEET_GDS the core's GDS that the run judged, DATASHEET_RUN the words that name the run.
+DATASHEET_VALUES ?= build/signoff/kahsep
+DATASHEET_CORE ?= build/signoff/mixer_core
+DATASHEET_GDS ?= build/layout/mixer_core.gds
+DATASHEET_OUT ?= docs/datasheet.md
+DATASHEET_RUN ?= the sign-off run in $(DATASHEET_VALUES) and $(DATASHEET_CORE) of $(shell date -u -r $(DATASHEET_VALUES)/report.json +%F 2>/dev/null || echo 'no date'), on the tree at commit $(shell git describe --always --dirty --abbrev=7 2>/dev/null || echo 'unknown')
+# The curves linked from the datasheet, as --curve PATH=CAPTION options; each file must exist.
+DATASHEET_CURVES := --curve "docs/mixer_core_layout.png=The drawn mixer core (layout/mixer_core.tcl): its layout, from build/layout/mixer_core.gds by make layout-png"
+
+datasheet:
+	tclsh tools/datasheet.tcl --values $(DATASHEET_VALUES) --core $(DATASHEET_CORE) --gds $(DATASHEET_GDS) \
+	    --run "$(DATASHEET_RUN)" --out $(DATASHEET_OUT) $(DATASHEET_CURVES)
+
+# CI: the datasheet of the run just made goes to build/, beside it.
 check: netlist layout test signoff
+	$(MAKE) datasheet DATASHEET_OUT=build/datasheet.md
 
 clean:
 	rm -rf build
