@@ -43,11 +43,6 @@ Xdut rf_in lo_p lo_n if_p if_n en vdd 0 kahsep
 * fallback found it, which voids the run; with noopiter all 25 points and samples of the
 * sign-off converge without the fallback (docs/notes/sim-operating-point-time.md).
 .option noopiter
-* The operating point's first guess for the quad-gate level vbg, 0.74 V, the mixer core's own
-* bias loop (MPD/MPO, MNC/MNB, MVB over RGS): with the extracted core, cold box points, a
-* mismatch sample and the supply steps otherwise ended in ngspice's transient fallback
-* (docs/notes/sim-op-extracted-core.md). A guess only: the solution is the circuit's.
-.nodeset v(xdut.xmix.xcore.vbg)=0.74
 
 * The transient's own tolerance: reltol 3e-4 and steps of 4 ps at most (71 points a 3.5 GHz
 * cycle) over 60 ns, four 10 ns windows after the 20 ns settle (Kahsep architecture, Bench

@@ -67,11 +67,6 @@ Xdut rf_in lo_p lo_n if_p if_n en vdd 0 kahsep
 * The operating point starts from gmin stepping (noopiter), as in the frontend bench, whose
 * operating point is this one (docs/notes/sim-operating-point-time.md).
 .option noopiter
-* The operating point's first guess for the quad-gate level vbg, 0.74 V, the mixer core's own
-* bias loop (MPD/MPO, MNC/MNB, MVB over RGS): with the extracted core, cold box points, a
-* mismatch sample and the supply steps otherwise ended in ngspice's transient fallback
-* (docs/notes/sim-op-extracted-core.md). A guess only: the solution is the circuit's.
-.nodeset v(xdut.xmix.xcore.vbg)=0.74
 
 * The transient: the pre-roll and four steps, 120 ns, 4 ps at most a step, with the transient's
 * own reltol 3e-4, as the frontend bench (docs/notes/sim-operating-point-time.md).

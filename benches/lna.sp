@@ -26,13 +26,8 @@ Ven en 0 {vdd}
 xref en ib_lna1 ib_lna2 ib_gm ib_quad vdd 0 ref_cgm
 Xl rf_in gp gn vb_gm ib_lna1 ib_lna2 en vdd 0 lna
 Xmix gp gn vb_gm lo_p lo_n if_p if_n ib_gm ib_quad en vdd 0 mixer
-* The operating point's first guess for the quad-gate level vbg, 0.74 V, the mixer core's own
-* bias loop (MPD/MPO, MNC/MNB, MVB over RGS): with the extracted core, cold box points, a
-* mismatch sample and the supply steps otherwise ended in ngspice's transient fallback
-* (docs/notes/sim-op-extracted-core.md). A guess only: the solution is the circuit's.
 * Gmin stepping first (noopiter), as the frontend bench.
 .option noopiter
-.nodeset v(xmix.xcore.vbg)=0.74
 * LO legs at rest: 50 ohm each to ground
 Rlop lo_p 0 50
 Rlon lo_n 0 50

@@ -78,13 +78,8 @@ XCifp if_p 0 cap_cmim w=11.5u l=11.5u m=1
 XCifn if_n 0 cap_cmim w=11.5u l=11.5u m=1
 
 Xmix gp gn vb_gm lo_p lo_n if_p if_n ib_gm ib_quad en vdd 0 mixer
-* The operating point's first guess for the quad-gate level vbg, 0.74 V, the mixer core's own
-* bias loop (MPD/MPO, MNC/MNB, MVB over RGS): with the extracted core, cold box points, a
-* mismatch sample and the supply steps otherwise ended in ngspice's transient fallback
-* (docs/notes/sim-op-extracted-core.md). A guess only: the solution is the circuit's.
 * Gmin stepping first (noopiter), as the frontend bench.
 .option noopiter
-.nodeset v(xmix.xcore.vbg)=0.74
 
 * the transients' own tolerance, as the frontend bench (docs/notes/sim-operating-point-time.md)
 .option reltol=3e-4

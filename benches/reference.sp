@@ -72,11 +72,6 @@ XCifp if_p 0 cap_cmim w=11.5u l=11.5u m=1
 XCifn if_n 0 cap_cmim w=11.5u l=11.5u m=1
 Vddfe vddfe 0 {vdd}
 Xfe rf_in lo_p lo_n if_p if_n vddfe vddfe 0 kahsep
-* The operating point's first guess for the quad-gate level vbg, 0.74 V, the mixer core's own
-* bias loop (MPD/MPO, MNC/MNB, MVB over RGS): with the extracted core, cold box points, a
-* mismatch sample and the supply steps otherwise ended in ngspice's transient fallback
-* (docs/notes/sim-op-extracted-core.md). A guess only: the solution is the circuit's.
-.nodeset v(xmix.xcore.vbg)=0.74 v(xfe.xmix.xcore.vbg)=0.74
 * Probes of the gm pair for gmpair_gmr: a current between its gates and one between its drains,
 * both nets outside mixer_core. No DC: the operating point is the circuit's own; each carries an
 * AC current in one of two .ac runs.

@@ -39,11 +39,6 @@ Xdut rf_in lo_p lo_n if_p if_n en vdd 0 kahsep
 * direct Newton step and every stepping failed and ngspice's transient fallback voided the run
 * (docs/notes/sim-operating-point-time.md).
 .option noopiter
-* The operating point's first guess for the quad-gate level vbg, 0.74 V, the mixer core's own
-* bias loop (MPD/MPO, MNC/MNB, MVB over RGS): with the extracted core, cold box points, a
-* mismatch sample and the supply steps otherwise ended in ngspice's transient fallback
-* (docs/notes/sim-op-extracted-core.md). A guess only: the solution is the circuit's.
-.nodeset v(xdut.xmix.xcore.vbg)=0.74
 
 .control
 * Each op makes a new plot, so each current is kept in a control variable (set) and made a
