@@ -1,29 +1,71 @@
 # Simulation: operating points with the extracted mixer core
 
-**Seen.** The first whole sign-off run with the extracted core (clean-clone CI of commit
-20c0afa, 2026-12-23) lost runs to ngspice's transient fallback, which the post voids: the lna_ac
-bench at six cold box points (tt, -40 C), the reference bench at tt, -40 C, 0.9 V, mismatch
-sample 2 of the frontend bench, and the supply bench at slow, where the operating points at
-1.2 and 1.3 V after `alter` failed every stepping. With the schematic core every one converged.
-The rows on those runs had no figure, and the goals over them none either.
+**Seen.** Since the extracted core replaced the schematic in every bench, some runs' operating
+points failed the direct Newton step, both gmin steppings and source stepping, and ended in
+ngspice's transient fallback, which the post voids (design review R6, C2). Clean-clone CI of
+20c0afa: lna_ac at six cold points, reference at tt, -40 C, 0.9 V, frontend sample 2, supply at
+slow. CI of 1339bc4 (bc4d13a lost the same kinds of points): frontend sample 4, tt 1.3 V and slow
+-40 C 1.3 V; lna_ac at tt -40 C 1.2 and 1.3 V and slow -40 C 1.2 V; reference at tt -40 C 1.3 V;
+mixer at slow -40 C 1.3 V. Each of those eight logs of the 1339bc4 run holds the fallback. With
+the schematic core every point converged.
 
-**Cause.** Not found in full. The drawn core has one device per finger (51 sink fingers in weak
-inversion at -40 C among them) and its bias loop (MPD/MPO mirror, MNC/MNB, the MVB diodes over
-RGS) has a state with no current, which the start-up feed RST leaves only slowly; gmin and
-source stepping wandered off in those runs. Tried on the supply deck at slow (scratch copies of
-the CI run's deck): more gmin and source steps and iterations, a looser reltol, abstol and
-vntol, a larger gmin, a smaller rshunt, no noopiter: none converged at 1.3 V.
+**Cause.** Two folds, one on each of ngspice's stepping paths (scratch ngspice runs on copies of
+the 1339bc4 decks, operating point alone):
 
-**Tried.** A first guess of 0.74 V for the quad-gate level vbg (`.nodeset`) in every deck that
-holds the mixer core, with gmin stepping first (noopiter): the lna_ac, reference and frontend
-decks that had failed then converged with no fallback (scratch copies of the CI run's decks),
-and the supply bench, whose separate operating points after `alter` still failed at 1.3 V, now
-takes its three supplies from one DC sweep of Vdd from 0.9 to 1.3 V, each point starting from
-the one before (en tied to the die's vdd through a 0 V source); it converges at tt and slow.
-Without rshunt one failed lna_ac deck converged and two other decks did not.
+- Gmin stepping. Gmin to ground on every node holds the core's local mirror (MPD/MPO, MNC, MVB
+  over RGS) in its zero-current state, and that branch ends at gmin = 5.0e-8 S (frontend sample
+  4), 3.7e-8 S (lna_ac tt -40 C 1.2 V), 3.1e-8 S (mixer slow -40 C 1.3 V); ngspice shrank its step
+  against that end until it gave up. The circuit at gmin 5.2e-8 S (as rshunt) shows the state: vbg
+  0.275 V instead of 0.737 V, 79 nA in MVB/RGS and 0.25 uA in MNB/MNC instead of 42 uA. The drawn
+  core loads that loop with far more nodes than the schematic: pd carries the internal gate nodes
+  of the 16 MPD/MPO fingers (17 nodes, 0.8 uA of gmin at 0.9 V, three times MNC's current), about
+  20 nodes sit at vbg's level (nine CQB pieces, vb_gm, the balun's secondary), and RST is 27 rppd
+  pieces of 42.73 um, along which 2.5 of the 3.1 uA drawn at rst went to gmin. The schematic core
+  on the same deck stepped gmin down to 1e-12 S without a stall (1.9 s). Below the branch's end
+  the zero-current state is gone: at 1e-12 S the circuit has only the biased state, the one the
+  transient fallback also found.
+- Source stepping. ref_cgm's own start-up: at 33.6% of 1.2 V (0.40 V) its zero-current branch ends
+  and the PMOS gate line g falls from 0.14 to 0.02 V between 0.400 and 0.404 V of a DC sweep of
+  the supply (en with it). This fold is the same with either core; ngspice's source stepping
+  crosses it by luck (it did in some CI runs, not in these).
 
-**Still open.** The next clean-clone CI run (commit bc4d13a) lost other points instead: mismatch
-sample 4 of the frontend bench, the frontend at tt and 1.3 V and at slow, -40 C, 1.3 V, three
-cold lna_ac points, the reference at tt, -40 C, 1.3 V, the mixer at slow, -40 C, 1.3 V. Most are
-at 1.3 V or -40 C. The post still voids every run whose log shows a fallback; the rows and goals
-that lose a figure so stand in signoff/pending with this note as their reason.
+With ngspice's default of 50 Newton iterations a step (itl2), the step off the core's ended branch
+onto its biased state did not converge, so every later gmin step failed too.
+
+**Fix.** `itl2=400` in the project's spice options (signoff configuration, [spice]): the same gmin
+steps as before up to 5.5e-8 S in frontend sample 4, then the step at 3.9e-8 S, which failed at 50
+iterations, lands on the biased state and gmin stepping completes to 1e-12 S. An iteration limit,
+not a tolerance; reltol, abstol, vntol, rshunt and the post's checks are as they were. The node
+voltages are those the fallback had found to 0.12 mV.
+
+**Checked** (scratch copies of the 1339bc4 decks with the new option; the frontend and mixer decks
+with their transient cut to 4 ps so that its own operating point runs too, the lna_ac and
+reference decks whole): every listed point converges by dynamic gmin stepping, every operating
+point of each deck, no fallback, no "source stepping failed" - frontend sample 4 (13 s), tt 1.3 V
+(108 s), slow -40 C 1.3 V (11 s); lna_ac tt -40 C 1.2 V (14 s), tt -40 C 1.3 V (19 s), slow -40 C
+1.2 V (48 s); reference tt -40 C 1.3 V (15 s); mixer slow -40 C 1.3 V (17 s). The frontend's
+operating point alone at tt, slow and fast: 32, 4 and 24 s, gmin stepping. The figures agree with
+the CI's fallback figures (largest moves: mixer i_gm_ma 2.013 -> 2.005 mA, frontend ota_mv 1.493
+-> 1.494 mV). `signoff sim` of the reference bench at tt, -40 C, 1.3 V with the committed
+configuration: clean log, gmr 1.9147, 17 s.
+
+**The vbg nodeset is gone.** The first guess of 0.74 V for vbg did not steer anything: under
+noopiter ngspice's dynamic gmin stepping sets every node to zero before its first step and holds a
+nodeset only within that first step (gmin 1e-3 S); in the reference bench, which runs the direct
+Newton step first, that step failed in all 23 runs of the 1339bc4 CI with the guess. Where decks
+converged after it was added, they had most likely been moved onto another path through the same
+fold. Also tried here: no noopiter, with first guesses for vbg and for ref_cgm's a, e and g: the
+direct Newton step ends in NaN (the other nodes start at zero).
+
+**Still open.**
+- The power_down bench at slow (en low, ss, -40 C, 0.9 V) still ends in the transient fallback
+  with itl2=400: every block is off, a different state, not examined. That bench has no post, so
+  its log is not checked.
+- Not run: a whole sign-off with the new option, and the other benches' points.
+
+**Proposed circuit change (not made).** The local mirror's start-up feed, 0.77 uA into vbg from
+RST, is weak against the gmin that ngspice's stepping puts on the drawn core's nodes. In a scratch
+copy of the extracted core (frontend sample 4) with the 27 RST pieces at 1 um instead of 0.5 um
+(half the resistance), gmin stepping ran through with no stall at 50 iterations; vbg moved from
+0.737 to 0.742 V, so RGS would need retuning against the vb_gm limit of 0.75 V. A second MNC
+beside the first (8 um against MVB's 4 um) did not help (the branch then ended at 5.8e-8 S).
