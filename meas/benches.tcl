@@ -9,6 +9,9 @@ proc ::kahsep::bench::run {bench dir figs} {
             # Log and reference-current checks only (done by the caller); the deck prints
             # its own figures.
         }
+        power_down {
+            ::kahsep::bench::power_down $figs
+        }
         startup {
             ::kahsep::bench::startup $figs
         }
@@ -31,9 +34,24 @@ proc ::kahsep::bench::run {bench dir figs} {
 }
 
 # Whether a bench's operating point holds the reference, so that it is judged (check_op).
-# The start-up bench judges its final state instead (startup below).
+# The start-up bench judges its final state instead (startup below). The power-down bench holds
+# en low: no reference runs, and its log checks alone judge the run (power_down below).
 proc ::kahsep::bench::needs_op {bench} {
-    return [expr {$bench ni {startup}}]
+    return [expr {$bench ni {startup power_down}}]
+}
+
+# power_down: the whole circuit with en low. The deck prints its own figures, ioff_ua (the
+# supply's current over the transient's last microsecond) and ioff_op_ua (at the operating
+# point); the caller's log checks void a fallback, failed or erroneous operating point. Both
+# figures must be there, as finite numbers: a NaN or an infinity is no off current.
+proc ::kahsep::bench::power_down {figs} {
+    need $figs {ioff_ua ioff_op_ua}
+    foreach name {ioff_ua ioff_op_ua} {
+        set v [dict get $figs $name]
+        if {[string match -nocase *nan* $v] || [string match -nocase *inf* $v]} {
+            error "power_down: $name is not a finite number: '$v'"
+        }
+    }
 }
 
 # startup: the deck prints settle_us (when the reference current last entered +-2% of its

@@ -237,4 +237,42 @@ test mixer-no-sweep {with lo_sweep 0 the 0 dBm run alone gives the gain and no s
     removeDirectory mx4
 } -result {0 3.00 0}
 
+# The power-down bench: en low, no reference runs, so its operating point is not judged by
+# check_op (needs_op says no); its log checks alone void a run, and both off currents must be
+# there as finite numbers.
+proc pdpost {bench case} {
+    runpost $bench [file join $::cases post $case]
+}
+
+test needs-op-power-down {the power-down bench's operating point is not judged; the frontend's is, the start-up's is not} -body {
+    list [::kahsep::bench::needs_op power_down] [::kahsep::bench::needs_op frontend] \
+        [::kahsep::bench::needs_op startup] [::kahsep::bench::needs_op reference]
+} -result {0 1 0 1}
+
+test power-down-clean {a clean power-down run passes as power_down, and would fail as a bench that judges the reference} -body {
+    lassign [pdpost power_down power_down_clean] code out
+    lassign [pdpost reference power_down_clean] rcode rout
+    list $code $rcode [string match {*no gmr*} $rout]
+} -result {0 1 1}
+
+test power-down-fallback {a power-down run whose operating point fell back to a transient fails} -body {
+    pdpost power_down power_down_fallback
+} -match glob -result {1 *void*Transient op started*}
+
+test power-down-timestep {a power-down run whose transient stopped on a time step too small fails} -body {
+    pdpost power_down power_down_timestep
+} -match glob -result {1 *void*Timestep too small*}
+
+test power-down-no-ioff {a power-down run that printed no ioff_ua fails} -body {
+    pdpost power_down power_down_no_ioff
+} -match glob -result {1 *no ioff_ua*}
+
+test power-down-nan {a power-down run whose ioff_ua is nan fails} -body {
+    pdpost power_down power_down_nan
+} -match glob -result {1 *ioff_ua is not a finite number*}
+
+test power-down-no-run {a missing power-down run folder fails} -body {
+    pdpost power_down no_such_case
+} -match glob -result {1 *no such file*}
+
 cleanupTests
