@@ -58,9 +58,9 @@ fold. Also tried here: no noopiter, with first guesses for vbg and for ref_cgm's
 direct Newton step ends in NaN (the other nodes start at zero).
 
 **Still open.**
-- The power_down bench at slow (en low, ss, -40 C, 0.9 V) still ends in the transient fallback
-  with itl2=400: every block is off, a different state, not examined. That bench has no post, so
-  its log is not checked.
+- The power_down bench at slow (en low, ss, -40 C, 0.9 V) still ended in the transient fallback
+  with itl2=400: every block is off, a different state; see the note "Bench: the power-down
+  operating point at slow" (cause, fix, and the post that now checks that bench's log).
 - Not run: a whole sign-off with the new option, and the other benches' points.
 
 **Proposed circuit change (not made).** The local mirror's start-up feed, 0.77 uA into vbg from
