@@ -107,24 +107,29 @@ clean:
 
 # Records from the behavioural model, outside CI (model/records.tcl): the model bench's block
 # parameters at every point of RECORD_CORNERS x RECORD_TEMPS x RECORD_VDDS (stair=0, whole=0:
-# the blocks' operating points, .ac and pre-roll transients, about 2 minutes a point, one run a
-# job: make -j N records), then the curves against a whole sign-off run's output in
-# build/signoff/kahsep (run make signoff first; its model bench gives the corners' compression
-# and .ac sweeps, its frontend and compression benches the transistors' points). Writes
+# the blocks' operating points, .ac and pre-roll transients, 4 to 6 minutes a point on this
+# machine, one run a job: make -j N records), then the curves against a whole sign-off run's
+# output, RECORD_SIGNOFF (build/signoff/kahsep: run make signoff first; its model bench gives
+# the corners' compression and .ac sweeps, its frontend and compression benches the
+# transistors' points). Writes
 # docs/records.md, docs/records/*.dat and docs/gain_supply_temp.png, compression.png,
 # gain_rf.png. RECORD_RUN names the runs in the record.
 RECORD_CORNERS := tt slow fast
-RECORD_TEMPS := -40 0 27 65 105
+RECORD_TEMPS := -40 27 105
 RECORD_VDDS := 0.9 1.2 1.3
 RECORD_POINTS := $(foreach c,$(RECORD_CORNERS),$(foreach t,$(RECORD_TEMPS),$(foreach v,$(RECORD_VDDS),$(c)_$(t)_$(v))))
-RECORD_RUN ?= model bench runs of make records of $(shell date -u +%F) on the tree at commit $(shell git describe --always --dirty --abbrev=7 2>/dev/null || echo 'unknown'), and the sign-off run in build/signoff/kahsep of $(shell date -u -r build/signoff/kahsep/report.json +%F 2>/dev/null || echo 'no date')
+RECORD_SIGNOFF ?= build/signoff/kahsep
+RECORD_RUN ?= model bench runs of make records of $(shell date -u +%F) on the tree at commit $(shell git describe --always --dirty --abbrev=7 2>/dev/null || echo 'unknown'), and the sign-off run in $(RECORD_SIGNOFF) of $(shell date -u -r $(RECORD_SIGNOFF)/report.json +%F 2>/dev/null || echo 'no date')
 .PHONY: records
 records: $(RECORD_POINTS:%=build/records/gain/%.done)
-	tclsh model/records.tcl --signoff build/signoff/kahsep --gain build/records/gain --out docs --run "$(RECORD_RUN)"
+	tclsh model/records.tcl --signoff $(RECORD_SIGNOFF) --gain build/records/gain --out docs --run "$(RECORD_RUN)"
 
+# signoff sim exits 1 here by design: with whole=0 the row model_agreement gets no figure. A
+# point is judged by model/records.tcl instead, which fails on a point whose run wrote no
+# block parameters (model_params.txt).
 build/records/gain/%.done: | netlist layout
 	@rm -rf build/records/gain/$* && mkdir -p build/records/gain
-	signoff sim signoff/kahsep.toml model --corner $(word 1,$(subst _, ,$*)) --samples 0 \
+	-signoff sim signoff/kahsep.toml model --corner $(word 1,$(subst _, ,$*)) --samples 0 \
 	    --at temp=$(word 2,$(subst _, ,$*)) --at vdd=$(word 3,$(subst _, ,$*)) --at stair=0 --at whole=0 \
 	    --out build/records/gain/$* > build/records/gain/$*.log 2>&1
 	@touch $@

@@ -87,12 +87,15 @@ proc ::kahsep::log::singular_in_completed_stepping {lines i} {
 }
 
 # Figures printed as "name = number" in a log, as a dict; the last value of a name wins.
-# A line "name = text" that is not a number is an error: a figure must never be guessed.
+# A line "name = text" that is not a finite number (nan and inf too) is an error: a figure
+# must never be guessed.
 proc ::kahsep::log::figures {text} {
     set out [dict create]
     foreach line [split $text \n] {
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            if {![string is double -strict $value]} {
+            # Tcl reads nan and inf as doubles: a figure must be a finite number
+            if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                    || [string match -nocase *inf* $value]} {
                 error "log: figure $name is not a number: '$value'"
             }
             dict set out $name $value

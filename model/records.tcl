@@ -18,9 +18,10 @@
 #     (the model's small-signal conversion gain, equation (3) at A -> 0, from each point's block
 #     parameters), with the frontend bench's conversion gain at the corners and the box beside
 #     it (transistors: the extracted mixer core and the other leaves' schematics, at -40 dBm)
-#   compression: the model's conversion gain against the RF source's available power at tt and
-#     slow (equations (1) to (3) with the corner's block parameters), with the compression
-#     bench's steps beside it
+#   compression: the model's conversion gain against the RF source's available power at tt,
+#     slow and fast (equations (1) to (3) with the corner's block parameters), up to 3 dB of
+#     compression (the third-order law holds about the 1 dB point), with the compression
+#     bench's steps beside it (tt and slow, where it runs)
 #   gain against RF frequency, the LO following at RF - 300 MHz so that the IF stays at 300 MHz:
 #     the model's small-signal gain with the LNA's gain at each frequency (its .ac) and the
 #     mixer's gain moved by T2's network gain at that frequency against 3.5 GHz (its .ac, the
@@ -208,8 +209,11 @@ proc ::kahsep::rec::main {argv} {
     foreach c {tt slow fast} {
         if {![dict exists $corners $c]} continue
         set p [dict get $corners $c params]
+        # the third-order description holds about the 1 dB point: the curve stops at 3 dB of
+        # compression
+        set g0 [::kahsep::model::cg_db $p -60.0]
         for {set pin -45.0} {$pin <= -15.0} {set pin [expr {$pin + 0.5}]} {
-            if {[catch {::kahsep::model::cg_db $p $pin} g]} {
+            if {[catch {::kahsep::model::cg_db $p $pin} g] || $g < $g0 - 3.0} {
                 break
             }
             lappend comp [list $c $pin [format %.4f $g]]
@@ -304,13 +308,13 @@ proc ::kahsep::rec::main {argv} {
             lappend plots "'[file join $d gain_transistor.dat]' using (strcol(1) eq '$proc' && \$2 == $vdd ? \$3 : NaN):4 with points pt [dict get $marks $vdd] ps 1.5 lc rgb '[dict get $colours $proc]' title '$proc $vdd V transistors'"
         }
     }
-    append s "plot [join $plots {, \\\n  }]\n"
+    append s "plot [join $plots ", \\\n  "]\n"
     gnuplot $s
 
     set s $common
     append s "set output '[file join $out compression.png]'\n"
     append s "set title 'Conversion gain against RF input power: model (lines), transistors (points)'\n"
-    append s "set xlabel 'available RF power (dBm)'\nset ylabel 'conversion gain (dB)'\n"
+    append s "set xlabel 'available RF power (dBm)'\nset ylabel 'conversion gain (dB)'\nset xrange \[-46:-14\]\n"
     set plots {}
     foreach c {tt slow fast} col {"#1f77b4" "#d62728" "#2ca02c"} {
         lappend plots "'[file join $d compression_model.dat]' using (strcol(1) eq '$c' ? \$2 : NaN):3 with lines lw 2 lc rgb '$col' title '$c model'"
@@ -318,7 +322,7 @@ proc ::kahsep::rec::main {argv} {
             lappend plots "'[file join $d compression_transistor.dat]' using (strcol(1) eq '$c' ? \$2 : NaN):3 with points pt 7 ps 1.2 lc rgb '$col' title '$c transistors'"
         }
     }
-    append s "plot [join $plots {, \\\n  }]\n"
+    append s "plot [join $plots ", \\\n  "]\n"
     gnuplot $s
 
     set s $common
@@ -330,7 +334,7 @@ proc ::kahsep::rec::main {argv} {
         lappend plots "'[file join $d gain_rf_model.dat]' using (strcol(1) eq '$c' ? \$2 : NaN):3 with lines lw 2 lc rgb '$col' title '$c model'"
         lappend plots "'[file join $d gain_rf_transistor.dat]' using (strcol(1) eq '$c' ? \$2 : NaN):3 with points pt 7 ps 1.2 lc rgb '$col' title '$c transistors'"
     }
-    append s "plot [join $plots {, \\\n  }]\n"
+    append s "plot [join $plots ", \\\n  "]\n"
     gnuplot $s
 
     # ---- the record ----

@@ -269,7 +269,7 @@ test power-down-no-ioff {a power-down run that printed no ioff_ua fails} -body {
 
 test power-down-nan {a power-down run whose ioff_ua is nan fails} -body {
     pdpost power_down power_down_nan
-} -match glob -result {1 *ioff_ua is not a finite number*}
+} -match glob -result {1 *ioff_ua is not a*number*}
 
 test power-down-no-run {a missing power-down run folder fails} -body {
     pdpost power_down no_such_case

@@ -5,6 +5,14 @@ test log-figures {figures are read as name = number; other lines are ignored} -b
     ::kahsep::log::figures "Circuit: * x\ngmr = 1.04\nv(g) = 0.7\n iref_ua = 5.01e+01 \nNote: done"
 } -result {gmr 1.04 iref_ua 5.01e+01}
 
+test log-figures-nan {a figure printed as nan is an error, not a number (Tcl reads nan as a double)} -body {
+    ::kahsep::log::figures "gmr = 1.04\niref_ua = nan"
+} -returnCodes error -match glob -result "*iref_ua is not a number*"
+
+test log-figures-inf {a figure printed as -inf is an error too} -body {
+    ::kahsep::log::figures "cg_db = -inf\ngmr = 1.04"
+} -returnCodes error -match glob -result "*cg_db is not a number*"
+
 test log-faults {a transient fallback and a too-small time step are both found} -body {
     llength [::kahsep::log::faults "Note: Transient op started\nok\nError: doAnalyses: TRAN:  Timestep too small"]
 } -result 2
