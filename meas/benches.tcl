@@ -24,6 +24,9 @@ proc ::kahsep::bench::run {bench dir figs} {
         iip3 {
             ::kahsep::bench::iip3 $dir $figs
         }
+        cascade_nf {
+            ::kahsep::bench::cascade_nf $dir $figs
+        }
         default {
             error "post: unknown bench '$bench'"
         }

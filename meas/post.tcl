@@ -17,6 +17,7 @@ source [file join $here dft.tcl]
 source [file join $here figures.tcl]
 source [file join $here devices.tcl]
 source [file join $here benches.tcl]
+source [file join $here noise.tcl]
 
 proc fail {msg} {
     puts stderr "post: $msg"
