@@ -84,7 +84,7 @@ Igq xdut.xmix.xcore.gq_n xdut.xmix.xcore.gq_p dc {igs}
 * ngspice's transient fallback found the point, which voids the run. Guesses only: the
 * solution is the circuit's (vgd = 0 in the balanced state). The held states' operating points
 * are the weak part of this bench: held at levels from 0.455 to 0.4675 V either way, 4 of 30
-* tries at tt ended in the transient fallback (none of 20 at fast), whatever the guesses (the
+* tries at tt ended in the transient fallback (none of 30 at fast), whatever the guesses (the
 * gates; the gates and the quad's sources; fifteen nodes of the core at the dc sweep's own
 * solution) or itl1; a rerun of one point ends the same way (docs/notes/bench-cascade-nf.md).
 .option noopiter
