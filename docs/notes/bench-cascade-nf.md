@@ -75,8 +75,9 @@ the three corners only).
 
 Runs `signoff sim signoff/kahsep.toml cascade_nf --corner C --samples 0 --out
 build/signoff/nf[-C]` on commit 06647c9 (tt and slow two at once, fast alone, on the shared
-8-core machine). The LNA's own figure is the lna bench's (`signoff sim ... lna --corner C --samples 0`,
-same machine and netlists; the CI run in README "Results" gave the same).
+8-core machine). The LNA's own figure is the lna bench's (`signoff sim signoff/kahsep.toml lna
+--corner C --samples 0`, same machine and netlists; the CI run in README "Results" gave the
+same).
 
 | | tt | slow | fast |
 |---|---|---|---|
