@@ -77,8 +77,8 @@ Xdut rf_in lo_p lo_n if_p if_n en vdd 0 kahsep
 * The LO held still: a DC current from gq_n into gq_p through RLO2 and RLO1 (see above).
 Igq xdut.xmix.xcore.gq_n xdut.xmix.xcore.gq_p dc {igs}
 
-* Gmin stepping first (noopiter) and the quad-gate level vbg's first guess, 0.74 V, as the
-* frontend bench (docs/notes/sim-operating-point-time.md, docs/notes/sim-op-extracted-core.md).
+* Gmin stepping first (noopiter), as the frontend bench, and a first guess of 0.74 V for the
+* quad-gate level vbg (docs/notes/sim-operating-point-time.md, docs/notes/sim-op-extracted-core.md).
 * The gates' first guesses follow the held difference, vbg +- vgs0/2; in the balanced state
 * they are 20 mV apart, not equal: with both at 0.74 V every stepping failed at tt and only
 * ngspice's transient fallback found the point, which voids the run. Guesses only: the

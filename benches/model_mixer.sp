@@ -5,22 +5,22 @@
 * ref_cgm, LO and IF load as the mixer bench (benches/mixer.sp) and the Bench conventions give
 * them: LO 3.2 GHz at 0 dBm, a square wave of 0.316 V a leg through 50 ohm. RF into gp and gn,
 * each from vb_gm through a source in series with 25 ohm (the stand-in for the LNA's balun of
-* the mixer bench), in antiphase, at 3.5 GHz, whose amplitude steps: a pre-roll of 50 ns at
+* the mixer bench), in antiphase, at 3.5 GHz, whose amplitude steps: a pre-roll of 60 ns at
 * 10 mV differential, then, with stair = 1, steps of 15 ns at 60, 120, 180 and 250 mV. Prints
 * iref_ua, gmr, ota_mv, istart_ua from the operating point (judged by the command as by every
 * bench's post), writes mix_ac.raw (T2's network gain from 3.0 to 4.0 GHz, .ac at the
 * operating point, the quad at its LO-off bias, as the mixer bench's t2 figures) and tran.raw: time,
 * v(if_p), v(if_n), v(gp), v(gn). The command takes
 * the gain, the IF's differential amplitude at 300 MHz over the gp-gn differential amplitude at
-* 3.5 GHz (the mixer bench's mix_cg_db), over 10 ns windows: the pre-roll's 20-30, 30-40 and
-* 40-50 ns (its settle check; the last is the small-signal gain) and the last 10 ns of each step.
+* 3.5 GHz (the mixer bench's mix_cg_db), over 10 ns windows: the pre-roll's 30-40, 40-50 and
+* 50-60 ns (its settle check; the last is the small-signal gain) and the last 10 ns of each step.
 * Steps rise in 20 ps, as the LNA's staircase (benches/model_lna.sp). Step changes fall on the 10 ns
 * grid, where the carrier crosses zero.
 .include spice/coils.spice
 .include spice/mixer.spice
 
 .param stair = 1
-.param pre = 50n
+.param pre = 60n
 .param st = 15n
 .param e = 20p
 .param tend = {pre + stair*4*st}
