@@ -147,8 +147,8 @@ test ds-sources-project {signoff/kahsep.toml: each bench placed from its deck} -
         lappend files [string range $f [expr {[string length $::root] + 1}] end]
     }
     set s [::kahsep::ds::bench_sources $doc $::root [inputs_of $::root $files]]
-    lmap b {frontend lna mixer startup enable ref_loop coils reference} {lindex [dict get $s $b] 0}
-} -result {{extracted mixer core, other leaves schematic} {extracted mixer core, other leaves schematic} {extracted mixer core, other leaves schematic} schematic schematic schematic {lumped model} {extracted mixer core, other leaves schematic}}
+    lmap b {frontend lna mixer startup enable ref_loop coils reference model cascade_nf} {lindex [dict get $s $b] 0}
+} -result {{extracted mixer core, other leaves schematic} {extracted mixer core, other leaves schematic} {extracted mixer core, other leaves schematic} schematic schematic schematic {lumped model} {extracted mixer core, other leaves schematic} model {extracted mixer core, other leaves schematic}}
 
 # ---- placing rows ----
 

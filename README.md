@@ -70,6 +70,30 @@ The project's own rows (review findings, budgets, the coil models) are in
 signoff/kahsep.toml; the review's findings and what answers each are in docs/review.md. What is
 not met or not built is in signoff/pending, which CI prints.
 
+## Model
+
+model/kahsep.tcl is the front end's behavioural model in Tcl: two memoryless blocks in cascade,
+the LNA with its balun (Vs/2 to gp-gn) and the mixer (gp-gn to the differential IF), each with
+its small-signal gain G0 and its input 1 dB compression amplitude A1, and the reference's current
+and gm*R, which the model holds both blocks to (the same bias, a running loop). Each block is odd
+to third order, G(A) = G0 (1 - c A^2) with c = (1 - 10^(-1/20)) / A1^2; the conversion gain is
+CG(A) = G_lna(A) G_mix(G_lna(A) A), and the input 1 dB point solves CG(A) = CG(0) 10^(-1/20)
+(to first order 1/A1^2 = 1/A1_lna^2 + G_lna^2/A1_mix^2, the field's cascade of compression
+points). Supply, temperature and process enter only through the block parameters, measured at
+the point in question; no constant is fitted to the whole.
+
+The command bench `model` (model/bench.tcl, row `model_agreement`) runs at each corner, through
+signoff's header and cells: the LNA block (benches/model_lna.sp: operating point, .ac, a 40 ns RF
+staircase to -17 dBm), the mixer block (benches/model_mixer.sp: a 60 ns pre-roll for the
+small-signal gain, then a staircase to 250 mV at gp-gn) and the whole circuit once
+(benches/frontend.sp); it prints the block parameters, `cg_model_db` (the model at the frontend
+bench's -40 dBm), `ip1db_model_dbm`, `cg_transistor_db` and `cg_error_db`, and exits non-zero when
+a block's run voids. Its tests are in tests/model.test (cascade answers, staircase fits, missing
+or garbled parameters, blocks measured at different biases). `--at stair=0 --at whole=0` gives
+the block parameters alone, which `make records` uses over the box.
+
+MODEL_FIGURES
+
 ## Layout of the mixer core
 
 ![mixer_core layout](docs/mixer_core_layout.png)
@@ -102,10 +126,16 @@ EXTBlock over its rppd, into build/layout/mixer_core.gds, which signoff/mixer_co
 and signoff/kahsep.toml simulates); `make layout-png` renders it into docs/mixer_core_layout.png.
 `make signoff` runs both configurations.
 
-Tests (what CI runs, `bash .ci/run` on a clean clone: netlists, the measurement code's tcltest
-suite, and the whole sign-off run):
+Tests (what CI runs, `bash .ci/run` on a clean clone: netlists, the layout, the tcltest suite
+of the measurement code, the model and the datasheet generator, the whole sign-off run, then the
+datasheet of that run into build/datasheet.md):
 
     make check
+
+The datasheet, docs/datasheet.md, is generated from a sign-off run's output by
+tools/datasheet.tcl (`make datasheet`). The model's records, too long for CI, are `make -j N
+records` after `make signoff` (model/records.tcl: docs/records.md, docs/records/*.dat and the
+curves docs/gain_supply_temp.png, docs/compression.png, docs/gain_rf.png, drawn by gnuplot).
 
 The project needs the sign-off command `signoff` (with ngspice 45, xschem and the IHP SG13G2
 kit under PDK_ROOT, as this machine has them). Its last line is the verdict: only
@@ -131,10 +161,14 @@ mixer_core have none, and en low left branches of them on (the LNA's cascode cla
 start-up feed RST); the whole circuit then drew 21.6 and 2.8 uA.
 
 Benches (plain ngspice decks in benches/): `frontend`, `compression`, `lna`, `reference`,
-`startup`, `iip3` (the specification's rows), and the project's own `enable`, `mixer`, `lna_ac`,
-`supply`, `coils`. Layout tools: tools/extblock.py (EXTBlock over the rppd of Magic's GDS),
-tools/layout_png.py (the layout's picture); planted faults in tests/faults/ (a circuit slip in
-ref_cgm, caught by the startup row; a layout slip in the cross-quad, caught by LVS). Measurement code (Tcl, meas/): raw-file reading, single-bin DFT, conversion
+`startup`, `iip3`, `cascade_nf` (the specification's rows), and the project's own `enable`,
+`mixer`, `lna_ac`, `supply`, `coils`, `power_down`; the command benches `model` (model/bench.tcl,
+with the block decks benches/model_lna.sp and benches/model_mixer.sp) and `ref_loop`
+(benches/ref_loop.tcl). The behavioural model is model/kahsep.tcl (section Model below). Layout tools: tools/extblock.py (EXTBlock over the rppd of Magic's GDS),
+tools/layout_png.py (the layout's picture); planted faults in tests/faults/ (circuit slips: the start-up
+injector's drain left open in ref_cgm, caught by the startup row; stage 1's load RD1 drawn at
+half its width in lna_cs1, which moves the model's LNA gain by about 3 dB, caught by
+lna_r_d1_high; a layout slip in the cross-quad, caught by LVS). Measurement code (Tcl, meas/): raw-file reading, single-bin DFT, conversion
 gain, compression point, worst pick, settle extrapolation, the operating-point checks; its tests
 in tests/ (`tclsh tests/all.tcl`), their inputs in tests/cases/. The shared design decisions
 (RF unit device, bias currents, headroom) are in docs/design.md; each design failure met on the
