@@ -92,7 +92,10 @@ DATASHEET_GDS ?= build/layout/mixer_core.gds
 DATASHEET_OUT ?= docs/datasheet.md
 DATASHEET_RUN ?= the sign-off run in $(DATASHEET_VALUES) and $(DATASHEET_CORE) of $(shell date -u -r $(DATASHEET_VALUES)/report.json +%F 2>/dev/null || echo 'no date'), on the tree at commit $(shell git describe --always --dirty --abbrev=7 2>/dev/null || echo 'unknown')
 # The curves linked from the datasheet, as --curve PATH=CAPTION options; each file must exist.
-DATASHEET_CURVES := --curve "docs/mixer_core_layout.png=The drawn mixer core (layout/mixer_core.tcl): its layout, from build/layout/mixer_core.gds by make layout-png"
+DATASHEET_CURVES := --curve "docs/gain_supply_temp.png=Conversion gain against temperature at vdd 0.9, 1.2 and 1.3 V at each corner's process and passives: the model (lines, small-signal, from block parameters at each point) and the transistors (points, the frontend bench at -40 dBm, extracted mixer core); make records, whose runs docs/records.md names" \
+    --curve "docs/compression.png=Conversion gain against available RF power: the model (lines) at tt, slow and fast and the transistors (points, the compression bench at tt and slow, extracted mixer core); make records, whose runs docs/records.md names" \
+    --curve "docs/gain_rf.png=Conversion gain against RF frequency with the IF held at 300 MHz: the model (lines, from the blocks' .ac sweeps, equation (6) of model/records.tcl) and the transistors at 3.5 GHz (points); make records, whose runs docs/records.md names" \
+    --curve "docs/mixer_core_layout.png=The drawn mixer core (layout/mixer_core.tcl): its layout, from build/layout/mixer_core.gds by make layout-png"
 
 datasheet:
 	tclsh tools/datasheet.tcl --values $(DATASHEET_VALUES) --core $(DATASHEET_CORE) --gds $(DATASHEET_GDS) \

@@ -1,0 +1,2 @@
+* run at tt, 0.9 V, -40 C
+.end

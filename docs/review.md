@@ -21,7 +21,7 @@ moved, are in README's Results and docs/notes/layout-*.md. "CI" means a row or g
 | R7: the compression reference was read before the circuit settled | LO legs start at 0 V; 40 ns pre-roll with its own settle check; return step within 0.1 dB | `compression` (row `input_p1db` at tt and slow, CI); synthetic cases in `benches.test` | ip1db -25.05 dBm at tt, -27.07 at slow (limit -30 dBm); returns within 0.014 dB, pre-roll settled to 0.002 dB (whole sign-off run of 2026-12-23). Pre-roll doubled to 80 ns (`make r7`), run on the first cut only: -23.50 dBm at tt (moved 0.018 dB) and -26.40 at slow (0.041 dB). |
 | R8: constant gm fixed on a long device | Reference gm NMOS M1 is six RF units (4 um, 0.13 um); PMOS mirrors 2 um long | `reference` bench: `gmr` and each stage replica's gm times its load rppd at every corner (goals `gmr_spread_pct`, `stage1_gmr_spread_pct`, `stage2_gmr_spread_pct`, `gmpair_gmr_spread_pct`, CI), and over the box (`ref_gmr_box_*`, goal `ref_gmr_box_spread_pct`) | gm*R 1.9315 at tt, 1.905 to 1.922 over the corners and the box: 1.37% spread (limit 10%). Stage products: 2.90% (stage 1), 3.14% (stage 2), 0.44% (gm pair) (limit 5%). Whole sign-off run of 2026-12-23. |
 | R9: CI time | Benches' `minutes` set from timed runs; the whole circuit's operating point and transient made cheaper (docs/notes/sim-operating-point-time.md) | README, "Run times" | See README. |
-| R10: the plan's second step (corners closed and the core drawn) did not fit its time | Corner closure first, the core's drawing next | CI with only recorded misses and unbuilt parts pending | See signoff/pending: the open rows, and the parts not built (the model, its agreement row and its circuit fault, cascade_nf). The core's layout, its fault and the iip3 bench are built (README, Results). |
+| R10: the plan's second step (corners closed and the core drawn) did not fit its time | Corner closure first, the core's drawing next | CI with only recorded misses and unbuilt parts pending | See signoff/pending: the open rows. The core's layout, its fault and the iip3 bench are built (README, Results); so are the model with its agreement row, its circuit fault and records, the cascade_nf estimate and the datasheet (README, Model). |
 
 ## The review of the first cut (C1 to C10)
 
@@ -32,7 +32,7 @@ run.
 | Finding | Fix in the design | Test or run | Result |
 |---|---|---|---|
 | C1: mismatch moved the gain more than the whole range | The reference core and every replica built of repeated unit instances (no m=, no one instance of many fingers where the length draw matters): M1 six RF units, M2 192 units, R1 eight segments; LNA stage 1 M1 25 instances, its replica 12; stage 2 25 and 6; the mixer's sinks and replicas at their own Vds | Rows `ref_ib_*_mismatch`, `lna_stage1_mismatch`, `lna_stage2_mismatch`, `mixer_gm_current_mismatch`, `mixer_quad_current_mismatch`, `conversion_gain_mismatch` (8 fixed seeds at tt, CI); 300 seeds of the reference bench (docs/notes/ref-mismatch.md) | Reference unit current 1.76% one sigma (300 seeds, the reference bench, scratch); its outputs against it 0.10 to 0.27%; stage 1 0.84%, stage 2 1.82%, gm pair 0.92%, quad 0.65% (sigma over mean of 8 samples; limit 2%). Conversion gain over the 8 samples 19.47 to 20.03 dB, every sample giving a figure (row `conversion_gain_mismatch`). |
-| C2: the operating-point check was a table of three corners | `post` judges the run's own operating point: gm*R of M1 with R1 within +-10% of its design value 1.931, the regulating amplifier's inputs within 20 mV, the injector under 1 uA, no fallback or failed stepping in the log; no table | tcltest `post.test` (a case for each way it fails: partial current, dead, latched amplifier, injecting, missing gm*R, missing amplifier figure, garbled figure, fallback, error, and the start-up bench's final state), `figures.test` (op-*), every bench that needs the reference (CI) | The tests pass (`tclsh tests/all.tcl`: 88 run, 0 failed). Every corner, box point and mismatch sample of the sign-off run gives its figure, once the whole-circuit decks start the operating point from gmin stepping (docs/notes/sim-operating-point-time.md). |
+| C2: the operating-point check was a table of three corners | `post` judges the run's own operating point: gm*R of M1 with R1 within +-10% of its design value 1.931, the regulating amplifier's inputs within 20 mV, the injector under 1 uA, no fallback or failed stepping in the log; no table | tcltest `post.test` (a case for each way it fails: partial current, dead, latched amplifier, injecting, missing gm*R, missing amplifier figure, garbled figure, fallback, error, and the start-up bench's final state), `figures.test` (op-*), every bench that needs the reference (CI) | The tests pass (`tclsh tests/all.tcl`: 88 run, 0 failed). Every corner, box point and mismatch sample of the sign-off run gives its figure, once the whole-circuit decks start the operating point from gmin stepping (docs/notes/sim-operating-point-time.md). With the extracted mixer core some points fell back to the transient operating point again, and the post voided them; `itl2=400` (400 Newton iterations a gmin or source step) lets gmin stepping pass the core's bias loop's zero-current state (docs/notes/sim-op-extracted-core.md); the power-down bench now has a post too, and its slow corner converges with `itl1=4000` (docs/notes/bench-power-down-op.md). |
 | C3: the three corners did not bracket the gain | Every gain-setting rppd of 2.0 um segments (the reference resistor's head share); the LNA's tuned nodes damped to loaded Q about 2; T2 tuned with little cap_cmim; on-chip decoupling (C5) | Rows `cg_box_low`, `cg_box_high` (frontend at every corner with vdd 0.9 and 1.3 V and -40 and 105 C), goal `cg_box_spread_db` over corners, box and mismatch, at most 3 dB; the locked goal `cg_spread_db`; the cap corner's cost `lna_d1_detune`, `lna_sec_detune`, `mixer_t2_cap_cost`; block goals `lna_gain_spread_db`, `mixer_gain_spread_db` (CI); `make crossings` (docs/crossings.md) | Conversion gain 17.63 dB (slow, 0.9 V, 105 C) to 20.00 dB (tt, 1.3 V, -40 C) over the corners and the box; with the mismatch run's 19.47 to 20.03 dB, the whole spread is 2.40 dB (limit 3; the first cut 4.47 dB over the box alone). `cg_spread_db` (corners and mismatch) 1.42 dB. At the crossings of passives against transistors (`make crossings`, docs/crossings.md) the gain is 17.99 to 19.47 dB; five headroom and resistor rows miss there (pending `crossing_misses`). Cap corner: 0.089, 0.031, 0.280 dB (limit 0.3). **Open:** the LNA spans 1.31 dB (project goal 1.0) and the mixer 1.76 dB (project goal 0.8): pending with their causes. |
 | C4: the gm pair's sink was in triode | Sink MGS of 100 um / 1 um units at 0.5 uA/um, its replicas MGR0, MGR1 held at the sink's own Vds; RGS raises vb_gm to 0.742 V at slow | Row `mixer_vdsat_margin` (least Vds - Vdsat of the sinks and their replicas, PSP's own vds and vdss, every corner, CI) | 72.5 mV tt, 90.1 mV fast (limit 50 mV); **open:** 35.4 mV at slow (the first cut was 41 mV under): pending `mixer_vdsat_margin`, with the headroom analysis in docs/notes/mixer-sink-headroom.md. |
 | C5: no supply decoupling, ideal supplies | `kahsep_decap` in the top level, eight of them: 7.35 pF cap_cmim across the supply and 22 pF behind an 11.8 ohm rppd damper each (235 pF in all) | Every whole-circuit bench (frontend, compression, supply, power_down) feeds vdd through 1 nH and 0.3 ohm stated in the deck; rows `lo_if` and `function` at every corner (CI) | At tt with the package model: 19.92 dB and the LO at the IF -73.1 dBc with the decoupling, 18.36 dB and -31.7 dBc without (scratch runs, docs/notes/top-supply-decoupling.md). CI: LO at the IF -76.4 to -71.0 dBc at the corners; purity at least 62.4 dB. |
