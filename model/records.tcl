@@ -50,14 +50,9 @@ proc ::kahsep::rec::usage {} {
     exit 2
 }
 
+# A whole file; a missing or empty one fails (meas/logcheck.tcl's reader).
 proc ::kahsep::rec::slurp {path} {
-    if {![file isfile $path]} {
-        error "records: no such file: $path"
-    }
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
-    return $text
+    return [::kahsep::log::read_file $path]
 }
 
 # A model run's folder: its parameters (model_params.txt) and its point (the file's first line:

@@ -81,7 +81,7 @@ test records-png {the three curves are PNG files} -body {
 
 test records-bad-point {a grid point whose run wrote no parameters: listed in the record, and the script fails} -body {
     lassign [::records gain_bad] rc msg out
-    list $rc [regexp {model tt_27_1.2: records: no such file} [::slurp [file join $out records.md]]]
+    list $rc [regexp {model tt_27_1.2: log: no such file} [::slurp [file join $out records.md]]]
 } -result {1 1}
 
 test records-no-signoff {no sign-off output: the script fails and says so} -body {
