@@ -163,7 +163,9 @@ proc ::kahsep::rec::main {argv} {
             [format %.4f [expr {[dict get $p lna g_db] + [dict get $p mix g_db]}]] \
             [format %.4f [dict get $p lna g_db]] [format %.4f [dict get $p mix g_db]]]
     }
-    set grid [lsort -real -index 2 [lsort -real -index 1 [lsort -index 0 $grid]]]
+    # by process, then supply, then temperature (the last sort is the first key): each curve's
+    # points follow each other, as gnuplot draws a line through consecutive points only
+    set grid [lsort -index 0 [lsort -real -index 1 [lsort -real -index 2 $grid]]]
     write_dat [file join $rec gain_model.dat] [list \
         "Kahsep: the model's small-signal conversion gain over supply and temperature, $gen." \
         "Runs: $run." "process vdd_V temp_C cg_model_db lna_g_db mix_g_db"] $grid
