@@ -12,11 +12,19 @@ proc ::records {gain {signoff signoff}} {
     set out [file join $::rtmp records-[incr ::nrec]]
     file delete -force $out
     set rc [catch {exec [info nameofexecutable] [file join $::root model records.tcl] \
-        --signoff [file join $::rcases $signoff] --gain [file join $::rcases $gain] \
+        --signoff [expr {$signoff eq "signoff" ? $::rsignoff : [file join $::rcases $signoff]}] \
+        --gain [file join $::rcases $gain] \
         --out $out --run "the records test" 2>@1} msg]
     return [list $rc $msg $out]
 }
 set ::nrec 0
+
+# The sign-off folder as the model bench leaves it: the case's NAME.raw.txt files named NAME.raw.
+set ::rsignoff [file join $::rtmp signoff]
+file copy [file join $::rcases signoff] $::rsignoff
+foreach f [glob [file join $::rsignoff spec model * *.raw.txt]] {
+    file rename $f [file rootname $f]
+}
 
 proc ::slurp {path} {
     set fh [open $path r]

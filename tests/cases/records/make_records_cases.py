@@ -1,5 +1,7 @@
 # Writes the inputs of tests/records.test into this folder (see README). Run from this folder:
 #   python3 make_records_cases.py
+# The .ac runs are written as NAME.raw.txt (the project commits no .raw file); the test copies the
+# sign-off folder and names them NAME.raw, as the model bench writes them.
 import os
 
 
@@ -45,13 +47,13 @@ for c, (proc, vdd, temp, gl, gm, a1l, a1m) in corners.items():
     for f, dg in ((3.4e9, -1.0), (3.5e9, 0.0), (3.6e9, -2.0)):
         a = 10 ** ((gl + dg) / 20) / 2
         rows.append((f, [complex(a / 2, 0.0), complex(-a / 2, 0.0)]))
-    w(d + 'lna_ac.raw', raw(['v(gp)', 'v(gn)'], rows))
+    w(d + 'lna_ac.raw.txt', raw(['v(gp)', 'v(gn)'], rows))
     # T2: |v(sp) - v(sn)| / |v(gp) - v(gn)| = 2 at 3.5 GHz, 0.5 dB less at 3.4, 1 dB less at 3.6 GHz
     rows = []
     for f, dg in ((3.4e9, -0.5), (3.5e9, 0.0), (3.6e9, -1.0)):
         h = 2 * 10 ** (dg / 20)
         rows.append((f, [complex(0.5, 0), complex(-0.5, 0), complex(0, h / 2), complex(0, -h / 2)]))
-    w(d + 'mix_ac.raw', raw(['v(gp)', 'v(gn)', 'v(xmix.sp)', 'v(xmix.sn)'], rows))
+    w(d + 'mix_ac.raw.txt', raw(['v(gp)', 'v(gn)', 'v(xmix.sp)', 'v(xmix.sn)'], rows))
 
 fe = {'tt': ('tt', 1.2, 27, 20.1), 'slow': ('ss', 0.9, -40, 19.2), 'fast': ('ff', 1.3, 105, 19.5),
       'tt_temp_-40_vdd_0.9': ('tt', 0.9, -40, 19.9), 'tt_sample_1': ('tt', 1.2, 27, 20.3)}
