@@ -57,11 +57,15 @@ converged after it was added, they had most likely been moved onto another path 
 fold. Also tried here: no noopiter, with first guesses for vbg and for ref_cgm's a, e and g: the
 direct Newton step ends in NaN (the other nodes start at zero).
 
+**Then.** The clean-clone CI run of e865a9a with itl2=400 and no vbg nodeset: every point of
+every bench converged without the fallback but one, the frontend at tt, -40 C, 1.3 V (dynamic
+and true gmin stepping failed, then source stepping). With itl2=1000 its dynamic gmin stepping
+completes (scratch copy of that run's deck, operating point alone, 49 s); the option is now 1000.
+
 **Still open.**
 - The power_down bench at slow (en low, ss, -40 C, 0.9 V) still ended in the transient fallback
   with itl2=400: every block is off, a different state; see the note "Bench: the power-down
   operating point at slow" (cause, fix, and the post that now checks that bench's log).
-- Not run: a whole sign-off with the new option, and the other benches' points.
 
 **Proposed circuit change (not made).** The local mirror's start-up feed, 0.77 uA into vbg from
 RST, is weak against the gmin that ngspice's stepping puts on the drawn core's nodes. In a scratch
