@@ -20,51 +20,59 @@ ref_cgm (regulated beta multiplier, start-up, enable) --> ib_lna1, ib_lna2, ib_g
 
 The whole circuit with the mixer core's **extracted layout** (Magic's devices and wiring
 capacitance of layout/mixer_core.tcl; coils lumped outside it) and the other leaves (ref_cgm,
-lna_cs1, lna_cs2) as xschem netlists with estimated wire loads. Every figure is from the CI run
-of 2026-12-23 on a clean clone of commit bc4d13a with an empty HOME (`bash .ci/run`, which runs
-`signoff run` on signoff/kahsep.toml and signoff/mixer_core.toml; 37 min 50 s on 8 cores), and
-the input compression at tt from the next one, on commit 1339bc4 (41 min 15 s, exit 0: kahsep
-SIGNOFF OPEN, every failing item on the pending list; mixer_core SIGNOFF PASS), which gave the
-same figures otherwise. Runs lost to ngspice's transient operating point leave some rows
-without a complete figure (docs/notes/sim-op-extracted-core.md; pending).
-"Worst" is over the corners tt (1.2 V, 27 C), slow (ss, 0.9 V, -40 C, rppd and cmim wcs) and fast
-(ff, 1.3 V, 105 C, bcs); "box" adds the corners at 0.9 and 1.3 V and -40 and 105 C.
+lna_cs1, lna_cs2) as xschem netlists with estimated wire loads; **model** figures are the Tcl
+behavioural model's. Every figure is from the clean-clone CI run of commit d956b00
+(2026-12-24, `bash .ci/run` with an empty HOME, which runs `signoff run` on
+signoff/kahsep.toml and signoff/mixer_core.toml; 64 min 27 s on 8 cores, exit 0: kahsep
+SIGNOFF OPEN, every failing item on the pending list; mixer_core SIGNOFF PASS). The datasheet,
+docs/datasheet.md, is generated from that run's output, with each row's typical, worst, corner
+and source. "Worst" is over the corners tt (1.2 V, 27 C), slow (ss, 0.9 V, -40 C, rppd and cmim
+wcs) and fast (ff, 1.3 V, 105 C, bcs); "box" adds the corners at 0.9 and 1.3 V and -40 and 105 C.
 
 | Row (specification) | Limit | tt | Worst | Source | State |
 |---|---|---|---|---|---|
 | function_tt / function: IF purity | >= 20 dB | 69.27 dB | 62.80 dB (slow) | extracted core | met |
 | conversion_gain | >= 12 dB | 20.35 dB | 19.54 dB (slow); box 18.37 dB (slow, 0.9 V, 105 C) | extracted core | met |
-| conversion_gain_mismatch (8 samples, tt) | >= 12 dB | 20.17 to 20.68 dB (7 samples) | sample 4 void (transient operating point) | extracted core | pending |
-| cg_spread_db (goal), cg_box_spread_db (own goal) | <= 3 dB | - | no figure (sample 4 and two box points void); the measured points span 18.37 to 20.68 dB, 2.31 dB | extracted core | pending |
-| lo_if (every corner), lo_if_mismatch (samples) | <= -20 dBc | -52.7 dBc | -51.9 dBc (fast); samples -39.8 to -23.4 dBc (7) | extracted core | met / pending (sample 4) |
-| s11 at 3.5 GHz | <= -8 dB | -16.53 dB | -15.95 dB (fast) | schematic (LNA) | met |
-| lna_nf (.noise) | <= 4.5 dB | 1.94 dB | 2.28 dB (fast) | schematic (LNA, extracted core as its load) | met |
-| input_p1db | >= -30 dBm, tt and slow | -25.04 dBm (run of 1339bc4) | -26.95 dBm (slow) | extracted core | met |
-| gmr_spread_pct (goal) | <= 10% | gm*R 1.9315 | 1.37% | schematic (reference) | met |
-| startup from a 10 us ramp | <= 20 us | 8.92 us | 13.49 us (slow) | extracted core | met |
+| conversion_gain_mismatch (8 samples, tt) | >= 12 dB | 20.03 to 20.68 dB (8 samples) | - | extracted core | met |
+| cg_spread_db (goal) | <= 3 dB | - | 1.1455 dB | extracted core | met |
+| cg_box_spread_db (own goal, corners, box and samples) | <= 3 dB | - | no figure: the frontend at fast, -40 C, 0.9 V swings +0.9/-1.2 mdB between windows, which the settle check refuses (design review C7); every other point spans 18.37 to 20.68 dB | extracted core | pending |
+| lo_if (every corner), lo_if_mismatch (samples) | <= -20 dBc | -52.7 dBc | -51.9 dBc (fast); samples -47.4 to -23.4 dBc (8) | extracted core | met |
+| s11 at 3.5 GHz | <= -8 dB | -16.53 dB | -15.95 dB (fast) | LNA with the extracted core as its load | met |
+| lna_nf (.noise) | <= 4.5 dB | 1.94 dB | 2.28 dB (fast) | LNA with the extracted core as its load | met |
+| input_p1db | >= -30 dBm, tt and slow | -25.04 dBm | -26.95 dBm (slow) | extracted core | met |
+| gmr_spread_pct (goal) | <= 10% | gm*R 1.9315 | 1.37% | reference bench (extracted core in its whole-circuit part) | met |
+| startup from a 10 us ramp | <= 20 us | 8.92 us | 13.49 us (slow) | schematic (ref_cgm alone) | met |
 | power at 1.2 V | <= 18 mW, tt | 16.99 mW | - | extracted core | met |
-| off current, en low (design review C6) | <= 1 uA, tt | 0.046 uA | - | extracted core | met |
+| off current, en low (design review C6) | <= 1 uA, tt | 0.046 uA | 5.06 uA at fast (leakage, own stretch row) | extracted core | met |
+| model_agreement | <= 1 dB | 0.105 dB | 0.124 dB (fast); 0.026 dB slow | model against the extracted core | met |
 | iip3 (stretch) | >= -20 dBm | -15.64 dBm | -17.93 dBm (slow) | extracted core | met |
+| cascade_nf (stretch, an estimate from .noise) | <= 7 dB | 3.39 dB | 3.94 dB (fast); 3.09 dB slow | extracted core, estimate | met |
 | mixer core's own row core_gain (signoff/mixer_core.toml) | >= 1 dB | 3.70 dB | 3.47 dB (fast) | extracted core | met |
-| model_agreement | <= 1 dB | - | - | model | pending: the model is not built |
-| cascade_nf (stretch, estimate) | <= 7 dB | - | - | - | not built |
 
-At the box's crossings the gain moved with the drawn core from the schematic's (run of b93a435)
-17.63 to 18.37 dB at ss, 0.9 V, 105 C and 19.92 to 20.48 dB at ff, 1.3 V, -40 C; under mismatch
-from 19.47..20.03 to 20.17..20.68 dB (seven samples; the eighth voids): about +0.6 dB, mostly the
-mixer's larger LO drive and T2's retuning (runs of bc4d13a and 1339bc4, extracted core).
+The model against the transistors over the whole box (docs/records.md, `make records`): the
+model's small-signal gain from block parameters measured at each point agrees with the frontend
+bench within 0.122 dB at every corner and box point that both give; its input 1 dB point is
+-25.47 dBm at tt and -27.16 dBm at slow against the compression bench's -25.04 and -26.95 dBm.
+The curves: docs/gain_supply_temp.png, docs/compression.png, docs/gain_rf.png.
+
+The runs that ended in ngspice's transient operating point with the extracted core (the CI runs
+of bc4d13a and 1339bc4) converge now: gmin stepping stalled where the core's local bias loop
+leaves its zero-current state, and 1000 Newton iterations a step (`itl2`) carry it across
+(docs/notes/sim-op-extracted-core.md); the power-down bench has a post now and its slow corner
+converges too (docs/notes/bench-power-down-op.md). The rows that had lost figures to it
+(conversion_gain_mismatch, lo_if_mismatch, lna_headroom, ref_headroom_box and the goals over
+them) are met: LNA headroom at least 51.0 mV over 27 box points, the reference's at least
+51.6 mV over 12.
 
 The mixer alone on its extracted core: gain 3.47 to 3.70 dB at the corners (budget 2 to 4),
 T2's tuning 0.02 to 0.27 dB under its peak (limit 0.3), the gain's LO spread at most 0.44 dB
 (0.5), the tail current's LO spread 10.5% at slow (10%: pending), the sinks' replicas at most
 37 mV over Vdsat, -1 mV at fast (50 mV: pending). What moved from the schematic, and why, is in
-docs/notes/layout-*.md: the fingers as drawn lowered vb_gm 33 mV (RGS retuned), the wiring
-detuned T2 (CP, CS made smaller), loaded the LO gates (CLO larger), and put the LO on the IF
-(-22.7 dBc before a vss shield; -52.7 dBc after). Open, each in signoff/pending with its cause:
-those, the LNA's stage-2 overdrive, the block gain-spread goals (LNA 1.31 dB, mixer 1.55 dB
-over the box), and the rows and goals that lose runs to the transient operating point. The
-crossings of passives against transistors (`make crossings`, docs/crossings.md) were run on the
-schematic before the core was drawn and not since.
+docs/notes/layout-*.md. Open, each in signoff/pending with its cause: those, the LNA's stage-2
+overdrive, the block gain-spread goals (LNA 1.31 dB, mixer 1.55 dB over the box), the box goal's
+one point that the settle check refuses, and the crossings of passives against transistors
+(`make crossings`, docs/crossings.md), run on the schematic before the core was drawn and not
+since.
 
 The project's own rows (review findings, budgets, the coil models) are in
 signoff/kahsep.toml; the review's findings and what answers each are in docs/review.md. What is
@@ -92,7 +100,13 @@ a block's run voids. Its tests are in tests/model.test (cascade answers, stairca
 or garbled parameters, blocks measured at different biases). `--at stair=0 --at whole=0` gives
 the block parameters alone, which `make records` uses over the box.
 
-MODEL_FIGURES
+At the corners (CI run of d956b00): cg_model_db 20.244 / 19.510 / 19.717 dB against the
+transistors' 20.349 / 19.536 / 19.841 dB at tt / slow / fast, cg_error_db 0.105 / 0.026 / 0.124
+dB (limit 1 dB); the LNA's input 1 dB amplitude 22.5 / 18.0 / 27.8 mV of Vs/2, the mixer's 156 /
+125 / 185 mV at gp-gn: the mixer compresses first. The circuit fault `rd1_half_width`
+(tests/faults/rd1_half_width.patch: stage 1's load RD1 drawn at half its width) moves the
+model's LNA gain from 16.1-16.6 dB to 19.1-19.8 dB and d1's resistance to 131-138 ohm, and the
+row lna_r_d1_high (100 ohm) catches it at every corner.
 
 ## Layout of the mixer core
 
@@ -165,7 +179,8 @@ Benches (plain ngspice decks in benches/): `frontend`, `compression`, `lna`, `re
 `mixer`, `lna_ac`, `supply`, `coils`, `power_down`; the command benches `model` (model/bench.tcl,
 with the block decks benches/model_lna.sp and benches/model_mixer.sp) and `ref_loop`
 (benches/ref_loop.tcl). The behavioural model is model/kahsep.tcl (section Model below). Layout tools: tools/extblock.py (EXTBlock over the rppd of Magic's GDS),
-tools/layout_png.py (the layout's picture); planted faults in tests/faults/ (circuit slips: the start-up
+tools/layout_png.py (the layout's picture); tools/datasheet.tcl (docs/datasheet.md from a
+sign-off run, with docs/pins.csv and docs/area.csv); model/records.tcl (the model's records); planted faults in tests/faults/ (circuit slips: the start-up
 injector's drain left open in ref_cgm, caught by the startup row; stage 1's load RD1 drawn at
 half its width in lna_cs1, which moves the model's LNA gain by about 3 dB, caught by
 lna_r_d1_high; a layout slip in the cross-quad, caught by LVS). Measurement code (Tcl, meas/): raw-file reading, single-bin DFT, conversion
@@ -191,8 +206,17 @@ Measured on this machine (8 cores), 2026-12-23:
 | one frontend run at tt with the extracted core (`signoff sim ... --at temp=27 --at vdd=1.2`, alone) | 3 min 28 s |
 | `bash .ci/run` on a clean clone of commit bc4d13a with an empty HOME (the extracted core in every whole-circuit bench; a compression run reached its 30-minute time-out) | 37 min 50 s |
 | `bash .ci/run` on a clean clone of commit 1339bc4 with an empty HOME (compression's time-out 60 minutes; exit 0, SIGNOFF OPEN and PASS) | 41 min 15 s |
+| the model bench at tt alone, 2026-12-24 (`signoff sim ... model --corner tt`: LNA block, mixer block, whole circuit) | 8 min 42 s |
+| the model bench in the CI run of e865a9a, beside the other runs: LNA block, mixer block, whole circuit | tt 108 + 329 + 984 s, slow 122 + 360 + 253 s, fast 124 + 346 + 1552 s |
+| one cascade_nf run (`signoff sim ... cascade_nf`), tt / slow / fast, 2026-12-24 | 1 min 41 s / 49 s / 53 s |
+| `make -j5 records` (27 model points, stair=0, whole=0), 2026-12-24 | about 45 min |
+| `bash .ci/run` on a clean clone of commit e865a9a (the model bench added; failed: the frontend at fast and at mismatch sample 1 passed their 20-minute time-out, one box point still fell back with itl2=400) | 74 min 12 s, exit 2 |
+| `bash .ci/run` on a clean clone of commit d956b00 (frontend time-out 45 minutes, model 60, itl2=1000) | 64 min 27 s, exit 0 |
 
-The benches' `minutes` are set from these: 20 for frontend, 60 for compression (the extracted core passed 30 at tt under CI's load), 30 for mixer. On 2
-cores CI would take about 2 hours 25 minutes (its CPU time over two), over CI's 120-minute
-limit: the whole circuit's transient costs 7 ms an iteration in the devices' equations (about
-470 transistors and rppd, most of them the unit instances that mismatch needs).
+The benches' `minutes` are set from these: 45 for frontend (two runs passed 20 beside the model
+bench's), 60 for compression (the extracted core passed 30 at tt under CI's load), 30 for mixer,
+60 for the model bench (34 minutes at fast), 10 for cascade_nf. On 2 cores CI would take
+several hours, far over CI's 120-minute limit (the run of e865a9a kept 8 cores busy for most
+of its 74 minutes): the whole circuit's transient costs 7 ms an iteration in the devices'
+equations (about 470 transistors and rppd, most of them the unit instances that mismatch
+needs), and the model bench adds three whole-circuit transients of its own.
