@@ -55,6 +55,11 @@ bench within 0.122 dB at every corner and box point that both give; its input 1 
 -25.47 dBm at tt and -27.16 dBm at slow against the compression bench's -25.04 and -26.95 dBm.
 The curves: docs/gain_supply_temp.png, docs/compression.png, docs/gain_rf.png.
 
+This change moved no gain: at the box's crossings ss, 0.9 V, 105 C gives 18.3669 dB and ff,
+1.3 V, -40 C 20.4777 dB, as in the CI run of 1339bc4; the mismatch samples give 20.03 to 20.68
+dB, the seven that the run of 1339bc4 measured to the same four decimals and sample 4, which
+voided there, 20.03 dB (CI run of d956b00, extracted core). The model's figures sit beside them.
+
 The runs that ended in ngspice's transient operating point with the extracted core (the CI runs
 of bc4d13a and 1339bc4) converge now: gmin stepping stalled where the core's local bias loop
 leaves its zero-current state, and 1000 Newton iterations a step (`itl2`) carry it across
