@@ -84,13 +84,14 @@ signoff: netlist layout
 	  exit $$rc
 
 # The datasheet from a sign-off run's output (tools/datasheet.tcl says what it reads and what
-# fails it). DATASHEET_VALUES and DATASHEET_CORE are the two configurations' output folders,
-# DATASHEET_GDS the core's GDS that the run judged, DATASHEET_RUN the words that name the run.
+# fails it). DATASHEET_VALUES and DATASHEET_CORE are the two configurations' output folders, as
+# `make signoff` (or a clean clone's CI run) leaves them; DATASHEET_RUN the words that name the
+# run: its date and commit, no machine path (the generator names the folders from the project's
+# root, and fails on an absolute path in the datasheet).
 DATASHEET_VALUES ?= build/signoff/kahsep
 DATASHEET_CORE ?= build/signoff/mixer_core
-DATASHEET_GDS ?= build/layout/mixer_core.gds
 DATASHEET_OUT ?= docs/datasheet.md
-DATASHEET_RUN ?= the sign-off run in $(DATASHEET_VALUES) and $(DATASHEET_CORE) of $(shell date -u -r $(DATASHEET_VALUES)/report.json +%F 2>/dev/null || echo 'no date'), on the tree at commit $(shell git describe --always --dirty --abbrev=7 2>/dev/null || echo 'unknown')
+DATASHEET_RUN ?= the sign-off run of $(shell date -u -r $(DATASHEET_VALUES)/report.json +%F 2>/dev/null || echo 'no date'), on the tree at commit $(shell git describe --always --dirty --abbrev=7 2>/dev/null || echo 'unknown')
 # The curves linked from the datasheet, as --curve PATH=CAPTION options; each file must exist.
 DATASHEET_CURVES := --curve "docs/gain_supply_temp.png=Conversion gain against temperature at vdd 0.9, 1.2 and 1.3 V at each corner's process and passives: the model (lines, small-signal, from block parameters at each point) and the transistors (points, the frontend bench at -40 dBm, extracted mixer core); make records, whose runs docs/records.md names" \
     --curve "docs/compression.png=Conversion gain against available RF power: the model (lines) at tt, slow and fast and the transistors (points, the compression bench at tt and slow, extracted mixer core); make records, whose runs docs/records.md names" \
@@ -98,7 +99,7 @@ DATASHEET_CURVES := --curve "docs/gain_supply_temp.png=Conversion gain against t
     --curve "docs/mixer_core_layout.png=The drawn mixer core (layout/mixer_core.tcl): its layout, from build/layout/mixer_core.gds by make layout-png"
 
 datasheet:
-	tclsh tools/datasheet.tcl --values $(DATASHEET_VALUES) --core $(DATASHEET_CORE) --gds $(DATASHEET_GDS) \
+	tclsh tools/datasheet.tcl --values $(DATASHEET_VALUES) --core $(DATASHEET_CORE) \
 	    --run "$(DATASHEET_RUN)" --out $(DATASHEET_OUT) $(DATASHEET_CURVES)
 
 # CI: the datasheet of the run just made goes to build/, beside it.
@@ -108,34 +109,17 @@ check: netlist layout test signoff
 clean:
 	rm -rf build
 
-# Records from the behavioural model, outside CI (model/records.tcl): the model bench's block
-# parameters at every point of RECORD_CORNERS x RECORD_TEMPS x RECORD_VDDS (stair=0, whole=0:
-# the blocks' operating points, .ac and pre-roll transients, 4 to 6 minutes a point on this
-# machine, one run a job: make -j N records), then the curves against a whole sign-off run's
-# output, RECORD_SIGNOFF (build/signoff/kahsep: run make signoff first; its model bench gives
-# the corners' compression and .ac sweeps, its frontend and compression benches the
-# transistors' points). Writes
+# Records from the behavioural model, outside CI (model/records.tcl): each corner's law of supply
+# and temperature, as the model bench fitted it in a whole sign-off run's output, RECORD_SIGNOFF
+# (build/signoff/kahsep: run make signoff first), drawn with the transistors' points of that run
+# (its frontend and compression benches, and the model bench's own whole-circuit runs). Writes
 # docs/records.md, docs/records/*.dat and docs/gain_supply_temp.png, compression.png,
 # gain_rf.png. RECORD_RUN names the runs in the record.
-RECORD_CORNERS := tt slow fast
-RECORD_TEMPS := -40 27 105
-RECORD_VDDS := 0.9 1.2 1.3
-RECORD_POINTS := $(foreach c,$(RECORD_CORNERS),$(foreach t,$(RECORD_TEMPS),$(foreach v,$(RECORD_VDDS),$(c)_$(t)_$(v))))
 RECORD_SIGNOFF ?= build/signoff/kahsep
-RECORD_RUN ?= model bench runs of make records of $(shell date -u +%F) on the tree at commit $(shell git describe --always --dirty --abbrev=7 2>/dev/null || echo 'unknown'), and the sign-off run in $(RECORD_SIGNOFF) of $(shell date -u -r $(RECORD_SIGNOFF)/report.json +%F 2>/dev/null || echo 'no date')
+RECORD_RUN ?= the sign-off run in $(RECORD_SIGNOFF) of $(shell date -u -r $(RECORD_SIGNOFF)/report.json +%F 2>/dev/null || echo 'no date'), records drawn on $(shell date -u +%F) on the tree at commit $(shell git describe --always --dirty --abbrev=7 2>/dev/null || echo 'unknown')
 .PHONY: records
-records: $(RECORD_POINTS:%=build/records/gain/%.done)
-	tclsh model/records.tcl --signoff $(RECORD_SIGNOFF) --gain build/records/gain --out docs --run "$(RECORD_RUN)"
-
-# signoff sim exits 1 here by design: with whole=0 the row model_agreement gets no figure. A
-# point is judged by model/records.tcl instead, which fails on a point whose run wrote no
-# block parameters (model_params.txt).
-build/records/gain/%.done: | netlist layout
-	@rm -rf build/records/gain/$* && mkdir -p build/records/gain
-	-signoff sim signoff/kahsep.toml model --corner $(word 1,$(subst _, ,$*)) --samples 0 \
-	    --at temp=$(word 2,$(subst _, ,$*)) --at vdd=$(word 3,$(subst _, ,$*)) --at stair=0 --at whole=0 \
-	    --out build/records/gain/$* > build/records/gain/$*.log 2>&1
-	@touch $@
+records:
+	tclsh model/records.tcl --signoff $(RECORD_SIGNOFF) --out docs --run "$(RECORD_RUN)"
 
 # Recorded runs outside CI (results in docs/review.md):
 # design review R7, the compression bench with its pre-roll doubled, at tt and slow.
@@ -146,7 +130,7 @@ r7: netlist
 
 # Each block's shortest bench at the crossings of the specification's ranges (slow transistors
 # with fast passives and the reverse, fast and hot at low supply), outside CI; the record is
-# docs/crossings.md (tools/crossings.tcl writes it, failures too). About 16 minutes on 8 cores.
+# docs/crossings.md (tools/crossings.tcl writes it, failures too). About 11 minutes on 8 cores (180 runs, 2026-12-24).
 .PHONY: crossings
 crossings: netlist
 	tclsh tools/crossings.tcl

@@ -2,10 +2,15 @@
 *
 * The RF source's available power (Kahsep architecture, Bench conventions; design review R7):
 * a pre-roll of 40 ns at -45 dBm (the reference gain, with its own settle check), then steps
-* of 20 ns at -36, -33, -30, -27, -24, -21, -18 and -15 dBm (each measured on its second half),
-* then 20 ns back at -45 dBm, which must agree with the pre-roll within 0.1 dB. meas/post.tcl
-* prints ip1db_dbm: where the gain falls 1 dB under the pre-roll's. Step changes fall on the
-* 10 ns grid, where the 3.5 GHz carrier crosses zero.
+* of 20 ns at -36, -30, -27, -24 and -21 dBm (each measured on its second half), then 20 ns
+* back at -45 dBm, which must agree with the pre-roll within 0.1 dB. meas/post.tcl prints
+* ip1db_dbm: where the gain falls 1 dB under the pre-roll's. Step changes fall on the 10 ns
+* grid, where the 3.5 GHz carrier crosses zero.
+* The staircase stops at -21 dBm and skips -33: the 1 dB point (-25.0 dBm at tt, -27.0 at slow)
+* is read between the two steps around it, and the steps above it (-18, -15) and the one between
+* -36 and -30 only cost run time (160 ns against 220; docs/notes/sim-klu-transients.md records
+* the figures before and after). -36 dBm still shows the gain before it compresses, and -21 dBm
+* a 1 dB point up to 3 dB above the present one.
 .include spice/coils.spice
 .include spice/lna.spice
 .include spice/mixer.spice
@@ -18,14 +23,11 @@
 Vamp amp 0 pwl(
 + 0 {emf(-45)} {pre} {emf(-45)}
 + {pre+e} {emf(-36)} {pre+1*st} {emf(-36)}
-+ {pre+1*st+e} {emf(-33)} {pre+2*st} {emf(-33)}
-+ {pre+2*st+e} {emf(-30)} {pre+3*st} {emf(-30)}
-+ {pre+3*st+e} {emf(-27)} {pre+4*st} {emf(-27)}
-+ {pre+4*st+e} {emf(-24)} {pre+5*st} {emf(-24)}
-+ {pre+5*st+e} {emf(-21)} {pre+6*st} {emf(-21)}
-+ {pre+6*st+e} {emf(-18)} {pre+7*st} {emf(-18)}
-+ {pre+7*st+e} {emf(-15)} {pre+8*st} {emf(-15)}
-+ {pre+8*st+e} {emf(-45)} {pre+9*st} {emf(-45)})
++ {pre+1*st+e} {emf(-30)} {pre+2*st} {emf(-30)}
++ {pre+2*st+e} {emf(-27)} {pre+3*st} {emf(-27)}
++ {pre+3*st+e} {emf(-24)} {pre+4*st} {emf(-24)}
++ {pre+4*st+e} {emf(-21)} {pre+5*st} {emf(-21)}
++ {pre+5*st+e} {emf(-45)} {pre+6*st} {emf(-45)})
 * The post reads the staircase's timing from these two measures.
 .meas tran preroll_ns param='pre*1e9'
 .meas tran step_ns param='st*1e9'
@@ -56,10 +58,12 @@ Xdut rf_in lo_p lo_n if_p if_n en vdd 0 kahsep
 * (docs/notes/sim-operating-point-time.md).
 .option noopiter
 
-* The transient: the pre-roll, nine steps, 4 ps at most a step, with the transient's own
-* reltol 3e-4, as the frontend bench (docs/notes/sim-operating-point-time.md).
+* The transient: the pre-roll, six steps, 4 ps at most a step, with the transient's own
+* reltol 3e-4, as the frontend bench (docs/notes/sim-operating-point-time.md); KLU, as the
+* frontend bench (this deck has no .ac or .noise).
 .option reltol=3e-4
-.tran 2p {pre+9*st} 0 4p
+.option klu
+.tran 2p {pre+6*st} 0 4p
 
 .control
 save v(src) v(if_p) v(if_n) v(xdut.xref.e) v(xdut.xref.a)

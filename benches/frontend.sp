@@ -50,6 +50,10 @@ Xdut rf_in lo_p lo_n if_p if_n en vdd 0 kahsep
 * 1.3 V the quad tail's bias (ib_quad) still rings from the LO's onset in the window at 20 ns,
 * so the settle check reads the three windows from 30 ns (docs/notes/sim-operating-point-time.md).
 .option reltol=3e-4
+* KLU, ngspice's other sparse solver: the same transient in 223 s of one core against 497 s
+* with the default solver at tt, the figures equal (docs/notes/sim-klu-transients.md). This
+* deck has no .ac or .noise, which KLU would spoil.
+.option klu
 
 .control
 save v(vsup) v(src) v(if_p) v(if_n) v(xdut.xref.e) v(xdut.xref.a) i(vdd) l.xdut.xmix.xt2.ls1#branch l.xdut.xmix.xt2.ls2#branch

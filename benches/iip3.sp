@@ -69,8 +69,10 @@ Xdut rf_in lo_p lo_n if_p if_n en vdd 0 kahsep
 .option noopiter
 
 * The transient: the pre-roll and four steps, 120 ns, 4 ps at most a step, with the transient's
-* own reltol 3e-4, as the frontend bench (docs/notes/sim-operating-point-time.md).
+* own reltol 3e-4, as the frontend bench (docs/notes/sim-operating-point-time.md); KLU, as the
+* frontend bench (this deck has no .ac or .noise; docs/notes/sim-klu-transients.md).
 .option reltol=3e-4
+.option klu
 .tran 2p {pre+4*st} 0 4p
 
 .control

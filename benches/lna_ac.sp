@@ -55,6 +55,13 @@ XRif if_p if_n 0 rppd w=1u l=7.47u m=1 b=0
 XCifp if_p 0 cap_cmim w=11.5u l=11.5u m=1
 XCifn if_n 0 cap_cmim w=11.5u l=11.5u m=1
 
+* full = 1 (the default) runs every sweep below; full = 0 (the rows over the box and the
+* mismatch run, `at = {full = 0}`) prints the operating point's figures and the two gains at
+* 3.5 GHz alone, from a one-point .ac: the figures those rows read, in a quarter of the time.
+* full as a node voltage, so that the control section can read the parameter.
+.param full = 1
+Vfull fl 0 {full}
+
 * RF port: 50 ohm source, AC 1 V EMF
 Vrf src 0 dc 0 ac 1
 Rs src rf_in 50
@@ -140,7 +147,17 @@ echo "vx1_v = $&vx1_v"
 echo "vx2_v = $&vx2_v"
 echo "vc1_v = $&vc1_v"
 echo "vc2_v = $&vc2_v"
+let full = v(fl)
+echo "full = $&full"
 
+if full < 0.5
+* the two gains at 3.5 GHz alone (the point of the full sweep's 10 MHz grid that they read)
+ac lin 1 3.5e9 3.5e9
+let g1_db = db(2*v(xl.d1))
+let glna_db = db(2*(v(gp)-v(gn)))
+echo "g1_db = $&g1_db"
+echo "glna_db = $&glna_db"
+else
 * gains, 2 to 6 GHz on a 10 MHz grid
 ac lin 401 2e9 6e9
 let fr = real(frequency)
@@ -269,5 +286,6 @@ let s11c = real(s11p) - j(imag(s11p))
 let mu = (1 - mag(s11p)^2)/(mag(s22p - dlt*s11c) + mag(s12p*s21p))
 let mu_min = minimum(mu)
 echo "mu_min = $&mu_min"
+end
 .endc
 .end

@@ -10,6 +10,7 @@
 *   iref_ua, gmr, ota_mv, istart_ua  the reference's operating point (judged by post)
 *   vdd_v, i_gm_ma (the gm pair's current, T2's primary: MGS's), i_quad_off_ma (the quad's
 *                                    tail current, T2's secondary: MT's, LO off)
+*   if_cm_off_v                      the IF common mode, LO off
 *   gm_per_iref, quad_per_iref       those two currents over the reference current (design 50
 *                                    and 40 at every corner: the mismatch rows take their spread)
 *   vb_gm_v                          vb_gm, the balun's centre tap (under the mirrors' 0.75 V)
@@ -34,8 +35,10 @@
 * l.xmix.xt2.ls1#branch and l.xmix.xt2.ls2#branch, whose difference is the quad tail current
 * (ls1 runs from sp into the centre tap, ls2 from the centre tap towards sn):
 *   tran.raw       LO at {lo} (0.316 V legs: 0 dBm)
-*   and with lo_sweep = 1 (the default) three more (review R1): tran_m3.raw (0.224 V, -3 dBm),
-*   tran_p3.raw (0.447 V, +3 dBm), tran_off.raw (LO off)
+*   and with lo_sweep = 1 (the default) two more (review R1): tran_m3.raw (0.224 V, -3 dBm),
+*   tran_p3.raw (0.447 V, +3 dBm); the LO-off state is the operating point's (its tail current
+*   and IF common mode above): a transient with the LO off gave the same tail current to 5
+*   digits at slow and cost a sixth of the sign-off's mixer time (docs/notes/sim-klu-transients.md)
 * meas/post.tcl computes from them mix_cg_db, settle_db, i_quad_ma, if_cm_v, lo_if_dbc and, with
 * the sweep, mix_lo_spread_db and i_quad_lo_spread_pct (::kahsep::bench::mixer). The deck prints
 * lo_sweep so that the post knows which files it must find. `--at lo_sweep=0` runs the 0 dBm
@@ -112,12 +115,16 @@ let i_gm_ma = (i(l.xmix.xt2.lp2) - i(l.xmix.xt2.lp1))*1e3
 let i_quad_off_ma = (i(l.xmix.xt2.ls1) - i(l.xmix.xt2.ls2))*1e3
 let gm_per_iref = i_gm_ma*1e3/iref_ua
 let quad_per_iref = i_quad_off_ma*1e3/iref_ua
+* the IF common mode with the LO off: the operating point is the LO-off state (both LO legs at
+* 0 V), so it stands for a transient with the LO off (docs/notes/sim-klu-transients.md)
+let if_cm_off_v = (v(if_p) + v(if_n))/2
 let vb_gm_v = v(vb_gm)
 let ibgm_v = v(ib_gm)
 let ibq_v = v(ib_quad)
 echo "vdd_v = $&vdd_v"
 echo "i_gm_ma = $&i_gm_ma"
 echo "i_quad_off_ma = $&i_quad_off_ma"
+echo "if_cm_off_v = $&if_cm_off_v"
 echo "gm_per_iref = $&gm_per_iref"
 echo "quad_per_iref = $&quad_per_iref"
 echo "vb_gm_v = $&vb_gm_v"
@@ -161,10 +168,6 @@ if $dosweep > 0
   reset
   tran 2p 60n 0 4p
   write tran_p3.raw time v(if_p) v(if_n) v(gp) v(gn) i(vdd) l.xmix.xt2.ls1#branch l.xmix.xt2.ls2#branch
-  alterparam lorun = 0
-  reset
-  tran 2p 60n 0 4p
-  write tran_off.raw time v(if_p) v(if_n) v(gp) v(gn) i(vdd) l.xmix.xt2.ls1#branch l.xmix.xt2.ls2#branch
 end
 .endc
 .end

@@ -1,29 +1,38 @@
 * Kahsep model_mixer bench: the mixer block's parameters for the behavioural model (model/kahsep.tcl)
 *
-* Run by the command bench model (model/bench.tcl), which puts the corner's models and the
-* cells before this deck and sets .param stair. The mixer level (mixer_core and T2) biased by
-* ref_cgm, LO and IF load as the mixer bench (benches/mixer.sp) and the Bench conventions give
-* them: LO 3.2 GHz at 0 dBm, a square wave of 0.316 V a leg through 50 ohm. RF into gp and gn,
-* each from vb_gm through a source in series with 25 ohm (the stand-in for the LNA's balun of
-* the mixer bench), in antiphase, at 3.5 GHz, whose amplitude steps: a pre-roll of 60 ns at
-* 10 mV differential, then, with stair = 1, steps of 15 ns at 60, 120, 180 and 250 mV. Prints
-* iref_ua, gmr, ota_mv, istart_ua from the operating point (judged by the command as by every
-* bench's post), writes mix_ac.raw (T2's network gain from 3.0 to 4.0 GHz, .ac at the
-* operating point, the quad at its LO-off bias, as the mixer bench's t2 figures) and tran.raw: time,
-* v(if_p), v(if_n), v(gp), v(gn). The command takes
-* the gain, the IF's differential amplitude at 300 MHz over the gp-gn differential amplitude at
-* 3.5 GHz (the mixer bench's mix_cg_db), over 10 ns windows: the pre-roll's 30-40, 40-50 and
-* 50-60 ns (its settle check; the last is the small-signal gain) and the last 10 ns of each step.
-* Steps rise in 20 ps, as the LNA's staircase (benches/model_lna.sp). Step changes fall on the 10 ns
-* grid, where the carrier crosses zero.
+* Run by the command bench model (model/bench.tcl) at each fit point of the model's law, which
+* puts the corner's models, with that point's temperature and vdd, and the cells before this
+* deck. The mixer level (mixer_core and T2) biased by ref_cgm, LO and IF load as the mixer bench
+* (benches/mixer.sp) and the Bench conventions give them: LO 3.2 GHz at 0 dBm, a square wave of
+* 0.316 V a leg through 50 ohm. RF into gp and gn, each from vb_gm through a source in series
+* with 25 ohm (the stand-in for the LNA's balun of the mixer bench), in antiphase, at 3.5 GHz,
+* whose amplitude steps: a pre-roll of 50 ns at 10 mV differential, then steps of 15 ns at 120
+* and 200 mV. Prints iref_ua, gmr, ota_mv, istart_ua from the operating point (judged by the
+* command as by every bench's post) and writes tran.raw: time, v(if_p), v(if_n), v(gp), v(gn).
+* The command takes the gain, the IF's differential amplitude at 300 MHz over the gp-gn
+* differential amplitude at 3.5 GHz (the mixer bench's mix_cg_db), over 10 ns windows: the
+* pre-roll's 30-40, 35-45 and 40-50 ns (its settle check; the last is the small-signal gain)
+* and the last 10 ns of each step (its input 1 dB amplitude, from the two steps' drops).
+* Why these lengths (note "Model: the law's block runs"): the quad's bias loop answers the LO's
+* onset for 40 to 50 ns (the gain dips 0.02 to 0.03 dB at 20 to 30 ns and comes back); at ss,
+* 0.9 V, 32.5 C the windows 20-30, 30-40, 40-50 ns still rose by 5 and 7 mdB (not settling),
+* while 30-40, 35-45, 40-50 ns settle (0.0003 dB to move) and the last reads within 0.001 dB of
+* a 60 ns pre-roll's. 120 and 200 mV bracket the 1 dB point (125 to 190 mV at every point run:
+* tt's six fit points, the three corners, ss at 0.9 V and 32.5 C and at 1.3 V and 105 C); the
+* 1 dB amplitude from them lies within 0.05 dB of that from 120, 200 and 250 mV or from the four
+* steps of 15 ns at 60 to 250 mV that this staircase replaced (read as model/kahsep.tcl reads
+* them), where 120 and 250 mV alone read 0.11 dB low at fast. Steps rise in 20 ps, as the LNA's
+* staircase (benches/model_lna.sp); step changes fall where the carrier crosses zero (every 1/7 ns).
+* Steps of at most 6 ps: 10% faster than 4 ps at fast, the gain 0.005 dB and the 1 dB amplitude
+* 0.02 dB lower. The deck is a transient alone, so it takes KLU (5% faster here than the
+* default solver).
 .include spice/coils.spice
 .include spice/mixer.spice
 
-.param stair = 1
-.param pre = 60n
+.param pre = 50n
 .param st = 15n
 .param e = 20p
-.param tend = {pre + stair*4*st}
+.param tend = {pre + 2*st}
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -34,17 +43,12 @@ XMl2 ib_lna2 ib_lna2 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 * RF: the amplitude of each side (half the differential) from amp
 Vamp amp 0 pwl(
 + 0 5m {pre} 5m
-+ {pre+e} 30m {pre+1*st} 30m
-+ {pre+1*st+e} 60m {pre+2*st} 60m
-+ {pre+2*st+e} 90m {pre+3*st} 90m
-+ {pre+3*st+e} 125m {pre+4*st} 125m)
++ {pre+e} 60m {pre+1*st} 60m
++ {pre+1*st+e} 100m {pre+2*st} 100m)
 Brfp rfpb vb_gm v = v(amp)*sin(2*3.141592653589793*3.5e9*time)
 Brfn rfnb vb_gm v = -v(amp)*sin(2*3.141592653589793*3.5e9*time)
-* 0 V in the transient; 0.5 V each side in antiphase for the .ac
-Vacp rfp rfpb dc 0 ac 0.5
-Vacn rfn rfnb dc 0 ac 0.5 180
-Rrfp rfp gp 25
-Rrfn rfn gn 25
+Rrfp rfpb gp 25
+Rrfn rfnb gn 25
 .meas tran preroll_ns param='pre*1e9'
 .meas tran step_ns param='st*1e9'
 
@@ -65,12 +69,13 @@ Xmix gp gn vb_gm lo_p lo_n if_p if_n ib_gm ib_quad en vdd 0 mixer
 * Gmin stepping first (noopiter), as the mixer bench (docs/notes/sim-op-extracted-core.md).
 .option noopiter
 
-* the transient's tolerance and step, as the frontend and mixer benches
+* the transient's tolerance as the frontend and mixer benches'; its step limit 6 ps (see above)
 .option reltol=3e-4
-.tran 2p {tend} 0 4p
+.option klu
+.tran 2p {tend} 0 6p
 
 .control
-save v(if_p) v(if_n) v(gp) v(gn) v(xmix.sp) v(xmix.sn) v(xref.e) v(xref.a)
+save v(if_p) v(if_n) v(gp) v(gn) v(xref.e) v(xref.a)
 op
 * the reference's operating point, judged by post (meas/figures.tcl, check_op): gm*R of
 * ref_cgm's gm NMOS M1 (its six units M1_1..M1_6, gm summed) with R_ref (R1, from its own V/I:
@@ -85,10 +90,6 @@ echo "iref_ua = $&iref_ua"
 echo "gmr = $&gmr"
 echo "ota_mv = $&ota_mv"
 echo "istart_ua = $&istart_ua"
-* T2's network gain, the quad at its LO-off bias (the LO legs start at 0 V), 3.0 to 4.0 GHz,
-* for the model's gain against RF frequency: v(xmix.sp, xmix.sn) over v(gp, gn)
-ac lin 41 3.0e9 4.0e9
-write mix_ac.raw frequency v(gp) v(gn) v(xmix.sp) v(xmix.sn)
 run
 write tran.raw time v(if_p) v(if_n) v(gp) v(gn)
 .endc

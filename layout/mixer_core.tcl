@@ -8,9 +8,10 @@
 #
 # Floorplan (um, y up), every device in one orientation, gate contacts on top:
 #   y   0..  bottom rail: vdd (n-tap) under the PMOS row, ports ib_gm ib_quad en
-#   row A    PMOS: the quad bias's mirror MPD/MPO, the en inverter's MIP3, the start-up switch
-#   row B    NMOS bias: replicas' cascodes and diodes, the bias generator, the en pull-down
-#   row C    rppd array: R1, RST, RNF, R1Q, RGF as 48 um segments in series
+#   row A    PMOS: the quad bias's mirror MPD/MPO, the en inverter's MIP3, the start-up's pull-up
+#   row B    NMOS bias: replicas' cascodes and diodes, the bias generator, the en pull-down; the
+#            start-up's three NMOS beside it, at the left end of row C
+#   row C    rppd array: RGF, R1Q, RNF, R1 as 41 to 48 um segments in series
 #   row D    the sinks: MGS (three 17-finger units between substrate ties, replicas MGR0 and
 #            MGR1 at its two ends), the quad tail MT (replicas MTQ0 and MTQ1 at its ends)
 #   row E    the gm pair (A B B A A B B A with dummies) over MGS; the cross-quad over MT
@@ -217,17 +218,17 @@ proc row {x ys gap items} {
 
 # ---- row A: PMOS in one n-well, sources (vdd) at y 8 ----
 # MPD (diode) and MPO (output to vbg): the quad bias's 1:1 mirror, 160/2 um each as 8 fingers of
-# 20 um, side by side in one orientation; MIP3 the en inverter's pull-up, MPEN the start-up
-# resistor's switch.
+# 20 um, side by side in one orientation; MIP3 the en inverter's pull-up, MSP the start-up's
+# pull-up of su.
 row 6.0 8.0 0.6 {
-    {MPD pmos 20 2 8} {MPO pmos 20 2 8} {MIP3 pmos 0.5 0.13 1} {MPEN pmos 0.5 0.13 1}
+    {MPD pmos 20 2 8} {MPO pmos 20 2 8} {MIP3 pmos 0.5 0.13 1} {MSP pmos 0.5 8 1}
 }
-P nwell 5.0 4.6 55.0 31.4
+P nwell 5.0 4.6 61.0 31.4
 # n-well ties along the well's bottom and top (LU.a: every p+ within 20 um of one)
-ntap 6.0 5.6 54.0 5.9
-ntap 6.0 30.3 54.0 30.6
+ntap 6.0 5.6 60.0 5.9
+ntap 6.0 30.3 60.0 30.6
 # the PMOS sources and the bottom tie are one vdd plate of Metal1
-P m1 6.0 5.55 54.0 8.15
+P m1 6.0 5.55 60.1 8.15
 
 # ---- row B: NMOS bias, sources at y 40 ----
 # MIN3/MOQ: en inverter pull-down and the vbg pull-down; MVB0/1: vbg's diode stack over RGS;
@@ -242,19 +243,24 @@ set xb [row 6.0 40.0 0.8 {
 ptap 6.0 38.3 62.0 38.6
 # small rppd beside row B: RS (MNB's degeneration), RGS (under the vbg diodes), RGI (vbg to vb_gm)
 res RS 2 9.73 [expr {$xb + 1.5}] 47.0
-res RGS 1 15.5 [expr {$xb + 4.0}] 48.5
+res RGS 1 15.7 [expr {$xb + 4.0}] 48.5
 res RGI 0.5 3.575 [expr {$xb + 6.0}] 47.0
 
-# ---- row C: the long rppd as segments in series, columns at a 1.4 um pitch from x 66, centred
+# ---- row C: the long rppd as segments in series, columns at a 1.4 um pitch from x 75.8, centred
 # on y 31, an odd count each so that one end is at the top and one at the bottom (series segments
-# are one resistor to LVS; each adds its two heads, under 0.1% of these values) ----
-set rx 66.0
-set R1  [resn R1 0.5 288.2 7 $rx 31.0];                set rx [expr {$rx + 7*1.4}]
+# are one resistor to LVS; each adds its two heads, under 0.1% of these values). x 66 to 75 is
+# left to the start-up's NMOS. ----
+set rx 75.8
 set RGF [resn RGF 0.5 38.2 1 $rx 31.0];                set rx [expr {$rx + 1.4}]
 set R1Q [resn R1Q 0.5 67.04 3 $rx 31.0];               set rx [expr {$rx + 3*1.4}]
 set RNF [resn RNF 0.5 192.0 5 $rx 31.0];               set rx [expr {$rx + 5*1.4}]
-set RST [resn RST 0.5 1153.6 27 $rx 31.0];             set rx [expr {$rx + 27*1.4}]
+set R1  [resn R1 0.5 1452.5 35 $rx 31.0];              set rx [expr {$rx + 35*1.4}]
 puts "row C ends at $rx"
+
+# ---- the start-up's NMOS, sources at y 40 as row B's, at the left end of row C: MSD (en low
+# holds su at vss), MSN (vbg up pulls su down), MSU (su high pulls pd: the local mirror starts) ----
+row 66.0 40.0 0.8 {{MSD nmos 0.5 0.13 1} {MSN nmos 1 0.13 1} {MSU nmos 0.5 0.13 1}}
+ptap 62.0 38.3 74.0 38.6
 
 # ---- row D: the sinks, sources at y 60 ----
 # MGS, the gm pair's sink (5100/1 um at 0.5 uA/um for a low Vdsat), as three 17-finger units of
@@ -367,7 +373,7 @@ proc dummy {name ys yd} {
 proc m5at {x y} { via 4 $x $y }
 
 # ---- vss: sources on substrate ties ----
-foreach n {MIN3 MOQ DQ DG} { svss $n 38.45 }
+foreach n {MIN3 MOQ DQ DG MSD MSN MSU} { svss $n 38.45 }
 foreach n {MGR0 MGS_0 MGS_1 MGS_2 MGR1 MTQ0 MT MTQ1} { svss $n 58.85 }
 # RS and RGS: their bottom heads on the tie under row B
 foreach n {RS RGS} { lassign [dict get [res_get $n] b] x y; V m1 $x 38.45 $y 0.4 }
@@ -383,9 +389,9 @@ dto MPD 31.6 16.0
 set x [dto MNC 46.2]; stack 3 4 $x 46.2; R $x 31.6 46.2
 # vbg: MPO's drain by a riser to the vbg track over row B
 dto MPO 32.4 39.5; R 39.5 32.4 50.4
-# enbm: MIP3 (drain), MPEN (gate); MIN3 (drain) and MOQ (gate) over row B, riser at x 5.5
-dto MIP3 33.2; T 33.2 5.5 [gto MPEN 33.2]
-dto MIN3 48.0; T 48.0 5.5 [gto MOQ 48.0]; R 5.5 33.2 48.0
+# enbm: MIP3 (drain), MSP (gate); MIN3 (drain), MOQ and MSD (gates) over row B, riser at x 5.5
+dto MIP3 33.2; T 33.2 5.5 [gto MSP 33.2]
+dto MIN3 48.0; T 48.0 5.5 [gto MSD 48.0]; gto MOQ 48.0; R 5.5 33.2 48.0
 # en: MIP3's and MIN3's gates, riser at x 4.8 down to the port on the bottom edge
 T 34.0 4.8 [gto MIP3 34.0]
 T 46.4 4.8 [gto MIN3 46.4]; R 4.8 34.0 46.4
@@ -421,19 +427,19 @@ T 47.2 -0.5 108.0; foreach n {MCG0 MCG1 MCG2} { gto $n 47.2 }
 rto [dict get [res_get RGI] b] 47.2
 pin vb_gm m3 0.0 47.2
 # vbg: MOQ's drain, MVB0/MVB1 (diodes), MNC's and MQC's gates, RGI's top
-T 50.4 [dto MOQ 50.4] 57.12
+T 50.4 [dto MOQ 50.4] [gto MSN 50.4]
 foreach n {MVB0 MVB1} { gto $n 50.4; dto $n 50.4 }
 gto MNC 50.4; gto MQC 50.4
 lassign [dict get [res_get RGI] t] x y; via 1 $x $y; V m2 $x $y 54.4; via 2 $x 50.4; via 2 $x 54.4
 # gl: DG (diode), R1's top, RGF's top; riser at x 63 up to MGR0/MGR1's gates
-T 51.2 [gto DG 51.2] 74.4; dto DG 51.2
-lassign [dict get [res_get R1_6] t] x y; via 1 $x $y; V m2 $x 51.2 $y; via 2 $x 51.2
-lassign [dict get [res_get RGF_0] t] x2 y2; V m1 $x2 $y2 $y 0.4; H m1 $y $x $x2 0.4
+lassign [dict get [res_get R1_34] t] x y
+T 51.2 [gto DG 51.2] [rto [list $x $y] 51.2]; dto DG 51.2
+lassign [dict get [res_get RGF_0] t] x y; via 1 $x $y; V m2 $x $y 51.2 0.4; via 2 $x 51.2
 R 63.0 51.2 162.7
 
 # ---- over row C (y 54.4 .. 56.0) ----
-# vbg: RST's top, and on to the quad's LO feeds (x 124.8 up)
-T 54.4 57.12 [rto [dict get [res_get RST_26] t] 54.4]
+# vbg: from RGI's top on to the quad's LO feeds (x 127 up)
+T 54.4 57.12 127.0
 # gt: DQ (diode), R1Q's top, RNF's top; riser at x 99 to MT, MTQ0, MTQ1's gates
 T 55.2 [gto DQ 55.2] 99.0; dto DQ 55.2
 rto [dict get [res_get R1Q_2] t] 55.2; rto [dict get [res_get RNF_4] t] 55.2
@@ -441,9 +447,13 @@ R 99.0 55.2 86.0
 T 86.0 [gto MTQ0 86.0] [gto MTQ1 86.0]; gto MT 86.0
 # gnb: MNB's gate and RNF's bottom, CNF
 T 56.0 [gto MNB 56.0] [rto [dict get [res_get RNF_0] b] 56.0]
-# rst: MPEN's drain to RST's bottom, under row A
-lassign [dict get [res_get RST_0] b] x y; via 1 $x $y; V m2 $x 4.0 $y; via 2 $x 4.0
-lassign [dpt MPEN] x2 y2; V m2 $x2 4.0 $y2; via 2 $x2 4.0; T 4.0 $x2 $x
+# su: MSP's drain under row A (track at y 4), a riser at x 65.5 up to the track at y 48.8 over
+# the start-up's NMOS: MSD's and MSN's drains, MSU's gate
+lassign [dpt MSP] x2 y2; V m2 $x2 4.0 $y2; via 2 $x2 4.0; T 4.0 $x2 65.5
+R 65.5 4.0 48.8
+T 48.8 65.5 [gto MSU 48.8]; dto MSD 48.8; dto MSN 48.8
+# pd: MSU's drain, on the track at y 31.6 from MPD's and MPO's gates
+T 31.6 [lindex [D MPO g] 0] [dto MSU 31.6]
 # gsh: RGF's bottom, riser at x 75.8 up to MGS's gates
 lassign [dict get [res_get RGF_0] b] x y; stack 1 3 $x $y; R $x $y 161.9
 T 161.9 [gto MGS_0 161.9] $x; gto MGS_1 161.9; gto MGS_2 161.9

@@ -5,7 +5,7 @@ namespace eval ::kahsep::bench {}
 # Bench-specific work after the log checks; figs holds what the deck printed.
 proc ::kahsep::bench::run {bench dir figs} {
     switch -- $bench {
-        reference - lna - enable - supply {
+        reference - lna - enable - supply - op {
             # Log and reference-current checks only (done by the caller); the deck prints
             # its own figures.
         }
@@ -83,7 +83,13 @@ namespace eval ::kahsep::bench {
     variable window 10e-9
     # Transients settle at least 20 ns before the first window that counts.
     variable settle_time 20e-9
-    # A figure that would still move by more than this is not settled: no figure.
+    # The IF load of the bench conventions, the next stage's input: 2 kohm of rppd across if_p and
+    # if_n (and 200 fF from each to vss, which takes no power). lo_if_dbm is a line's power in it.
+    variable if_load_ohm 2000.0
+    # The RF source's resistance, for its available power Vs^2 / (8 R).
+    variable rf_source_ohm 50.0
+    # A figure that would still move by more than this is not settled: no figure. A tenth of it
+    # is settle's noise floor (::kahsep::fig::settle_floor_db, meas/figures.tcl).
     variable settle_max_db 0.05
 }
 
@@ -140,15 +146,24 @@ proc ::kahsep::bench::settled {what cgs} {
     }
 }
 
-# frontend: cg_db, settle_db, if_purity_db, lo_if_dbc (the LO's 3.2 GHz line at the
-# differential IF over the 300 MHz line, design review C9), power_mw, i_quad_ma, if_cm_v from
-# tran.raw, which
-# holds time, v(src) (the RF source's EMF), v(if_p), v(if_n), i(vdd) and the currents of T2's
-# two secondary halves (see tail_current). The deck prints vdd_v.
+# frontend: cg_db, settle_db, if_purity_db, lo_if_dbc, lo_if_dbm, rf_dbm, power_mw, i_quad_ma,
+# if_cm_v from tran.raw, which holds time, v(src) (the RF source's EMF), v(if_p), v(if_n), i(vdd)
+# and the currents of T2's two secondary halves (see tail_current). The deck prints vdd_v. All
+# from the last whole window.
+#   lo_if_dbc  the LO's 3.2 GHz line of the differential IF over its 300 MHz line (design review
+#              C9): a ratio, which moves with the RF level
+#   lo_if_dbm  the same 3.2 GHz line as a power: its peak amplitude Vpk in v(if_p) - v(if_n),
+#              in the 2 kohm IF load (if_load_ohm), Vpk^2 / (2 * 2 kohm), in dBm; taken at the
+#              bench's RF of -40 dBm available (design review D5: the leak's own size)
+#   rf_dbm     the RF source's available power, Vs^2 / (8 * 50 ohm) from the 3.5 GHz line of its
+#              EMF v(src): the level at which the other figures are taken (-40 dBm in the deck)
 proc ::kahsep::bench::frontend {dir figs} {
+    variable f_rf
     variable f_if
     variable f_lo
     variable window
+    variable if_load_ohm
+    variable rf_source_ohm
     need $figs {vdd_v}
     set plot [tran $dir]
     set t [::kahsep::raw::vec $plot time]
@@ -161,6 +176,9 @@ proc ::kahsep::bench::frontend {dir figs} {
     set ifd [::kahsep::fig::diff $ifp $ifn]
     puts [format "if_purity_db = %.3f" [::kahsep::fig::purity_db $t $ifd $f_if 100e6 1e9 $last $window]]
     puts [format "lo_if_dbc = %.3f" [::kahsep::fig::line_dbc $t $ifd $f_lo $f_if $last $window]]
+    puts [format "lo_if_dbm = %.3f" [::kahsep::fig::line_dbm $t $ifd $f_lo $last $window $if_load_ohm]]
+    set vs [::kahsep::dft::amplitude $t $src $f_rf $last $window]
+    puts [format "rf_dbm = %.3f" [expr {10.0 * log10($vs * $vs / (8.0 * $rf_source_ohm) / 1e-3)}]]
     set idd [::kahsep::fig::mean $t [::kahsep::raw::vec $plot i(vdd)] $last $window]
     # ngspice's source current flows into the source's positive node: the supply's is negative.
     puts [format "power_mw = %.4f" [expr {-1e3 * [dict get $figs vdd_v] * $idd}]]
@@ -192,13 +210,19 @@ proc ::kahsep::bench::tail_current {plot t t0 T} {
 }
 
 # mixer: the mixer alone, driven at gp/gn. The deck printed lo_sweep and wrote tran.raw (LO at
-# 0 dBm) and, when lo_sweep is 1, tran_m3.raw, tran_p3.raw and tran_off.raw (LO -3 dBm, +3 dBm,
-# off; design review R1). Prints, from the 0 dBm run: mix_cg_db (IF differential at 300 MHz over
+# 0 dBm) and, when lo_sweep is 1, tran_m3.raw and tran_p3.raw (LO -3 and +3 dBm; design review
+# R1); the LO-off state is the operating point's, whose i_quad_off_ma and if_cm_off_v it printed. Prints, from the 0 dBm run: mix_cg_db (IF differential at 300 MHz over
 # gp-gn differential at 3.5 GHz), i_quad_ma, lo_if_dbc (the 3.2 GHz line of the differential IF
-# over its 300 MHz line, same window; review C9); from every run: settle_db (the least settled
-# gain) and if_cm_v (the lowest IF common mode); with the sweep: mix_lo_spread_db (the gain at
-# -3 or +3 dBm furthest from the 0 dBm gain) and i_quad_lo_spread_pct (the tail current at -3,
-# +3 dBm or off furthest from its 0 dBm value, in percent of it).
+# over its 300 MHz line, same window; review C9), lo_if_dbm (that 3.2 GHz line as a power in the
+# 2 kohm IF load, Vpk^2 / (2 * 2 kohm), in dBm, as the frontend's; review D5) and rf_gpgn_mv
+# (the 3.5 GHz amplitude of gp - gn, mV: the RF level at which lo_if_dbm is taken; the deck's
+# sources give 4 mV of differential EMF, 2 mV a side behind 25 ohm each, -44 dBm available from
+# that 50 ohm differential source, and gp - gn is 3.87 mV at tt under the gates' load, about
+# 14 dB under what the LNA gives the mixer in the frontend bench at -40 dBm); from every
+# run: settle_db (the least settled gain) and if_cm_v (the lowest IF common mode); with the
+# sweep: mix_lo_spread_db (the gain at -3 or +3 dBm furthest from the 0 dBm gain) and
+# i_quad_lo_spread_pct (the tail current at -3, +3 dBm or off furthest from its 0 dBm value, in
+# percent of it).
 proc ::kahsep::bench::mixer {dir figs} {
     need $figs {lo_sweep}
     mixer_margins $dir
@@ -213,21 +237,32 @@ proc ::kahsep::bench::mixer {dir figs} {
     if {$sweep > 0.5} {
         set dcg {}
         set diq {}
-        foreach file {tran_m3.raw tran_p3.raw tran_off.raw} {
-            set r [mixer_run $dir $file [expr {$file ne "tran_off.raw"}]]
-            if {[dict exists $r cg]} {
-                lappend dcg [expr {abs([dict get $r cg] - [dict get $r0 cg])}]
-                lappend settles [dict get $r settle]
-            }
+        foreach file {tran_m3.raw tran_p3.raw} {
+            set r [mixer_run $dir $file 1]
+            lappend dcg [expr {abs([dict get $r cg] - [dict get $r0 cg])}]
+            lappend settles [dict get $r settle]
             lappend diq [expr {100.0 * abs([dict get $r iq] / [dict get $r0 iq] - 1.0)}]
             lappend cms [dict get $r cm]
         }
+        # LO off: the operating point (both LO legs at 0 V) is that state; the deck printed its
+        # tail current (mA) and IF common mode (V)
+        need $figs {i_quad_off_ma if_cm_off_v}
+        foreach name {i_quad_off_ma if_cm_off_v} {
+            if {![string is double -strict [dict get $figs $name]]} {
+                error "mixer: $name is not a number: '[dict get $figs $name]'"
+            }
+        }
+        set iq_off [expr {[dict get $figs i_quad_off_ma] * 1e-3}]
+        lappend diq [expr {100.0 * abs($iq_off / [dict get $r0 iq] - 1.0)}]
+        lappend cms [dict get $figs if_cm_off_v]
     }
     lassign [::kahsep::fig::worst $settles max] settle
     puts [format "settle_db = %.4f" $settle]
     puts [format "mix_cg_db = %.4f" [dict get $r0 cg]]
     puts [format "i_quad_ma = %.4f" [expr {1e3 * [dict get $r0 iq]}]]
     puts [format "lo_if_dbc = %.2f" [dict get $r0 lo_dbc]]
+    puts [format "lo_if_dbm = %.2f" [dict get $r0 lo_dbm]]
+    puts [format "rf_gpgn_mv = %.4f" [expr {1e3 * [dict get $r0 rf]}]]
     lassign [::kahsep::fig::worst $cms min] cm
     puts [format "if_cm_v = %.4f" $cm]
     if {$sweep > 0.5} {
@@ -289,10 +324,13 @@ proc ::kahsep::bench::mixer_margins {dir} {
 
 # One transient of the mixer bench: a dict of iq (the tail current, A), cm (IF common mode, V),
 # both over the last whole window, and, for a run with an LO (with_gain), cg (dB, last window),
-# settle (dB; a gain not settled is an error) and lo_dbc (the LO line at the IF, dBc).
+# settle (dB; a gain not settled is an error), lo_dbc and lo_dbm (the LO line at the IF, dBc and
+# dBm in the IF load) and rf (the 3.5 GHz amplitude of gp - gn, V).
 proc ::kahsep::bench::mixer_run {dir file with_gain} {
+    variable f_rf
     variable f_if
     variable window
+    variable if_load_ohm
     set plot [::kahsep::raw::read_plot [file join $dir $file] "*transient*"]
     set t [::kahsep::raw::vec $plot time]
     set ifp [::kahsep::raw::vec $plot v(if_p)]
@@ -316,6 +354,8 @@ proc ::kahsep::bench::mixer_run {dir file with_gain} {
         variable f_lo
         set ifd [::kahsep::fig::diff $ifp $ifn]
         dict set out lo_dbc [::kahsep::fig::line_dbc $t $ifd $f_lo $f_if $last $window]
+        dict set out lo_dbm [::kahsep::fig::line_dbm $t $ifd $f_lo $last $window $if_load_ohm]
+        dict set out rf [::kahsep::dft::amplitude $t $gd $f_rf $last $window]
     }
     return $out
 }

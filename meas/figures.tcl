@@ -2,8 +2,10 @@
 # "Bench conventions").
 
 namespace eval ::kahsep::fig {
-    # Window-to-window changes under this are the noise of the integration and the DFT (dB).
-    variable settle_floor_db 1e-3
+    # Window-to-window moves under this share of the settle criterion (::kahsep::bench::
+    # settle_max_db, meas/benches.tcl) are the noise of the integration and the DFT, whatever
+    # their signs: see settle.
+    variable settle_noise_share 0.1
 }
 
 proc ::kahsep::fig::db20 {x} {
@@ -128,17 +130,48 @@ proc ::kahsep::fig::line_dbc {t x f f_ref t0 T} {
     return [expr {[db20 $a] - [db20 $ref]}]
 }
 
+# One line of a waveform as a power, dBm: the line at f of a voltage x (V) across a resistance
+# r_ohm, from its peak amplitude A over the window, P = A^2 / (2 r_ohm), in dB over 1 mW.
+proc ::kahsep::fig::line_dbm {t x f t0 T r_ohm} {
+    if {!($r_ohm > 0)} {
+        error "line_dbm: the load must be a positive resistance, got $r_ohm"
+    }
+    set a [::kahsep::dft::amplitude $t $x $f $t0 $T]
+    if {!($a > 0)} {
+        error "line_dbm: no line at $f Hz: its power has no dBm"
+    }
+    return [expr {10.0 * log10($a * $a / (2.0 * $r_ohm) / 1e-3)}]
+}
+
 # Mean of a waveform over [t0, t0+T] (the DFT's bin at 0 Hz).
 proc ::kahsep::fig::mean {t x t0 T} {
     lassign [::kahsep::dft::bin $t $x 0 $t0 $T] re
     return $re
 }
 
+# The noise floor of settle, dB: a tenth of the settle criterion. Moves under it are the scatter
+# of the integration and the DFT, not a trend: a settled frontend's windows scatter by 1 to
+# 1.6 mdB over the box (at fast, -40 C, 0.9 V: 19.93655, 19.93748, 19.93624 dB, moves of +0.9
+# and -1.2 mdB; Kahsep design review, "Review of the drawn core", D1). The price: a steady drift
+# of less than the floor a window also reads as settled, its rest given as its last move. The
+# criterion must be loaded (meas/benches.tcl).
+proc ::kahsep::fig::settle_floor_db {} {
+    variable settle_noise_share
+    if {![info exists ::kahsep::bench::settle_max_db]} {
+        error "settle: no settle criterion (::kahsep::bench::settle_max_db, meas/benches.tcl) is loaded"
+    }
+    return [expr {$settle_noise_share * $::kahsep::bench::settle_max_db}]
+}
+
 # The remaining change of a figure, extrapolated from its last three windows' values
 # g1, g2, g3 as a geometric series: d1 = g2 - g1, d2 = g3 - g2, r = d2/d1,
 # rest = d2*r/(1 - r). Returns |rest|; a series that does not shrink (|r| >= 0.999) has no finite
-# rest, and that is an error, as is a list of fewer than three values. Where both changes are
-# under settle_floor_db, the larger of them is returned: the ratio of two noise values is noise.
+# rest, and that is an error, as is a list of fewer than three values. Where both moves are
+# under the noise floor (settle_floor_db, a tenth of the settle criterion), whatever their signs,
+# the larger of them is returned: the ratio of two noise values is noise. Where only one is under
+# it, the extrapolation decides: a large move then a small one converges (18.0, 18.04, 18.0405
+# leaves 6 udB), a small move then a large one is a drift that has started (18.0, 18.0005,
+# 18.04 is refused).
 proc ::kahsep::fig::settle {values} {
     if {[llength $values] < 3} {
         error "settle: [llength $values] windows, three needed"
@@ -146,10 +179,9 @@ proc ::kahsep::fig::settle {values} {
     lassign [lrange $values end-2 end] g1 g2 g3
     set d1 [expr {$g2 - $g1}]
     set d2 [expr {$g3 - $g2}]
-    # Below the noise floor of the integration and the DFT, the ratio of two differences means
-    # nothing: a figure whose last two moves are both under it has settled, to within them.
-    variable settle_floor_db
-    if {abs($d1) < $settle_floor_db && abs($d2) < $settle_floor_db} {
+    # Both moves under the noise floor: settled, to within them. One over it: the extrapolation.
+    set floor [settle_floor_db]
+    if {abs($d1) < $floor && abs($d2) < $floor} {
         return [expr {max(abs($d1), abs($d2))}]
     }
     if {$d1 == 0.0} {

@@ -43,6 +43,29 @@ test frontend-1 {conversion gain, purity, power, quad current and IF common mode
     removeDirectory fe
 } -result {0 18.06 30.0 14.40 2.000 0.800}
 
+# The LO at the IF as a power (design review D5): a 3.2 GHz line of 0.63246 mV peak in the
+# differential IF (0.31623 mV on each leg in antiphase) is -70.00 dBm in the 2 kohm IF load,
+# Vpk^2 / (2 * 2 kohm); a 5 mV common-mode 3.2 GHz line on both legs is no part of it. Over the
+# 300 MHz line of 25.30 mV it is -32.04 dBc; the source's 6.3246 mV EMF is -40.00 dBm available.
+# One leg alone would read -76.02 dBm, Vpk^2 / R -73.01, a 1 kohm load -66.99.
+test frontend-lo-if {the LO line at the IF in dBm in the 2 kohm load, and in dBc, at -40 dBm of RF} -setup {
+    set dir [makeDirectory fe4]
+    set lo [expr {sqrt(2.0 * 2000.0 * 1e-10)}]
+    set ifp4 [add [add $ifp [tone $t [expr {$lo / 2.0}] 3.2e9 0.9]] [tone $t 5e-3 3.2e9 0.2]]
+    set ifn4 [add [add $ifn [tone $t [expr {-$lo / 2.0}] 3.2e9 0.9]] [tone $t 5e-3 3.2e9 0.2]]
+    write_raw [file join $dir tran.raw] {time v(src) v(if_p) v(if_n) i(vdd) i(l.xdut.xmix.xt2.ls1) i(l.xdut.xmix.xt2.ls2)} \
+        [list $t $src $ifp4 $ifn4 $idd $ls1 $ls2]
+    set fh [open [file join $dir run.log] w]
+    puts $fh "iref_ua = 50.2\ngmr = 1.7783\nota_mv = -5.1\nistart_ua = 1.4e-05\nvdd_v = 1.2"
+    close $fh
+} -body {
+    lassign [runpost frontend $dir] code out
+    list $code [format %.2f [fig $out lo_if_dbm]] [format %.2f [fig $out lo_if_dbc]] \
+        [format %.2f [fig $out rf_dbm]] [format %.2f [fig $out cg_db]]
+} -cleanup {
+    removeDirectory fe4
+} -result {0 -70.00 -32.04 -40.00 18.06}
+
 test frontend-unsettled {a gain still rising 0.1 dB a window gives no figure} -setup {
     set dir [makeDirectory fe2]
     # The IF amplitude grows by a factor that halves its rise each window: about 0.2 dB to go.
@@ -163,31 +186,38 @@ proc mixer_raw {path gain iq cm {lo_dbc ""}} {
         [list $tm $ifp $ifn $gp $gn [const $tm -5e-3] [const $tm [expr {$iq / 2.0}]] [const $tm [expr {-$iq / 2.0}]]]
 }
 # The run's log, and the core's operating-point listing (the schematic's at tt) unless told not
-proc mixer_log {dir sweep {listing 1}} {
+proc mixer_log {dir sweep {listing 1} {off {}}} {
     set fh [open [file join $dir run.log] w]
     puts $fh "iref_ua = 50.0\ngmr = 1.7783\nota_mv = -5.1\nistart_ua = 1.4e-05\nvdd_v = 1.2\nlo_sweep = $sweep"
+    # the LO-off state from the operating point: tail current (mA) and IF common mode (V)
+    if {$off ne {}} {
+        lassign $off iq_ma cm
+        puts $fh "i_quad_off_ma = $iq_ma\nif_cm_off_v = $cm"
+    }
     close $fh
     if {$listing} {
         file copy -force [file join $::cases devices mixer_tt_schematic.txt] [file join $dir core_op.txt]
     }
 }
 
-test mixer-1 {gain, LO line, common mode and the spreads over the LO level of a known run} -setup {
+# The LO line 40 dB under an IF line of 5.6504 mV (3 dB over the 4 mV gp-gn amplitude) is
+# 56.504 uV peak: -90.98 dBm in the 2 kohm IF load (design review D5).
+test mixer-1 {gain, LO line in dBc and dBm, RF level, common mode and the spreads over the LO level of a known run} -setup {
     set dir [makeDirectory mx]
     mixer_raw [file join $dir tran.raw] 3.0 2.0e-3 1.0 -40.0
     mixer_raw [file join $dir tran_m3.raw] 2.7 1.9e-3 1.01
     mixer_raw [file join $dir tran_p3.raw] 3.4 2.1e-3 0.95
-    mixer_raw [file join $dir tran_off.raw] -60.0 1.82e-3 1.02
-    mixer_log $dir 1
+    mixer_log $dir 1 1 {1.82 1.02}
 } -body {
     lassign [runpost mixer $dir] code out
     list $code [format %.2f [fig $out mix_cg_db]] [format %.3f [fig $out i_quad_ma]] \
-        [format %.2f [fig $out lo_if_dbc]] [format %.3f [fig $out if_cm_v]] \
+        [format %.2f [fig $out lo_if_dbc]] [format %.2f [fig $out lo_if_dbm]] [format %.2f [fig $out rf_gpgn_mv]] \
+        [format %.3f [fig $out if_cm_v]] \
         [format %.2f [fig $out mix_lo_spread_db]] [format %.2f [fig $out i_quad_lo_spread_pct]] \
         [fig $out margin_mgs_mv] [fig $out margin_mt_mv] [fig $out vdsat_margin_mv]
 } -cleanup {
     removeDirectory mx
-} -result {0 3.00 2.000 -40.00 0.950 0.40 9.00 75.4890 91.2710 72.5020}
+} -result {0 3.00 2.000 -40.00 -90.98 4.00 0.950 0.40 9.00 75.4890 91.2710 72.5020}
 
 test mixer-no-listing {a run without the core's operating-point listing gives no figure} -setup {
     set dir [makeDirectory mx5]
@@ -204,8 +234,7 @@ test mixer-2 {the spreads pick the worst run whichever LO level it is} -setup {
     mixer_raw [file join $dir tran.raw] 3.0 2.0e-3 1.0 -40.0
     mixer_raw [file join $dir tran_m3.raw] 2.5 1.8e-3 1.01
     mixer_raw [file join $dir tran_p3.raw] 3.2 2.02e-3 1.0
-    mixer_raw [file join $dir tran_off.raw] -60.0 1.95e-3 1.02
-    mixer_log $dir 1
+    mixer_log $dir 1 1 {1.95 1.02}
 } -body {
     lassign [runpost mixer $dir] code out
     list $code [format %.2f [fig $out mix_lo_spread_db]] [format %.2f [fig $out i_quad_lo_spread_pct]] \
@@ -218,13 +247,37 @@ test mixer-missing-run {a sweep without its +3 dBm run fails} -setup {
     set dir [makeDirectory mx3]
     mixer_raw [file join $dir tran.raw] 3.0 2.0e-3 1.0 -40.0
     mixer_raw [file join $dir tran_m3.raw] 2.7 1.9e-3 1.01
-    mixer_raw [file join $dir tran_off.raw] -60.0 1.82e-3 1.02
-    mixer_log $dir 1
+    mixer_log $dir 1 1 {1.82 1.02}
 } -body {
     runpost mixer $dir
 } -cleanup {
     removeDirectory mx3
 } -match glob -result {1 *tran_p3.raw*}
+
+test mixer-no-off-state {a sweep whose log lacks the LO-off operating point gives no figure} -setup {
+    set dir [makeDirectory mx6]
+    mixer_raw [file join $dir tran.raw] 3.0 2.0e-3 1.0 -40.0
+    mixer_raw [file join $dir tran_m3.raw] 2.7 1.9e-3 1.01
+    mixer_raw [file join $dir tran_p3.raw] 3.4 2.1e-3 0.95
+    mixer_log $dir 1
+} -body {
+    runpost mixer $dir
+} -cleanup {
+    removeDirectory mx6
+} -match glob -result {1 *i_quad_off_ma*}
+
+test mixer-off-state-worst {the LO-off operating point's tail current counts in the spread, and its common mode in the lowest} -setup {
+    set dir [makeDirectory mx7]
+    mixer_raw [file join $dir tran.raw] 3.0 2.0e-3 1.0 -40.0
+    mixer_raw [file join $dir tran_m3.raw] 2.9 1.98e-3 1.0
+    mixer_raw [file join $dir tran_p3.raw] 3.1 2.02e-3 1.0
+    mixer_log $dir 1 1 {1.7 0.9}
+} -body {
+    lassign [runpost mixer $dir] code out
+    list $code [format %.2f [fig $out i_quad_lo_spread_pct]] [format %.3f [fig $out if_cm_v]]
+} -cleanup {
+    removeDirectory mx7
+} -result {0 15.00 0.900}
 
 test mixer-no-sweep {with lo_sweep 0 the 0 dBm run alone gives the gain and no spread} -setup {
     set dir [makeDirectory mx4]

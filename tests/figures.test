@@ -41,9 +41,44 @@ test settle-drift {a straight drift of 0.02 dB a window does not settle: an erro
     ::kahsep::fig::settle {18.00 18.02 18.04}
 } -returnCodes error -match glob -result "*not settling*"
 
-test settle-noise {changes of a few 1e-5 dB in any direction are noise: settled, not an error} -body {
-    expr {[::kahsep::fig::settle {17.99209 17.99210 17.99203}] < 1e-3}
-} -result 1
+test settle-noise {changes of a few 1e-5 dB in any direction are noise: settled, to within the larger, not an error} -body {
+    format %.5f [::kahsep::fig::settle {17.99209 17.99210 17.99203}]
+} -result 0.00007
+
+# The noise floor and the frontend's settled windows (Kahsep design review, "Review of the drawn
+# core", D1): moves under a tenth of the 0.05 dB criterion are noise, whatever their signs.
+test settle-floor {the noise floor is a tenth of the bench's settle criterion, read from it} -body {
+    set keep $::kahsep::bench::settle_max_db
+    set a [::kahsep::fig::settle_floor_db]
+    set ::kahsep::bench::settle_max_db 0.2
+    set b [::kahsep::fig::settle_floor_db]
+    set ::kahsep::bench::settle_max_db $keep
+    list [format %.4f $a] [format %.4f $b]
+} -result {0.0050 0.0200}
+
+test settle-frontend-fast-cold {the frontend at fast, -40 C, 0.9 V: 19.93655, 19.93748, 19.93624 dB (+0.9, -1.2 mdB) settle, to within 1.24 mdB} -body {
+    format %.5f [::kahsep::fig::settle {19.93655 19.93748 19.93624}]
+} -result 0.00124
+
+test settle-drift-starting {a drift that starts, 18.0, 18.0005, 18.04 dB (a move under the floor, then one over it), is refused} -body {
+    ::kahsep::fig::settle {18.0 18.0005 18.04}
+} -returnCodes error -match glob -result "*not settling*"
+
+test settle-growing-alternation {a swing above the floor that grows, +10 then -30 mdB, is refused} -body {
+    list [catch {::kahsep::fig::settle {18.000 18.010 17.980}} m1] [string match {*not settling*} $m1] \
+         [catch {::kahsep::fig::settle {18.000 17.994 18.003}} m2] [string match {*not settling*} $m2]
+} -result {1 1 1 1}
+
+# One move under the floor and one over it: which one is under decides. Over then under is a
+# converging series (18.0, 18.04, 18.0405: r = 0.0125, 6.33 udB to go); under then over is a
+# drift that has started, refused. This case catches the slip that turns the floor's "both
+# moves under it" (&&) into "either move under it" (||), which read the first as 0.04 dB to go
+# and the second as settled with 0.04 dB to go (Kahsep design review, D7).
+test settle-one-under {one move under the floor, both ways round: over then under converges, under then over is refused} -body {
+    set a [format %.3g [::kahsep::fig::settle {18.0 18.04 18.0405}]]
+    set b [catch {::kahsep::fig::settle {18.0 18.0005 18.04}} m]
+    list $a $b [string match {*not settling*} $m]
+} -result {6.33e-06 1 1}
 
 test settle-short {two windows are not enough} -body {
     ::kahsep::fig::settle {18.0 18.1}
@@ -123,5 +158,18 @@ test line-dbc {a 3.2 GHz line 30 dB under a 300 MHz line reads -30.0 dBc, in tha
     list [format %.1f [::kahsep::fig::line_dbc $t $x 3.2e9 300e6 10e-9 10e-9]] \
          [format %.1f [::kahsep::fig::line_dbc $t $x 300e6 3.2e9 10e-9 10e-9]]
 } -result {-30.0 30.0}
+
+test line-dbm {a 3.2 GHz line of 0.63246 mV peak across 2 kohm is -70.00 dBm, beside a 300 MHz line 40 dB over it; across 50 ohm -53.98 dBm} -body {
+    set t [uneven_grid 20e-9 8000]
+    set a [expr {sqrt(2.0 * 2000.0 * 1e-10)}]
+    set x [add [tone $t [expr {100.0 * $a}] 300e6 0.3] [tone $t $a 3.2e9 1.1]]
+    list [format %.2f [::kahsep::fig::line_dbm $t $x 3.2e9 10e-9 10e-9 2000.0]] \
+         [format %.2f [::kahsep::fig::line_dbm $t $x 3.2e9 10e-9 10e-9 50.0]]
+} -result {-70.00 -53.98}
+
+test line-dbm-no-load {a load that is not a positive resistance is an error} -body {
+    set t [uneven_grid 20e-9 2000]
+    ::kahsep::fig::line_dbm $t [tone $t 1e-3 3.2e9 0.0] 3.2e9 10e-9 10e-9 0
+} -returnCodes error -match glob -result {*positive resistance*}
 
 cleanupTests

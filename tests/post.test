@@ -90,6 +90,24 @@ test post-startup-ok {a good start-up run reads its settle time} -body {
     list $code [regexp -line {^startup_us = 8\.7000$} $out]
 } -result {0 1}
 
+# The op bench (benches/op.sp, the whole circuit's operating point alone, make crossings): its
+# log and its reference are judged as every other bench's.
+test post-op-clean {a clean op run passes} -body {
+    lindex [post op op_clean slow -40] 0
+} -result 0
+
+test post-op-fallback {an op run whose operating point fell back to a transient fails, though its figures look right} -body {
+    post op op_fallback slow -40
+} -match glob -result {1 *source stepping failed*Transient op started*}
+
+test post-op-dead {an op run with a dead reference fails} -body {
+    post op dead
+} -match glob -result {1 *gmr = 3.2e-04 is outside*}
+
+test post-op-garbled {an op run with a figure that is not a number fails} -body {
+    post op garbled_figure
+} -match glob -result {1 *not a number*}
+
 test post-unknown-bench {an unknown bench name fails} -body {
     post nokit clean
 } -match glob -result {1 *unknown bench*}

@@ -50,14 +50,21 @@ test slip-mixer-scale {a 3.00 dB mixer reads 3.00 dB} -setup {
 } -result {0 3.00}
 
 # 2. The frontend's gain is the last window's: the IF steps up at each window edge, 17.65,
-# 18.01, 18.046 and 18.0496 dB (settled: 0.0004 dB to go); the first window would read 17.65.
-test slip-frontend-last-window {the frontend's gain is its last window's, 18.050 dB within 0.005 dB, not the first's 17.65} -setup {
+# 17.97, 18.034 and 18.0468 dB (settled: 0.0032 dB to go); the first window would read 17.65,
+# the third 18.034. The run's last point is a rounding short of 60 ns (float rounding either
+# way is case 8), and the gain is held within 0.003 dB (it reads 1.6 mdB high on this grid, whose
+# straight lines cut the 3.5 GHz source's peaks), under the 12.8 mdB between the last two
+# windows: with 3.6 mdB between them and
+# a tolerance of 5 mdB, a slip that dropped the last whole window passed (Kahsep design review,
+# D7).
+test slip-frontend-last-window {the frontend's gain is its last window's, 18.0468 dB within 0.003 dB, not the third's 18.034 nor the first's 17.65} -setup {
     set dir [makeDirectory fl]
     set vs 6.3246e-3
     set src {}; set ifp {}; set ifn {}
+    set t [lreplace $t end end [expr {60e-9 * (1 - 4e-16)}]]
     foreach x $t {
         set k [expr {$x < 20e-9 ? 0 : min(int(($x - 20e-9) / 10e-9), 3)}]
-        set g [expr {18.05 - 0.4 * pow(0.1, $k)}]
+        set g [expr {18.05 - 0.4 * pow(0.2, $k)}]
         set a [expr {$vs / 2 * pow(10, $g / 20) / 2}]
         lappend src [expr {$vs * sin($w * 3.5e9 * $x)}]
         lappend ifp [expr {0.8 + $a * cos($w * 300e6 * $x)}]
@@ -68,9 +75,10 @@ test slip-frontend-last-window {the frontend's gain is its last window's, 18.050
     writelog $dir "vdd_v = 1.2"
 } -body {
     lassign [runpost frontend $dir] code out
-    list $code [expr {abs([fig $out cg_db] - 18.0496) < 0.005}]
+    list $code [expr {abs([fig $out cg_db] - 18.0468) < 0.003}]
 } -cleanup {
     removeDirectory fl
+    set t [uneven_grid 60e-9 30000]
 } -result {0 1}
 
 # 3. An unsettled pre-roll: the compression bench's -45 dBm gain still rising, with about
@@ -118,5 +126,58 @@ test slip-settle-alternating-decay {a swing that halves each window is a converg
 
 # 6. A start-up run with no injector figure must fail: covered by post.test,
 # post-startup-no-injector (a hand-written start-up log without final_istart_ua).
+
+# Known-answer cases for the four slips of the measurement and datasheet code that passed the
+# suite in the review of the drawn core (Kahsep design review, D7), and for the settle floor's.
+
+# 7. The DFT window's start interpolated: a ramp x = t on a coarse grid (points at 0, 1, 2 and
+# 3 s), window 0.5 to 2.5 s. Straight lines between the points are the ramp itself, so its mean
+# over the window is 1.5 exactly. A start taken at the segment's first point (x = 0 at 0.5 s)
+# reads 1.375; one integrated from the segment's first time (0 s) reads 1.5625.
+test slip-dft-window-start {the mean of a ramp from 0 to 3 over the window 0.5 to 2.5 s on a grid of 1 s is 1.5, not 1.375} -body {
+    list [format %.6f [::kahsep::fig::mean {0.0 1.0 2.0 3.0} {0.0 1.0 2.0 3.0} 0.5 2.0]] \
+        [format %.6f [::kahsep::fig::mean {0.0 1.0 2.0 3.0} {3.0 2.0 1.0 0.0} 0.5 2.0]]
+} -result {1.500000 1.500000}
+
+# 8. The frontend's last whole window counted: a run of 60 ns has four whole windows after the
+# 20 ns settle (20, 30, 40 and 50 ns), whether its end time is a rounding under or over 60 ns
+# ((60 - 20)/10 is 3.9999999999999996 in doubles, so a floor with no tolerance drops the last
+# window, as in case 2); a run of 59.5 ns has three (a tolerance as wide as the half window
+# would count a fourth that is not whole).
+test slip-frontend-windows-rounding {four whole windows in 60 ns after the 20 ns settle, the end a rounding under, at or over 60 ns} -body {
+    lmap tend [list [expr {60e-9 * (1 - 4e-16)}] 60e-9 [expr {60e-9 * (1 + 4e-16)}]] {
+        lmap t0 [::kahsep::bench::windows $tend] {format %.1f [expr {$t0 * 1e9}]}
+    }
+} -result {{20.0 30.0 40.0 50.0} {20.0 30.0 40.0 50.0} {20.0 30.0 40.0 50.0}}
+
+test slip-frontend-windows-partial {a run of 59.5 ns has three whole windows, not four} -body {
+    lmap t0 [::kahsep::bench::windows 59.5e-9] {format %.1f [expr {$t0 * 1e9}]}
+} -result {20.0 30.0 40.0}
+
+# 9. A binary complex raw file read with its real and imaginary parts in order: ngspice writes
+# each vector of a point as the real part, then the imaginary part. tests/cases/raw/
+# ok_complex_binary.bin (written by tests/cases/make_cases.tcl) holds the values of
+# ok_complex_ascii.txt, and both read the same: a swapped reader gives {-0.25 0.5} for
+# {0.5 -0.25}.
+test slip-raw-complex-binary {a binary complex raw file reads {re im} in order, the same as its text form} -body {
+    set b [::kahsep::raw::read_plot [file join $::cases raw ok_complex_binary.bin]]
+    set a [::kahsep::raw::read_plot [file join $::cases raw ok_complex_ascii.txt]]
+    set same 1
+    foreach pb [::kahsep::raw::vec $b v(out)] pa [::kahsep::raw::vec $a v(out)] {
+        foreach x $pb y $pa {
+            if {$x != $y} {
+                set same 0
+            }
+        }
+    }
+    list [dict get $b complex] [::kahsep::raw::vec $b frequency] [::kahsep::raw::vec $b v(out)] $same
+} -result {1 {{1000000000.0 0.0} {2000000000.0 0.0}} {{0.5 -0.25} {0.25 -0.5}} 1}
+
+# 10. A layout with no parasitics key is simulated as its schematic (signoff's kind models), and
+# the datasheet says "schematic": covered by datasheet.test, ds-sources-layout-no-parasitics.
+
+# 11. The settle floor's "both moves under it" (&&) turned to "either" (||): covered by
+# figures.test, settle-one-under (one move under the floor, both ways round: 18.0, 18.04,
+# 18.0405 reads 6.33 udB to go and 18.0, 18.0005, 18.04 is refused) and settle-drift-starting.
 
 cleanupTests

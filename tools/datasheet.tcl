@@ -4,55 +4,66 @@
 #
 #   tclsh tools/datasheet.tcl --values DIR --core DIR --run TEXT --out FILE [options]
 #
-#   --values DIR     signoff's output of signoff/kahsep.toml (report.json, spec/values.csv)
-#   --core DIR       signoff's output of signoff/mixer_core.toml (the same two files)
-#   --run TEXT       words naming the run that made both, printed at the top of the datasheet
+#   --values DIR     signoff's output of signoff/kahsep.toml (report.json, spec/values.csv and
+#                    the run folders spec/BENCH/POINT/, each with the cells.spice it simulated)
+#   --core DIR       signoff's output of signoff/mixer_core.toml (the same)
+#   --run TEXT       words naming the run that made both (command, date, commit)
 #   --out FILE       the datasheet to write (docs/datasheet.md)
 #   --config FILE    the whole circuit's configuration (default signoff/kahsep.toml)
 #   --core-config F  the drawn core's configuration (default signoff/mixer_core.toml)
 #   --pending FILE   what is not met or not built (default signoff/pending)
 #   --pins FILE      one line a pin of the top subcircuit with its function (default docs/pins.csv)
 #   --area FILE      the area estimate, one line a part with its basis (default docs/area.csv)
-#   --gds FILE       the drawn core's GDS that the run judged (default: the layout of the core
-#                    configuration's [[cell]]); its bounding box gives the core's width and height
 #   --curve PATH=CAPTION  a PNG of the datasheet's curves, linked with its caption; repeatable.
-#                    A curve whose file is missing fails the run.
 #
-# Where each figure comes from is derived, not listed by hand: a row's figure names its bench;
-# the bench's deck (and the SPICE files it includes) are read for the subcircuits it
-# instantiates, down to the configuration's [[cell]] entries, and each cell's view in that
-# configuration (layout with parasitics: extracted; otherwise its schematic) gives the source. A
-# command bench names its cells in its `cell` key. The bench `model` is the Tcl behavioural
-# model's. A row whose bench is not configured is "not built" only when signoff/pending lists it;
-# any other row that can't be placed fails the run, as does a deck or included file that differs
-# from the one the run used (report.json's inputs), a values file that is missing, empty,
-# truncated or holds a value that is not a number, a row of it that no configuration holds, and
-# a run whose report disagrees with its values.
+# What comes from where:
+# - A row's figures: spec/values.csv gives its values; the typical is the value at tt, the worst
+#   is picked here by the row's limits (the least for a floor, the greatest for a ceiling, the
+#   least margin for both) and must equal the figure that report.json gives the row. Its status
+#   (met, unmet, not measured; stretch) is report.json's.
+# - The source of a figure (schematic, extracted, model): the configuration's view of each cell
+#   (a [[cell]] with a layout and a parasitics key is its extraction; one without parasitics is
+#   simulated as its schematic in kind models, as is every other cell and every leaf that [spice]
+#   includes from build/xschem/, taken to be in every deck bench of its configuration), for the
+#   cells that the row's bench holds: the .subckt
+#   definitions of the cells.spice that signoff writes into each run folder of the bench (a
+#   command bench: its `cell` key; the bench `model` is the behavioural model's). Every run
+#   folder of a bench must hold the same cells, each in the configuration's view ("extracted" in
+#   the comment line above its .subckt), or the output is not of this configuration. A bench
+#   with no cell of the IP is the lumped models'.
+# - Area: the drawn core's from the sign-off (report.json, CELL.area_um2, and width and height
+#   where it gives CELL.width_um and CELL.height_um); the rest is an estimate from docs/area.csv.
+#   Pins: the top subcircuit's ports in spice/kahsep.spice, each with its function from
+#   docs/pins.csv.
+# - signoff's spec/table.md is not read: its Row column holds a row's about words, not its name,
+#   and its Status (like values.csv's netlist column) said "on the schematic" for rows whose
+#   benches simulated the extracted core in the runs of signoff sim read on 2026-12-24, so
+#   neither names a row or its source; its Worst is the worst picked here from values.csv.
 #
-# The script only reads the run's output. It defines its procedures first and runs only when
-# called as a script, so the tests (tests/datasheet.test) can source it.
+# The run fails, writing nothing, on: a values file that is missing, empty,
+# truncated or holds a value that is not a number, a row of it that no configuration holds, a
+# row whose bench is not configured (unless the run says the bench does not exist yet and
+# signoff/pending lists the row), a row's deck bench with no run folder, runs of one bench
+# that simulated different cells or a view other than the configuration's, a report that
+# disagrees with its values, a pin without a function, a missing curve, and a datasheet that
+# would name a machine path (every path in it is relative to the project's root).
+#
+# The configurations are read by Python's tomllib (python3, 3.11 or later), and the files the
+# run wrote by Tcl and tcllib (csv, json). The procedures come first, and the script runs only
+# when called as one, so that the tests (tests/datasheet.test) can source it.
 
 package require csv
 package require json
-package require sha256
 
-namespace eval ::kahsep::ds {
-    # Kit devices that a deck or a SPICE level may instantiate besides subcircuits: the
-    # specification's sg13_lv MOS, rppd and cap_cmim, and the kit's wire load cparasitic
-    # (cap_cpara). Any other name that is neither a defined subcircuit nor a cell can't be placed.
-    variable kit_devices {sg13_lv_nmos sg13_lv_pmos rppd cap_cmim cparasitic}
-}
+namespace eval ::kahsep::ds {}
 
 # ---- small helpers ----
 
-proc ::kahsep::ds::slurp {path {mode r}} {
-    if {![file exists $path]} {
+proc ::kahsep::ds::slurp {path} {
+    if {![file isfile $path]} {
         error "no file $path"
     }
-    if {![file isfile $path]} {
-        error "$path is not a file"
-    }
-    set fh [open $path $mode]
+    set fh [open $path r]
     set s [read $fh]
     close $fh
     return $s
@@ -64,10 +75,7 @@ proc ::kahsep::ds::is_number {v} {
         return 0
     }
     set t [string tolower [string trim $v]]
-    if {[string match *nan* $t] || [string match *inf* $t]} {
-        return 0
-    }
-    return 1
+    return [expr {![string match *nan* $t] && ![string match *inf* $t]}]
 }
 
 # A figure as printed in the datasheet: four significant digits.
@@ -76,10 +84,7 @@ proc ::kahsep::ds::fmt {v} {
         error "fmt: '$v' is not a number"
     }
     set s [format %.4g $v]
-    if {$s eq "-0"} {
-        set s 0
-    }
-    return $s
+    return [expr {$s eq "-0" ? 0 : $s}]
 }
 
 # Text into a Markdown table cell or list item, as it reads.
@@ -98,6 +103,57 @@ proc ::kahsep::ds::where_text {w} {
     regsub -all {\s+(lo_sweep=\S+|sample \d+)} $w {, \1} w
     regsub -all {,,} $w {,} w
     return $w
+}
+
+# ---- paths: the datasheet names none of the machine ----
+
+# A path as the datasheet names it: relative to the project's root (the working directory); a
+# folder outside it (a clean clone's run) from its last build/ component on.
+proc ::kahsep::ds::project_path {path} {
+    set p [file normalize $path]
+    set root [file normalize .]
+    if {[string first "$root/" $p] == 0} {
+        return [string range $p [string length $root]+1 end]
+    }
+    set parts [file split $p]
+    set i [lsearch -exact [lreverse $parts] build]
+    if {$i < 0} {
+        error "$path is outside the project and in no build/ folder: the datasheet would name a machine path"
+    }
+    return [join [lrange $parts end-$i end] /]
+}
+
+# The absolute prefixes that a run's own texts may carry: the project's root, and the root of
+# each run folder given outside it (the part before its last build/ component).
+proc ::kahsep::ds::machine_prefixes {dirs} {
+    set out [list "[file normalize .]/"]
+    foreach d $dirs {
+        set rel [project_path $d]
+        set abs [file normalize $d]
+        set pre [string range $abs 0 end-[string length $rel]]
+        if {$pre ni $out && $pre ne "/"} {
+            lappend out $pre
+        }
+    }
+    return $out
+}
+
+# Fails on an absolute path left in the text.
+proc ::kahsep::ds::check_no_machine_path {text} {
+    if {[regexp {(?:^|[\s`(\[:=])(/[A-Za-z0-9._-]+/[A-Za-z0-9._/-]*)} $text -> p]} {
+        error "the datasheet would name the machine path $p: give paths relative to the project's root"
+    }
+}
+
+# The path of a file as seen from a directory.
+proc ::kahsep::ds::relpath {path dir} {
+    set a [file split [file normalize $path]]
+    set b [file split [file normalize $dir]]
+    set i 0
+    while {$i < [llength $b] && $i < [llength $a] - 1 && [lindex $a $i] eq [lindex $b $i]} {
+        incr i
+    }
+    return [join [concat [lrepeat [expr {[llength $b] - $i}] ..] [lrange $a $i end]] /]
 }
 
 # ---- the worst pick ----
@@ -149,221 +205,102 @@ proc ::kahsep::ds::worst {pairs sense {limits {}}} {
     return [list $best $wheres]
 }
 
-# ---- a TOML reader for the configurations ----
+# ---- the configurations ----
 
-# The subset of TOML that signoff's configurations use: comments, key = value, [table],
-# [[array of tables]], and as values strings, numbers, booleans, arrays and inline tables, each
-# on one line. Anything else is an error naming the file and line. Returns a dict: top-level
-# keys, each [table] as a dict, each [[name]] as a list of dicts (each with _file, the file it
-# came from). include = "FILE" (or a list) is read first, relative to root; included tables come
-# before the file's own, as signoff orders them.
+# A configuration (TOML, read by Python's tomllib) as a dict, its includes first: each array of
+# tables ([[spec]], [[bench]], ...) is a list of dicts, each with _file (the file it came from).
+# Any other key given in two files is an error, as it is to signoff.
 proc ::kahsep::ds::toml_read {path {root .}} {
-    set text [slurp [file join $root $path]]
-    set doc [dict create]
-    set cur {}
-    set curkind top
-    set lineno 0
-    set own [dict create]
-    foreach line [split $text \n] {
-        incr lineno
-        set where "$path:$lineno"
-        set t [string trim $line]
-        if {$t eq "" || [string index $t 0] eq "#"} {
-            continue
-        }
-        if {[regexp {^\[\[\s*([A-Za-z0-9_.-]+)\s*\]\]\s*(#.*)?$} $t -> name]} {
-            _toml_close own $curkind $cur
-            set curkind array
-            set cur [dict create _name $name _file $path]
-            continue
-        }
-        if {[regexp {^\[\s*([A-Za-z0-9_.-]+)\s*\]\s*(#.*)?$} $t -> name]} {
-            _toml_close own $curkind $cur
-            if {[dict exists $own $name]} {
-                error "$where: table \[$name\] is given twice"
-            }
-            set curkind table
-            set cur [dict create _name $name _file $path]
-            continue
-        }
-        if {![regexp {^([A-Za-z0-9_-]+)\s*=\s*(.*)$} $t -> key rest]} {
-            error "$where: can't read the line '$t'"
-        }
-        if {[catch {toml_value $rest} got]} {
-            error "$where: $got"
-        }
-        lassign $got value tail
-        set tail [string trim $tail]
-        if {$tail ne "" && [string index $tail 0] ne "#"} {
-            error "$where: unexpected '$tail' after the value of $key"
-        }
-        if {$curkind eq "top"} {
-            if {[dict exists $own $key]} {
-                error "$where: key $key is given twice"
-            }
-            dict set own $key $value
-        } else {
-            if {[dict exists $cur $key]} {
-                error "$where: key $key is given twice in its table"
-            }
-            dict set cur $key $value
-        }
+    set py {import json, sys, tomllib
+with open(sys.argv[1], "rb") as f:
+    json.dump(tomllib.load(f), sys.stdout)}
+    if {![file isfile [file join $root $path]]} {
+        error "no configuration [file join $root $path]"
     }
-    _toml_close own $curkind $cur
-    # includes first
+    if {[catch {exec python3 -c $py [file join $root $path] 2>@1} got]} {
+        error "$path: not read as TOML: [lindex [split [string trim $got] \n] end]"
+    }
+    set own [::json::json2dict $got]
+    set doc [dict create]
     if {[dict exists $own include]} {
         set incs [dict get $own include]
         if {[string match {*.toml} $incs] && [llength $incs] == 1} {
             set incs [list $incs]
         }
         foreach inc $incs {
-            set sub [toml_read $inc $root]
-            set doc [_toml_merge $doc $sub]
+            set doc [merge $doc [toml_read $inc $root]]
         }
         dict unset own include
     }
-    return [_toml_merge $doc $own]
-}
-
-proc ::kahsep::ds::_toml_close {ownVar kind cur} {
-    upvar 1 $ownVar own
-    if {$kind eq "array"} {
-        set name [dict get $cur _name]
-        set list {}
-        if {[dict exists $own "\[\[$name\]\]"]} {
-            set list [dict get $own "\[\[$name\]\]"]
+    foreach k {corner cell bench spec goal fault} {
+        if {[dict exists $own $k]} {
+            dict set own $k [lmap t [dict get $own $k] {dict set t _file $path}]
         }
-        lappend list $cur
-        dict set own "\[\[$name\]\]" $list
-    } elseif {$kind eq "table"} {
-        dict set own [dict get $cur _name] $cur
     }
+    return [merge $doc $own]
 }
 
 # Arrays of tables add up; any other key may be given once only.
-proc ::kahsep::ds::_toml_merge {a b} {
+proc ::kahsep::ds::merge {a b} {
     dict for {k v} $b {
-        if {[string match {\[\[*} $k]} {
-            if {[dict exists $a $k]} {
-                dict set a $k [concat [dict get $a $k] $v]
-            } else {
-                dict set a $k $v
-            }
+        if {$k in {corner cell bench spec goal fault}} {
+            dict lappend a $k {*}$v
+        } elseif {[dict exists $a $k]} {
+            error "the key or table $k is given in two included files"
         } else {
-            if {[dict exists $a $k]} {
-                error "the key or table $k is given in two included files"
-            }
             dict set a $k $v
         }
     }
     return $a
 }
 
-# One value from the start of text: returns {value rest}.
-proc ::kahsep::ds::toml_value {text} {
-    set text [string trimleft $text]
-    set c [string index $text 0]
-    if {$c eq "\""} {
-        set out ""
-        set i 1
-        set n [string length $text]
-        while {$i < $n} {
-            set ch [string index $text $i]
-            if {$ch eq "\\"} {
-                incr i
-                set e [string index $text $i]
-                switch -- $e {
-                    n {append out \n}
-                    t {append out \t}
-                    \" {append out \"}
-                    \\ {append out \\}
-                    default {error "unknown escape \\$e in a string"}
-                }
-            } elseif {$ch eq "\""} {
-                return [list $out [string range $text [expr {$i + 1}] end]]
-            } else {
-                append out $ch
-            }
-            incr i
-        }
-        error "a string is not closed on its line"
-    }
-    if {$c eq "\["} {
-        set out {}
-        set rest [string range $text 1 end]
-        while 1 {
-            set rest [string trimleft $rest]
-            if {[string index $rest 0] eq "\]"} {
-                return [list $out [string range $rest 1 end]]
-            }
-            if {$rest eq ""} {
-                error "an array is not closed on its line"
-            }
-            lassign [toml_value $rest] v rest
-            lappend out $v
-            set rest [string trimleft $rest]
-            if {[string index $rest 0] eq ","} {
-                set rest [string range $rest 1 end]
-            } elseif {$rest eq ""} {
-                error "an array is not closed on its line"
-            } elseif {[string index $rest 0] ne "\]"} {
-                error "an array's items must be separated by commas"
-            }
-        }
-    }
-    if {$c eq "\{"} {
-        set out [dict create]
-        set rest [string range $text 1 end]
-        while 1 {
-            set rest [string trimleft $rest]
-            if {[string index $rest 0] eq "\}"} {
-                return [list $out [string range $rest 1 end]]
-            }
-            if {![regexp {^([A-Za-z0-9_-]+)\s*=(.*)$} $rest -> k rest]} {
-                error "can't read an inline table at '$rest'"
-            }
-            lassign [toml_value $rest] v rest
-            dict set out $k $v
-            set rest [string trimleft $rest]
-            if {[string index $rest 0] eq ","} {
-                set rest [string range $rest 1 end]
-            } elseif {$rest eq ""} {
-                error "an inline table is not closed on its line"
-            } elseif {[string index $rest 0] ne "\}"} {
-                error "an inline table's items must be separated by commas"
-            }
-        }
-    }
-    if {[regexp {^(true|false)(.*)$} $text -> v rest]} {
-        return [list $v $rest]
-    }
-    if {[regexp {^([+-]?[0-9][0-9_]*(\.[0-9_]+)?([eE][+-]?[0-9]+)?)(.*)$} $text -> v - - rest]} {
-        return [list [string map {_ ""} $v] $rest]
-    }
-    error "can't read a value at '$text'"
+# The tables of one kind ("spec", "bench", ...), in order.
+proc ::kahsep::ds::tables {doc kind} {
+    return [expr {[dict exists $doc $kind] ? [dict get $doc $kind] : {}}]
 }
 
-# The list of tables of one kind ("spec", "bench", ...).
-proc ::kahsep::ds::tables {doc kind} {
-    if {[dict exists $doc "\[\[$kind\]\]"]} {
-        return [dict get $doc "\[\[$kind\]\]"]
+proc ::kahsep::ds::row_get {row key {default ""}} {
+    return [expr {[dict exists $row $key] ? [dict get $row $key] : $default}]
+}
+
+# The view of each cell of a configuration: dict name -> extracted or schematic. In kind models
+# a [[cell]] with a layout is simulated as its extraction only with a parasitics key; a layout
+# with no parasitics key is simulated as its schematic.
+proc ::kahsep::ds::cell_views {doc} {
+    set out [dict create]
+    foreach c [tables $doc cell] {
+        set extracted [expr {[dict exists $c layout] && [dict exists $c parasitics]}]
+        dict set out [string tolower [dict get $c name]] [expr {$extracted ? "extracted" : "schematic"}]
     }
-    return {}
+    return $out
+}
+
+# Leaves that [spice] include brings in as xschem netlists (build/xschem/NAME.spice): schematics.
+proc ::kahsep::ds::included_leaves {doc} {
+    set out {}
+    if {[dict exists $doc spice include]} {
+        foreach f [dict get $doc spice include] {
+            if {[regexp {(?:^|/)xschem/([A-Za-z0-9_]+)\.spice$} $f -> n]} {
+                lappend out [string tolower $n]
+            }
+        }
+    }
+    return $out
 }
 
 # ---- the run's output ----
 
-# spec/values.csv: returns a list of {row where value unit netlist}. Fails on a missing or empty
-# file, a wrong header, a line with another number of fields, or a value that is not a number.
+# spec/values.csv: a list of {row where value unit}. Fails on a missing or empty file, a wrong
+# header, a line with another number of fields, or a value that is not a number.
 proc ::kahsep::ds::read_values {path} {
     if {![file exists $path]} {
         error "values: no file $path (the sign-off run wrote no spec/values.csv)"
     }
     set text [slurp $path]
-    set lines [split [string trimright $text \n] \n]
     if {[string trim $text] eq ""} {
         error "values: $path is empty"
     }
+    set lines [split [string trimright $text \n] \n]
     set head [string trimright [lindex $lines 0] \r]
     if {[::csv::split $head] ne {row where value unit netlist}} {
         error "values: $path: the header is '$head', not 'row,where,value,unit,netlist'"
@@ -373,9 +310,6 @@ proc ::kahsep::ds::read_values {path} {
     foreach line [lrange $lines 1 end] {
         incr n
         set line [string trimright $line \r]
-        if {$line eq ""} {
-            error "values: $path:$n: an empty line"
-        }
         if {![::csv::iscomplete $line]} {
             error "values: $path:$n: a quoted field is not closed (truncated?): '$line'"
         }
@@ -383,17 +317,14 @@ proc ::kahsep::ds::read_values {path} {
         if {[llength $f] != 5} {
             error "values: $path:$n: [llength $f] fields, not 5 (row, where, value, unit, netlist): '$line'"
         }
-        lassign $f row where value unit netlist
+        lassign $f row where value unit
         if {$row eq "" || $where eq ""} {
             error "values: $path:$n: a row with no name or no point: '$line'"
         }
         if {![is_number $value]} {
             error "values: $path:$n: the value of $row at $where is not a number: '$value'"
         }
-        if {$netlist ni {schematic layout configured}} {
-            error "values: $path:$n: netlist '$netlist' of $row is none of schematic, layout, configured"
-        }
-        lappend out [list $row $where $value $unit $netlist]
+        lappend out [list $row $where $value $unit]
     }
     if {[llength $out] == 0} {
         error "values: $path holds a header and no rows"
@@ -412,12 +343,114 @@ proc ::kahsep::ds::read_report {path} {
     if {[catch {::json::json2dict $text} d]} {
         error "report: $path is not JSON: $d"
     }
-    foreach k {name verdict version checks figures inputs} {
+    foreach k {name verdict version checks figures} {
         if {![dict exists $d $k]} {
             error "report: $path has no '$k'"
         }
     }
     return $d
+}
+
+# The cells that a bench's runs simulated: dict cell -> extracted or schematic, from the
+# cells.spice of every run folder DIR/spec/BENCH/*/ (the .subckt definitions among the names
+# given, each extracted where the comment line above it says so). Every folder must agree.
+proc ::kahsep::ds::run_cells {dir bench names} {
+    set files [lsort [glob -nocomplain -directory [file join $dir spec $bench] */cells.spice]]
+    if {[llength $files] == 0} {
+        error "bench $bench: no run folder [file join $dir spec $bench]/*/ holds a cells.spice: the run does not say what it simulated"
+    }
+    set first {}
+    foreach f $files {
+        set cells [dict create]
+        set above ""
+        foreach line [regexp -all -inline -line {^(?:\*.*|\.[sS][uU][bB][cC][kK][tT]\s.*)$} [slurp $f]] {
+            if {[string index $line 0] eq "*"} {
+                set above $line
+                continue
+            }
+            set name [string tolower [lindex $line 1]]
+            if {$name in $names} {
+                dict set cells $name [expr {[string match -nocase "*extracted*" $above] ? "extracted" : "schematic"}]
+            }
+            set above ""
+        }
+        if {$f eq [lindex $files 0]} {
+            set first $cells
+        } elseif {[lsort -stride 2 $cells] ne [lsort -stride 2 $first]} {
+            error "bench $bench: its runs simulated different cells ([lindex $files 0]: $first; $f: $cells)"
+        }
+    }
+    return $first
+}
+
+# Source words from the cells a bench holds, each with its view.
+proc ::kahsep::ds::source_words {cells} {
+    if {[dict size $cells] == 0} {
+        return "lumped model"
+    }
+    set ext {}
+    set sch {}
+    foreach c [lsort [dict keys $cells]] {
+        if {[dict get $cells $c] eq "extracted"} {
+            lappend ext [string map {_ " "} $c]
+        } else {
+            lappend sch $c
+        }
+    }
+    if {[llength $ext] == 0} {
+        return "schematic"
+    }
+    if {[llength $sch] == 0} {
+        return "extracted"
+    }
+    return "extracted [join $ext {, }], other leaves schematic"
+}
+
+# The source of one bench of a configuration, from its run folders under dir.
+proc ::kahsep::ds::bench_source {doc dir bench} {
+    set b {}
+    foreach t [tables $doc bench] {
+        if {[dict get $t name] eq $bench} {
+            set b $t
+        }
+    }
+    if {$b eq ""} {
+        error "no bench $bench in the configuration"
+    }
+    if {$bench eq "model"} {
+        return model
+    }
+    set views [cell_views $doc]
+    set leaves [included_leaves $doc]
+    set cells [dict create]
+    if {[dict exists $b command]} {
+        if {![dict exists $b cell]} {
+            error "bench $bench: a command bench with no cell key can't be placed"
+        }
+        foreach c [dict get $b cell] {
+            set c [string tolower $c]
+            if {![dict exists $views $c] && $c ni $leaves} {
+                error "bench $bench: its cell $c is not a cell of the configuration"
+            }
+            dict set cells $c [expr {[dict exists $views $c] ? [dict get $views $c] : "schematic"}]
+        }
+        return [source_words $cells]
+    }
+    if {![dict exists $b deck]} {
+        error "bench $bench has neither a deck nor a command"
+    }
+    dict for {c view} [run_cells $dir $bench [concat [dict keys $views] $leaves]] {
+        set want [expr {[dict exists $views $c] ? [dict get $views $c] : "schematic"}]
+        if {$view ne $want} {
+            error "bench $bench: its runs simulated $c as its $view, the configuration's view is $want: the output is not of this configuration"
+        }
+        dict set cells $c $view
+    }
+    # A leaf that [spice] includes is in every deck bench of the configuration.
+    foreach c $leaves {
+        dict set cells $c schematic
+    }
+    return [source_words $cells]
 }
 
 # signoff/pending: a list of {key reason}, in the file's order, reasons verbatim.
@@ -442,12 +475,11 @@ proc ::kahsep::ds::read_pending {path} {
 proc ::kahsep::ds::pending_for {pending name check item} {
     foreach p $pending {
         set parts [split [lindex $p 0] :]
-        if {[llength $parts] != 3} {
-            continue
-        }
-        lassign $parts pn pc pi
-        if {[string match $pn $name] && $pc eq $check && [string match $pi $item]} {
-            return [lindex $p 0]
+        if {[llength $parts] == 3} {
+            lassign $parts pn pc pi
+            if {[string match $pn $name] && $pc eq $check && [string match $pi $item]} {
+                return [lindex $p 0]
+            }
         }
     }
     return ""
@@ -479,423 +511,26 @@ proc ::kahsep::ds::read_csv {path header} {
     return $out
 }
 
-# ---- SPICE: what a bench instantiates ----
-
-# A SPICE file's lines with continuations joined and comments dropped.
-proc ::kahsep::ds::spice_lines {text} {
-    set out {}
-    foreach raw [split $text \n] {
-        set l [string trimright $raw \r]
-        if {[regexp {^\s*\*} $l] || [string trim $l] eq ""} {
-            continue
-        }
-        regsub {\s[$;].*$} $l "" l
-        if {[string index [string trimleft $l] 0] eq "+" && [llength $out] > 0} {
-            lset out end "[lindex $out end] [string range [string trimleft $l] 1 end]"
-        } else {
-            lappend out $l
-        }
-    }
-    return $out
-}
-
-# Reads a deck or SPICE level: returns a dict with
-#   top       the subcircuit and device names instantiated outside any .subckt
-#   defs      dict: subcircuit name -> names it instantiates
-#   includes  the files it .includes, as written
-# Names are lower case (SPICE's). .control blocks are skipped.
-proc ::kahsep::ds::spice_read {text} {
-    set top {}
-    set defs [dict create]
-    set incs {}
-    set in {}
-    set control 0
-    foreach l [spice_lines $text] {
-        set t [string trim $l]
-        set w [string tolower [lindex [split $t] 0]]
-        if {$control} {
-            if {$w eq ".endc"} {
-                set control 0
-            }
-            continue
-        }
-        switch -glob -- $w {
-            .control {set control 1}
-            .include - .inc {
-                lappend incs [string trim [lindex $t 1] "\"'"]
-            }
-            .subckt {
-                set in [string tolower [lindex $t 1]]
-                if {$in eq ""} {
-                    error "a .subckt with no name"
+# The top subcircuit's ports, in order, from the SPICE level (continuation lines joined).
+proc ::kahsep::ds::top_ports {path top} {
+    set text [regsub -all {\n\+} [slurp $path] " "]
+    foreach line [split $text \n] {
+        set t [string trim $line]
+        if {[string tolower [lindex $t 0]] eq ".subckt" && [lindex $t 1] eq $top} {
+            set ports {}
+            foreach p [lrange $t 2 end] {
+                if {[string first = $p] >= 0} {
+                    break
                 }
-                dict set defs $in {}
+                lappend ports $p
             }
-            .ends {
-                set in {}
-            }
-            x* {
-                set name ""
-                foreach tok [lrange $t 1 end] {
-                    if {[string first = $tok] < 0} {
-                        set name [string tolower $tok]
-                    } else {
-                        break
-                    }
-                }
-                if {$name eq ""} {
-                    error "an instance with no subcircuit: '$t'"
-                }
-                if {$in eq ""} {
-                    lappend top $name
-                } else {
-                    dict lappend defs $in $name
-                }
-            }
+            return $ports
         }
     }
-    return [dict create top $top defs $defs includes $incs]
-}
-
-# The cells that a deck holds: reads the deck and its includes (relative to root), expands each
-# instance through the subcircuits defined there down to cells. cells: the configuration's cell
-# names; leaves: names of schematic netlists that the configuration includes (treated as leaves
-# of view schematic). Returns {cells files kit}: the cells met (sorted), every file read, and
-# whether any kit device was met. Errors on an instance of a name that is none of these.
-proc ::kahsep::ds::deck_cells {deck root cells leaves} {
-    variable kit_devices
-    set files {}
-    set defs [dict create]
-    set queue [list $deck]
-    set top {}
-    while {[llength $queue]} {
-        set f [lindex $queue 0]
-        set queue [lrange $queue 1 end]
-        if {$f in $files} {
-            continue
-        }
-        lappend files $f
-        if {[catch {spice_read [slurp [file join $root $f]]} got]} {
-            error "$f: $got"
-        }
-        if {$f eq $deck} {
-            set top [dict get $got top]
-        } elseif {[llength [dict get $got top]] > 0} {
-            error "$f: an included file instantiates [join [dict get $got top] {, }] outside a subcircuit"
-        }
-        dict for {k v} [dict get $got defs] {
-            dict set defs $k $v
-        }
-        foreach inc [dict get $got includes] {
-            lappend queue $inc
-        }
-    }
-    set found {}
-    set kit 0
-    set seen {}
-    set stack $top
-    while {[llength $stack]} {
-        set n [lindex $stack end]
-        set stack [lrange $stack 0 end-1]
-        if {$n in $seen} {
-            continue
-        }
-        lappend seen $n
-        if {$n in $cells || $n in $leaves} {
-            # signoff supplies the cells and drops a deck's own copies
-            if {$n ni $found} {
-                lappend found $n
-            }
-        } elseif {[dict exists $defs $n]} {
-            foreach m [dict get $defs $n] {
-                lappend stack $m
-            }
-        } elseif {$n in $kit_devices} {
-            set kit 1
-        } else {
-            error "$deck: '$n' is no cell, no subcircuit defined in the deck or its includes, and no kit device ([join $kit_devices {, }])"
-        }
-    }
-    return [list [lsort $found] $files $kit]
-}
-
-# The views of a configuration's cells: dict name -> {view parasitics}.
-proc ::kahsep::ds::cell_views {doc} {
-    set out [dict create]
-    foreach c [tables $doc cell] {
-        set n [string tolower [dict get $c name]]
-        if {[dict exists $c layout] && [dict exists $c parasitics]} {
-            dict set out $n [list extracted [dict get $c parasitics]]
-        } elseif {[dict exists $c layout]} {
-            # a layout with no parasitics key is simulated as its schematic (kind models)
-            dict set out $n [list schematic ""]
-        } else {
-            dict set out $n [list schematic ""]
-        }
-    }
-    return $out
-}
-
-# Leaves brought in by [spice] include as xschem netlists (build/xschem/NAME.spice): their
-# names, simulated as schematics.
-proc ::kahsep::ds::included_leaves {doc} {
-    set out {}
-    if {[dict exists $doc spice include]} {
-        foreach f [dict get $doc spice include] {
-            if {[regexp {(?:^|/)xschem/([A-Za-z0-9_]+)\.spice$} $f -> n]} {
-                lappend out [string tolower $n]
-            }
-        }
-    }
-    return $out
-}
-
-# Source words from the cells a bench holds and their views.
-proc ::kahsep::ds::source_words {found views kit} {
-    if {[llength $found] == 0} {
-        if {$kit} {
-            error "it holds kit devices and no cell of the IP"
-        }
-        return "lumped model"
-    }
-    set ext {}
-    set sch {}
-    foreach c $found {
-        if {[dict exists $views $c] && [lindex [dict get $views $c] 0] eq "extracted"} {
-            lappend ext [string map {_ " "} $c]
-        } else {
-            lappend sch $c
-        }
-    }
-    if {[llength $ext] == 0} {
-        return "schematic"
-    }
-    if {[llength $sch] == 0} {
-        return "extracted"
-    }
-    return "extracted [join $ext {, }], other leaves schematic"
-}
-
-# The source of every bench of a configuration: dict bench -> {words files}. report_inputs:
-# report.json's inputs (path -> sha256); every file read must be there with the same hash.
-proc ::kahsep::ds::bench_sources {doc root report_inputs} {
-    set views [cell_views $doc]
-    set cells [dict keys $views]
-    set leaves [included_leaves $doc]
-    set out [dict create]
-    foreach b [tables $doc bench] {
-        set name [dict get $b name]
-        if {$name eq "model"} {
-            dict set out $name [list model {}]
-            continue
-        }
-        if {[dict exists $b deck]} {
-            if {[catch {deck_cells [dict get $b deck] $root $cells $leaves} got]} {
-                error "bench $name: $got"
-            }
-            lassign $got found files kit
-            foreach f $files {
-                check_input $report_inputs $root $f "bench $name"
-            }
-        } elseif {[dict exists $b command]} {
-            if {![dict exists $b cell]} {
-                error "bench $name: a command bench with no cell key can't be placed"
-            }
-            set found {}
-            foreach c [dict get $b cell] {
-                set c [string tolower $c]
-                if {$c ni $cells && $c ni $leaves} {
-                    error "bench $name: its cell $c is not a cell of the configuration"
-                }
-                lappend found $c
-            }
-            set files {}
-            set kit 0
-        } else {
-            error "bench $name has neither a deck nor a command"
-        }
-        if {[catch {source_words $found $views $kit} words]} {
-            error "bench $name: $words"
-        }
-        dict set out $name [list $words $files]
-    }
-    return $out
-}
-
-proc ::kahsep::ds::file_sha256 {path} {
-    return [::sha2::sha256 -hex [slurp $path rb]]
-}
-
-# A file read for the datasheet must be the one the run used.
-proc ::kahsep::ds::check_input {inputs root f what} {
-    if {![dict exists $inputs $f]} {
-        error "$what: the run's report names no input $f: it was not made with this file"
-    }
-    set h [file_sha256 [file join $root $f]]
-    if {$h ne [dict get $inputs $f]} {
-        error "$what: $f differs from the file the run used (sha256 $h, the run's [dict get $inputs $f])"
-    }
-}
-
-# ---- the drawn core's GDS ----
-
-# GDSII's 8-byte real: sign, excess-64 base-16 exponent, 56-bit fraction.
-proc ::kahsep::ds::gds_real {bytes} {
-    if {[string length $bytes] != 8 || ![binary scan $bytes Wu w]} {
-        error "gds: a real of [string length $bytes] bytes"
-    }
-    set b0 [expr {$w >> 56}]
-    set sign [expr {($b0 & 0x80) ? -1.0 : 1.0}]
-    set exp [expr {($b0 & 0x7f) - 64}]
-    set mant [expr {double($w & 0x00ffffffffffffff) / pow(2, 56)}]
-    return [expr {$sign * $mant * pow(16.0, $exp)}]
-}
-
-# The bounding box of a flat GDS (one structure, no references) in um: {x0 y0 x1 y1}, from its
-# boundaries, boxes and paths (texts are labels and take no area). Errors on a truncated file, a
-# reference to another cell, or no shape.
-proc ::kahsep::ds::gds_bbox {path} {
-    set data [slurp $path rb]
-    set n [string length $data]
-    if {$n == 0} {
-        error "gds: $path is empty"
-    }
-    set i 0
-    set dbu_um {}
-    set x0 {}
-    set structs 0
-    set elem {}
-    set width 0
-    set pathtype 0
-    set ended 0
-    while {$i < $n} {
-        if {$i + 4 > $n} {
-            error "gds: $path is truncated at byte $i"
-        }
-        binary scan $data @${i}Sucucu len type dtype
-        if {$len < 4} {
-            error "gds: $path has a record of length $len at byte $i"
-        }
-        if {$i + $len > $n} {
-            error "gds: $path is truncated: a record at byte $i runs past its end"
-        }
-        set body [string range $data [expr {$i + 4}] [expr {$i + $len - 1}]]
-        switch -- $type {
-            3 {
-                set dbu_m [gds_real [string range $body 8 15]]
-                set dbu_um [expr {$dbu_m * 1e6}]
-            }
-            4 {set ended 1}
-            5 {incr structs}
-            8 - 45 {set elem shape; set width 0; set pathtype 0}
-            9 {set elem path; set width 0; set pathtype 0}
-            10 - 11 {error "gds: $path holds a reference to another cell; only a flat GDS is read"}
-            12 {set elem text}
-            15 {binary scan $body I width; set width [expr {abs($width)}]}
-            33 {binary scan $body S pathtype}
-            16 {
-                if {$elem in {shape path}} {
-                    binary scan $body I* xy
-                    set pts {}
-                    foreach {x y} $xy {
-                        lappend pts [list $x $y]
-                    }
-                    if {$elem eq "path" && $width > 0} {
-                        set pts [path_outline $pts $width $pathtype]
-                    }
-                    foreach p $pts {
-                        lassign $p x y
-                        if {$x0 eq ""} {
-                            lassign [list $x $y $x $y] x0 y0 x1 y1
-                        }
-                        set x0 [expr {min($x0, $x)}]
-                        set y0 [expr {min($y0, $y)}]
-                        set x1 [expr {max($x1, $x)}]
-                        set y1 [expr {max($y1, $y)}]
-                    }
-                }
-            }
-            17 {set elem {}}
-        }
-        incr i $len
-        if {$ended} {
-            break
-        }
-    }
-    if {!$ended} {
-        error "gds: $path is truncated: no ENDLIB record"
-    }
-    if {$dbu_um eq ""} {
-        error "gds: $path has no UNITS record"
-    }
-    if {$structs != 1} {
-        error "gds: $path holds $structs cells; only a flat GDS of one cell is read"
-    }
-    if {$x0 eq ""} {
-        error "gds: $path holds no shape"
-    }
-    return [list [expr {$x0 * $dbu_um}] [expr {$y0 * $dbu_um}] [expr {$x1 * $dbu_um}] [expr {$y1 * $dbu_um}]]
-}
-
-# The corner points of a Manhattan path of the given width (pathtype 2 extends its ends).
-proc ::kahsep::ds::path_outline {pts width pathtype} {
-    set h [expr {$width / 2.0}]
-    set out {}
-    set np [llength $pts]
-    for {set k 0} {$k < $np - 1} {incr k} {
-        lassign [lindex $pts $k] ax ay
-        lassign [lindex $pts [expr {$k + 1}]] bx by
-        set ext0 [expr {($k == 0 && $pathtype != 2) ? 0 : $h}]
-        set ext1 [expr {($k == $np - 2 && $pathtype != 2) ? 0 : $h}]
-        if {$ay == $by} {
-            set lo [expr {min($ax, $bx)}]
-            set hi [expr {max($ax, $bx)}]
-            set e0 [expr {$ax <= $bx ? $ext0 : $ext1}]
-            set e1 [expr {$ax <= $bx ? $ext1 : $ext0}]
-            lappend out [list [expr {$lo - $e0}] [expr {$ay - $h}]] [list [expr {$hi + $e1}] [expr {$ay + $h}]]
-        } elseif {$ax == $bx} {
-            set lo [expr {min($ay, $by)}]
-            set hi [expr {max($ay, $by)}]
-            set e0 [expr {$ay <= $by ? $ext0 : $ext1}]
-            set e1 [expr {$ay <= $by ? $ext1 : $ext0}]
-            lappend out [list [expr {$ax - $h}] [expr {$lo - $e0}]] [list [expr {$ax + $h}] [expr {$hi + $e1}]]
-        } else {
-            error "gds: a path that is not Manhattan"
-        }
-    }
-    if {$np == 1} {
-        lassign [lindex $pts 0] ax ay
-        lappend out [list [expr {$ax - $h}] [expr {$ay - $h}]] [list [expr {$ax + $h}] [expr {$ay + $h}]]
-    }
-    return $out
+    error "$path: no .subckt $top"
 }
 
 # ---- the rows ----
-
-# The table rows of a configuration, in its order: a list of dicts with name, figure, min, max,
-# stretch, about, unit, origin (the file), and for goals value.
-proc ::kahsep::ds::spec_rows {doc} {
-    set out {}
-    foreach s [tables $doc spec] {
-        foreach k {name figure} {
-            if {![dict exists $s $k]} {
-                error "[dict get $s _file]: a \[\[spec\]\] with no $k"
-            }
-        }
-        if {![dict exists $s min] && ![dict exists $s max]} {
-            error "[dict get $s _file]: row [dict get $s name] has neither min nor max"
-        }
-        lappend out $s
-    }
-    return $out
-}
-
-proc ::kahsep::ds::row_get {row key {default ""}} {
-    if {[dict exists $row $key]} {
-        return [dict get $row $key]
-    }
-    return $default
-}
 
 proc ::kahsep::ds::limit_text {row unit} {
     set parts {}
@@ -915,14 +550,11 @@ proc ::kahsep::ds::sense_of {row} {
     if {$lo && $hi} {
         return [list both [list [dict get $row min] [dict get $row max]]]
     }
-    if {$lo} {
-        return [list min {}]
-    }
-    return [list max {}]
+    return [list [expr {$lo ? "min" : "max"}] {}]
 }
 
 # The status of a row from the run's report: binding rows from the spec check's items, stretch
-# rows from its notes. Returns one of met, unmet, not measured (stretch rows prefixed "stretch, ").
+# rows from its notes. Returns met, unmet or not measured (stretch rows prefixed "stretch, ").
 proc ::kahsep::ds::row_status {report row nvalues} {
     set name [dict get $row name]
     set spec [dict get $report checks spec]
@@ -982,50 +614,47 @@ proc ::kahsep::ds::no_bench_said {report name bench} {
     return 0
 }
 
-# Every row of a configuration with its figures, typical, worst, status and source. values: the
-# run's values rows. sources: bench_sources. Returns a list of dicts.
-proc ::kahsep::ds::build_rows {doc report values sources pending cfgname} {
-    set out {}
+# Every [[spec]] row of a configuration with its typical, worst, status and source. dir: the
+# run's output folder; values: its values rows. Returns a list of dicts.
+proc ::kahsep::ds::build_rows {doc dir report values pending cfgname} {
     set byrow [dict create]
     foreach v $values {
         dict lappend byrow [lindex $v 0] $v
     }
+    set sources [dict create]
+    set benches [lmap b [tables $doc bench] {dict get $b name}]
+    set out {}
     set names {}
-    foreach row [spec_rows $doc] {
+    foreach row [tables $doc spec] {
+        foreach k {name figure} {
+            if {![dict exists $row $k]} {
+                error "[dict get $row _file]: a \[\[spec\]\] with no $k"
+            }
+        }
+        if {![dict exists $row min] && ![dict exists $row max]} {
+            error "[dict get $row _file]: row [dict get $row name] has neither min nor max"
+        }
         set name [dict get $row name]
         lappend names $name
         set fig [dict get $row figure]
         set bench [lindex [split $fig .] 0]
         set vals [expr {[dict exists $byrow $name] ? [dict get $byrow $name] : {}}]
-        set pend [pending_for $pending $cfgname spec $name]
-        # source
-        if {[dict exists $sources $bench]} {
-            set src [lindex [dict get $sources $bench] 0]
+        if {$bench in $benches} {
+            if {![dict exists $sources $bench]} {
+                dict set sources $bench [bench_source $doc $dir $bench]
+            }
+            set src [dict get $sources $bench]
             if {$src eq "model"} {
-                # the model bench: its own figure is the model's; its error is the model
-                # against the transistors
+                # the model bench's own figure is the model's; its error is the model against
+                # the transistors
                 set src [expr {[string match *cg_model* $fig] ? "model" : "model against the transistors"}]
             }
-        } elseif {[string match *.area_um2 $fig] || [string match *.width_um $fig] || [string match *.height_um $fig]} {
+        } elseif {[regexp {\.(area_um2|width_um|height_um)$} $fig]} {
             set src "drawn layout"
-        } elseif {[no_bench_said $report $name $bench]} {
-            # the run itself says the bench is not there
+        } elseif {[no_bench_said $report $name $bench] && [pending_for $pending $cfgname spec $name] ne ""} {
             set src "not built"
         } else {
-            error "row $name: its bench $bench is not in the configuration, and the run does not say it is missing: it can't be placed"
-        }
-        # the values file's netlist column must agree with what the configuration simulates
-        foreach v $vals {
-            set nl [lindex $v 4]
-            set ok [switch -- $nl {
-                configured {expr {$src eq "lumped model"}}
-                layout {expr {[string match extracted* $src] || $src eq "drawn layout"}}
-                schematic {expr {$src eq "schematic" || [string match extracted* $src] || [string match model* $src]}}
-                default {expr 0}
-            }]
-            if {!$ok} {
-                error "row $name: the values file says '$nl' at [lindex $v 1], but its bench $bench is '$src'"
-            }
+            error "row $name: its bench $bench is not in the configuration, and the run and signoff/pending do not say it is missing: it can't be placed"
         }
         set unit [row_get $row unit]
         foreach v $vals {
@@ -1040,18 +669,19 @@ proc ::kahsep::ds::build_rows {doc report values sources pending cfgname} {
         if {[llength $vals] > 0} {
             set pairs {}
             foreach v $vals {
-                lappend pairs [lindex $v 1] [lindex $v 2]
-                if {[regexp {^tt(\s+lo_sweep=\S+)?(,.*)?$} [lindex $v 1]] && ![regexp {sample \d} [lindex $v 1]]} {
+                lassign $v - where value
+                lappend pairs $where $value
+                if {[regexp {^tt(\s+lo_sweep=\S+)?(,.*)?$} $where] && ![regexp {sample \d} $where]} {
                     if {$typ ne ""} {
                         error "row $name: two typical values in the values file"
                     }
-                    set typ [lindex $v 2]
+                    set typ $value
                 }
             }
             lassign [sense_of $row] sense lims
             lassign [worst $pairs $sense $lims] worst wwhere
             # the report's figure of a row is its worst: the two must agree
-            if {![string match "not measured" [lindex [split $status ,] end]] && [dict exists $report figures spec.$name]} {
+            if {[dict exists $report figures spec.$name]} {
                 set rf [dict get $report figures spec.$name]
                 if {abs($rf - $worst) > 1e-9 * max(1.0, abs($rf))} {
                     error "row $name: the worst of the values file, $worst, is not the report's figure $rf"
@@ -1059,10 +689,9 @@ proc ::kahsep::ds::build_rows {doc report values sources pending cfgname} {
             }
         }
         lappend out [dict create name $name about [row_get $row about] limit [limit_text $row $unit] \
-            unit $unit typ $typ worst $worst where $wwhere status $status source $src pending $pend \
-            origin [dict get $row _file] n [llength $vals]]
+            unit $unit typ $typ worst $worst where $wwhere status $status source $src \
+            pending [pending_for $pending $cfgname spec $name] origin [dict get $row _file]]
     }
-    # every row of the values file must be a row of the configuration
     foreach r [dict keys $byrow] {
         if {$r ni $names} {
             error "values: the row $r is in no configuration row of $cfgname: it can't be placed"
@@ -1073,7 +702,6 @@ proc ::kahsep::ds::build_rows {doc report values sources pending cfgname} {
 
 # The goals of a configuration: name, limit, value, status, source (from the rows they read).
 proc ::kahsep::ds::build_goals {doc report rows pending cfgname} {
-    set out {}
     set src [dict create]
     foreach r $rows {
         dict set src [dict get $r name] [dict get $r source]
@@ -1084,6 +712,7 @@ proc ::kahsep::ds::build_goals {doc report rows pending cfgname} {
             dict set items [dict get $it name] [dict get $it status]
         }
     }
+    set out {}
     foreach g [tables $doc goal] {
         set name [dict get $g figure]
         set srcs {}
@@ -1091,24 +720,19 @@ proc ::kahsep::ds::build_goals {doc report rows pending cfgname} {
             if {![dict exists $src $r]} {
                 error "goal $name reads spec.$r, which is no row of $cfgname"
             }
-            set s [dict get $src $r]
-            if {$s ni $srcs} {
-                lappend srcs $s
+            if {[dict get $src $r] ni $srcs} {
+                lappend srcs [dict get $src $r]
             }
         }
         if {![dict exists $items $name]} {
             error "the run's report has no item for the goal $name"
         }
-        set st [dict get $items $name]
-        set value ""
-        if {[dict exists $report figures $name]} {
-            set value [dict get $report figures $name]
-        }
-        switch -- $st {
+        set value [expr {[dict exists $report figures $name] ? [dict get $report figures $name] : ""}]
+        switch -- [dict get $items $name] {
             pass {set status met}
             fail {set status [expr {$value ne "" ? "unmet" : "not measured"}]}
             error {set status "not measured"}
-            default {error "the run's report gives goal $name the status '$st'"}
+            default {error "the run's report gives goal $name the status '[dict get $items $name]'"}
         }
         if {$status eq "met" && $value eq ""} {
             error "the run's report passes goal $name but gives no figure of it"
@@ -1126,18 +750,15 @@ proc ::kahsep::ds::row_table {rows} {
     append s "|---|---|---|---|---|---|---|---|\n"
     foreach r $rows {
         set u [dict get $r unit]
-        set typ [expr {[dict get $r typ] eq "" ? "-" : "[fmt [dict get $r typ]] $u"}]
-        set wst [expr {[dict get $r worst] eq "" ? "-" : "[fmt [dict get $r worst]] $u"}]
-        set wh {}
-        foreach w [dict get $r where] {
-            lappend wh [where_text $w]
-        }
+        set typ [expr {[dict get $r typ] eq "" ? "-" : [string trim "[fmt [dict get $r typ]] $u"]}]
+        set wst [expr {[dict get $r worst] eq "" ? "-" : [string trim "[fmt [dict get $r worst]] $u"]}]
+        set wh [lmap w [dict get $r where] {where_text $w}]
         set wh [expr {[llength $wh] ? [join $wh "; "] : "-"}]
         set st [dict get $r status]
         if {[dict get $r pending] ne ""} {
             append st " (pending)"
         }
-        append s "| `[dict get $r name]` | [md [dict get $r about]] | [md [dict get $r limit]] | [string trim $typ] | [string trim $wst] | [md $wh] | $st | [dict get $r source] |\n"
+        append s "| `[dict get $r name]` | [md [dict get $r about]] | [md [dict get $r limit]] | $typ | $wst | [md $wh] | $st | [dict get $r source] |\n"
     }
     return $s
 }
@@ -1155,38 +776,8 @@ proc ::kahsep::ds::goal_table {goals} {
     return $s
 }
 
-# The top subcircuit's ports, in order, from the SPICE level.
-proc ::kahsep::ds::top_ports {path top} {
-    foreach l [spice_lines [slurp $path]] {
-        set t [string trim $l]
-        if {[string tolower [lindex $t 0]] eq ".subckt" && [lindex $t 1] eq $top} {
-            set ports {}
-            foreach p [lrange $t 2 end] {
-                if {[string first = $p] >= 0} {
-                    break
-                }
-                lappend ports $p
-            }
-            return $ports
-        }
-    }
-    error "$path: no .subckt $top"
-}
-
-# The path of a file as seen from a directory.
-proc ::kahsep::ds::relpath {path dir} {
-    set a [file split [file normalize $path]]
-    set b [file split [file normalize $dir]]
-    set i 0
-    while {$i < [llength $b] && $i < [llength $a] - 1 && [lindex $a $i] eq [lindex $b $i]} {
-        incr i
-    }
-    set up [lrepeat [expr {[llength $b] - $i}] ..]
-    return [join [concat $up [lrange $a $i end]] /]
-}
-
 proc ::kahsep::ds::usage {} {
-    return "usage: tclsh tools/datasheet.tcl --values DIR --core DIR --run TEXT --out FILE \[--config F\] \[--core-config F\] \[--pending F\] \[--pins F\] \[--area F\] \[--gds F\] \[--curve PATH=CAPTION\]..."
+    return "usage: tclsh tools/datasheet.tcl --values DIR --core DIR --run TEXT --out FILE \[--config F\] \[--core-config F\] \[--pending F\] \[--pins F\] \[--area F\] \[--curve PATH=CAPTION\]..."
 }
 
 proc ::kahsep::ds::parse_args {argv} {
@@ -1200,8 +791,7 @@ proc ::kahsep::ds::parse_args {argv} {
         set v [lindex $argv 1]
         set argv [lrange $argv 2 end]
         switch -- $a {
-            --values - --core - --run - --out - --config - --core-config - --pending - --pins -
-            --area - --gds {
+            --values - --core - --run - --out - --config - --core-config - --pending - --pins - --area {
                 dict set o [string range $a 2 end] $v
             }
             --curve {
@@ -1225,12 +815,6 @@ proc ::kahsep::ds::parse_args {argv} {
 
 proc ::kahsep::ds::main {argv} {
     set o [parse_args $argv]
-    set root .
-    foreach f [list [dict get $o config] [dict get $o core-config]] {
-        if {![file exists $f]} {
-            error "no configuration $f: run from the project's root"
-        }
-    }
     # the run's output
     set vdir [dict get $o values]
     set cdir [dict get $o core]
@@ -1239,8 +823,8 @@ proc ::kahsep::ds::main {argv} {
     set vals [read_values [file join $vdir spec values.csv]]
     set cvals [read_values [file join $cdir spec values.csv]]
     # the configurations
-    set doc [toml_read [dict get $o config] $root]
-    set cdoc [toml_read [dict get $o core-config] $root]
+    set doc [toml_read [dict get $o config]]
+    set cdoc [toml_read [dict get $o core-config]]
     set name [file rootname [file tail [dict get $o config]]]
     set cname [file rootname [file tail [dict get $o core-config]]]
     if {[dict get $rep name] ne $name} {
@@ -1250,20 +834,15 @@ proc ::kahsep::ds::main {argv} {
         error "$cdir/report.json is the run of '[dict get $crep name]', not of $cname"
     }
     set pending [read_pending [dict get $o pending]]
-    # sources and rows
-    set src [bench_sources $doc $root [dict get $rep inputs]]
-    set csrc [bench_sources $cdoc $root [dict get $crep inputs]]
-    set rows [build_rows $doc $rep $vals $src $pending $name]
-    set crows [build_rows $cdoc $crep $cvals $csrc $pending $cname]
+    set rows [build_rows $doc $vdir $rep $vals $pending $name]
+    set crows [build_rows $cdoc $cdir $crep $cvals $pending $cname]
     set goals [build_goals $doc $rep $rows $pending $name]
     set cgoals [build_goals $cdoc $crep $crows $pending $cname]
     # pins
     set top_file spice/kahsep.spice
-    check_input [dict get $rep inputs] $root $top_file "the top level"
     set ports [top_ports $top_file kahsep]
-    set pins [read_csv [dict get $o pins] {pin function}]
     set pinfn [dict create]
-    foreach p $pins {
+    foreach p [read_csv [dict get $o pins] {pin function}] {
         dict set pinfn [dict get $p pin] [dict get $p function]
     }
     foreach p $ports {
@@ -1276,41 +855,29 @@ proc ::kahsep::ds::main {argv} {
             error "[dict get $o pins] names $p, which is no pin of kahsep in $top_file"
         }
     }
-    # the drawn core: its area from the sign-off, its width and height from the GDS it judged
-    set corecell {}
+    # the drawn core: its area (width and height where given) from the sign-off
+    set ccell {}
     foreach c [tables $cdoc cell] {
         if {[dict exists $c layout]} {
-            set corecell $c
+            set ccell [dict get $c name]
+            set clayout [dict get $c layout]
         }
     }
-    if {$corecell eq ""} {
+    if {$ccell eq ""} {
         error "[dict get $o core-config] has no drawn cell"
     }
-    set ccell [dict get $corecell name]
-    set gdsrel [dict get $corecell layout]
-    set gds [expr {[dict exists $o gds] ? [dict get $o gds] : $gdsrel}]
     if {![dict exists $crep figures $ccell.area_um2]} {
         error "$cdir/report.json gives no $ccell.area_um2"
     }
     set core_area [dict get $crep figures $ccell.area_um2]
-    if {![dict exists $crep inputs $gdsrel]} {
-        error "$cdir/report.json names no input $gdsrel"
-    }
-    set gh [file_sha256 $gds]
-    if {$gh ne [dict get $crep inputs $gdsrel]} {
-        error "$gds is not the GDS that the run judged (sha256 $gh, the run's [dict get $crep inputs $gdsrel])"
-    }
-    lassign [gds_bbox $gds] x0 y0 x1 y1
-    set cw [expr {$x1 - $x0}]
-    set ch [expr {$y1 - $y0}]
-    if {abs($cw * $ch - $core_area) > 0.001 * $core_area} {
-        error "$gds: its bounding box, [format %.1f $cw] x [format %.1f $ch] um, is not the run's area $core_area um^2"
+    set core_size ""
+    if {[dict exists $crep figures $ccell.width_um] && [dict exists $crep figures $ccell.height_um]} {
+        set core_size [format "%.1f x %.1f um, " [dict get $crep figures $ccell.width_um] [dict get $crep figures $ccell.height_um]]
     }
     # the area estimate
-    set parts [read_csv [dict get $o area] {part count area_um2 basis}]
     set total 0.0
     set arows {}
-    foreach p $parts {
+    foreach p [read_csv [dict get $o area] {part count area_um2 basis}] {
         set a [dict get $p area_um2]
         set cnt [dict get $p count]
         if {![string is integer -strict $cnt] || $cnt < 1} {
@@ -1331,25 +898,17 @@ proc ::kahsep::ds::main {argv} {
         set total [expr {$total + $sub}]
         lappend arows [list [dict get $p part] $cnt $a $sub $kind [dict get $p basis]]
     }
-    # curves
     foreach c [dict get $o curves] {
         if {![file exists [lindex $c 0]]} {
             error "the curve [lindex $c 0] is not there: make it first"
         }
     }
-    # corners
     set corners [tables $doc corner]
     if {[llength $corners] == 0} {
         error "[dict get $o config] has no corner"
     }
-    set vdds {}
-    set temps {}
-    foreach c $corners {
-        lappend vdds [dict get $c vdd]
-        lappend temps [dict get $c temp]
-    }
-    set vdds [lsort -real $vdds]
-    set temps [lsort -real $temps]
+    set vdds [lsort -real [lmap c $corners {dict get $c vdd}]]
+    set temps [lsort -real [lmap c $corners {dict get $c temp}]]
 
     # ---- write ----
     set out [dict get $o out]
@@ -1357,10 +916,10 @@ proc ::kahsep::ds::main {argv} {
     append s "<!-- Generated by tools/datasheet.tcl; do not edit. -->\n"
     append s "# Kahsep datasheet: 3.5 GHz receive front end on IHP SG13G2\n\n"
     append s "This file is generated by `tools/datasheet.tcl` (`make datasheet`) from the sign-off's output in\n"
-    append s "`$vdir` and `$cdir` (report.json, spec/values.csv), the configurations\n"
-    append s "`[dict get $o config]` and `[dict get $o core-config]` with the decks they name, `[dict get $o pending]`,\n"
-    append s "`$top_file`, `[dict get $o pins]`, `[dict get $o area]` and the core's GDS. Do not edit it: change\n"
-    append s "its inputs or the generator and generate it again.\n\n"
+    append s "`[project_path $vdir]` and `[project_path $cdir]` (report.json, spec/values.csv, each run's cells.spice),\n"
+    append s "the configurations `[dict get $o config]` and `[dict get $o core-config]`, `[dict get $o pending]`,\n"
+    append s "`$top_file`, `[dict get $o pins]` and `[dict get $o area]`. Do not edit it: change its inputs or the\n"
+    append s "generator and generate it again.\n\n"
     append s "**Run:** [md [dict get $o run]]. Sign-off [dict get $rep version]: $name SIGNOFF [dict get $rep verdict],\n"
     append s "$cname SIGNOFF [dict get $crep verdict].\n\n"
 
@@ -1379,8 +938,7 @@ proc ::kahsep::ds::main {argv} {
     append s "| # | Pin | Function |\n|---|---|---|\n"
     set k 0
     foreach p $ports {
-        incr k
-        append s "| $k | `$p` | [md [dict get $pinfn $p]] |\n"
+        append s "| [incr k] | `$p` | [md [dict get $pinfn $p]] |\n"
     }
     append s "\n## Block diagram\n\n"
     # the block diagram of the Kahsep architecture, as the project draws it
@@ -1408,15 +966,17 @@ ref_cgm (regulated beta multiplier, start-up, enable) --> ib_lna1, ib_lna2, ib_g
     }
 
     append s "\n## Where the figures come from\n\n"
-    append s "Every figure below is from the run named above, and its Source column says what was simulated,\n"
-    append s "derived from the configuration and the bench's deck (the cells it instantiates):\n\n"
+    append s "Every figure below is from the run named above. Its Source column says what was simulated: the\n"
+    append s "cells that the row's bench simulated (each run's cells.spice), each in its view in the configuration:\n\n"
     set layouts [dict create]
+    set pars [dict create]
     foreach c [tables $doc cell] {
         dict set layouts [string tolower [dict get $c name]] [row_get $c layout]
+        dict set pars [string tolower [dict get $c name]] [row_get $c parasitics]
     }
-    dict for {c v} [cell_views $doc] {
-        lassign $v view par
+    dict for {c view} [cell_views $doc] {
         if {$view eq "extracted"} {
+            set par [dict get $pars $c]
             set pw [expr {$par eq "c" ? "devices and wiring capacitance, no wire resistance" : "devices and wiring $par"}]
             append s "- `$c`: **extracted** layout in `$name` (Magic's extraction of `[dict get $layouts $c]`, parasitics `$par`: $pw).\n"
         } else {
@@ -1427,10 +987,9 @@ ref_cgm (regulated beta multiplier, start-up, enable) --> ib_lna1, ib_lna2, ib_g
     append s "  measure the models themselves say \"lumped model\".\n"
     append s "- **model**: the Tcl behavioural model (its bench `model`); \"not built\": a row whose bench is not\n"
     append s "  there yet (see the last section).\n"
-    append s "- Sign-off's values file names every row of `$name` \"schematic\" (or \"configured\"); it simulates its\n"
-    append s "  leaves' views as above, so the Source column gives them. The Source names everything that the\n"
-    append s "  bench's deck simulates: a deck that holds a block alone beside the whole circuit (the bench\n"
-    append s "  reference holds ref_cgm alone and the whole circuit for the stages' replicas) names the whole.\n\n"
+    append s "- The Source names everything that the bench simulates: a deck that holds a block alone beside\n"
+    append s "  the whole circuit (the bench reference holds ref_cgm alone and the whole circuit for the stages'\n"
+    append s "  replicas) names the whole.\n\n"
     append s "Typical is the value at tt (1.2 V, 27 C); Worst is the least value for a floor, the greatest for\n"
     append s "a ceiling, and the least margin for a row with both, over every point the row runs (a tie names\n"
     append s "every point). \"pending\": the row stands in `[dict get $o pending]` (last section).\n\n"
@@ -1451,7 +1010,6 @@ ref_cgm (regulated beta multiplier, start-up, enable) --> ib_lna1, ib_lna2, ib_g
     append s "\n## Goals\n\nSpreads computed by the sign-off from the rows' figures.\n\n"
     append s [goal_table $goals]
     append s "\n## The drawn mixer core alone (`$cname`)\n\n"
-    append s "DRC, LVS and extraction: "
     set cl {}
     foreach chk {drc lvs pex} {
         if {[dict exists $crep checks $chk]} {
@@ -1460,17 +1018,17 @@ ref_cgm (regulated beta multiplier, start-up, enable) --> ib_lna1, ib_lna2, ib_g
             lappend cl "$chk [dict get $it status] ([md [join $txt {; }]])"
         }
     }
-    append s "[join $cl {, }].\n\n"
+    append s "DRC, LVS and extraction: [join $cl {, }].\n\n"
     append s [row_table $crows]
     if {[llength $cgoals]} {
         append s "\n" [goal_table $cgoals]
     }
 
     append s "\n## Area\n\n"
-    append s "The drawn mixer core: **[format %.1f $cw] x [format %.1f $ch] um, [format %.0f $core_area] um^2** (the sign-off's\n"
-    append s "`$ccell.area_um2`; width and height from the bounding box of the GDS it judged). The rest is not\n"
-    append s "drawn: the whole front end's area is an **estimate** from `[dict get $o area]`, a part a line with its basis.\n"
-    append s "Pads and the top-level routing between the blocks are not in it.\n\n"
+    append s "The drawn mixer core (`$clayout`): **$core_size[format %.0f $core_area] um^2** (the sign-off's\n"
+    append s "`$ccell.area_um2`). The rest is not drawn: the whole front end's area is an **estimate** from\n"
+    append s "`[dict get $o area]`, a part a line with its basis. Pads and the top-level routing between the\n"
+    append s "blocks are not in it.\n\n"
     append s "| Part | Count | Area each (um^2) | Area (um^2) | Kind | Basis |\n|---|---|---|---|---|---|\n"
     foreach a $arows {
         lassign $a part cnt each sub kind basis
@@ -1484,8 +1042,7 @@ ref_cgm (regulated beta multiplier, start-up, enable) --> ib_lna1, ib_lna2, ib_g
     }
     foreach c [dict get $o curves] {
         lassign $c p cap
-        set rel [relpath $p [file dirname $out]]
-        append s "!\[[md $cap]\]($rel)\n\n*[md $cap]*\n\n"
+        append s "!\[[md $cap]\]([relpath $p [file dirname $out]])\n\n*[md $cap]*\n\n"
     }
 
     append s "\n## Not met or not built\n\n"
@@ -1512,6 +1069,12 @@ ref_cgm (regulated beta multiplier, start-up, enable) --> ib_lna1, ib_lna2, ib_g
             }
         }
     }
+
+    # the run's own texts name its folders from the project's root, never the machine's
+    foreach pre [machine_prefixes [list $vdir $cdir]] {
+        set s [string map [list $pre ""] $s]
+    }
+    check_no_machine_path $s
 
     file mkdir [file dirname $out]
     set tmp $out.tmp

@@ -84,11 +84,12 @@ C {lab_pin.sym} 6420 30 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 6420 0 0 0 {name=l36 lab=vss}
 T {DG: small sink-type diode: takes R1's 2 to 3 uA and gives the gate line gl
 its DC path; a fixed small share of ib_gm} 6340 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 7200 0 0 0 {name=R1 w=0.5e-6 l=288.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 7200 0 0 0 {name=R1 w=0.5e-6 l=1452.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 7200 -30 0 0 {name=l37 lab=ib_gm}
 C {lab_pin.sym} 7200 30 0 0 {name=l38 lab=gl}
-T {R1: 150 k: lifts the stack's top (ib_gm, 0.49 to 0.64 V) above gl,
-so that MCG stays saturated at 105 C where gl is only 0.17 V} 7140 50 0 0 0.2 0.2 {}
+T {R1: 0.75 M (35 segments of 41.5 um): DG's 0.3 to 0.5 uA across it lifts the stack's top ib_gm to 0.38 to 0.48 V,
+so that MCG is saturated and cr follows cs at every corner (at 150 k ib_gm sat at 0.19 V at fast, MCG in triode, cr 116 mV under cs,
+MGR 1 mV into triode and the pair at 55.7 Iu; note 'Mixer: the gm replica stack's top')} 7140 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 8000 0 0 0 {name=RGF w=0.5e-6 l=38.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 8000 -30 0 0 {name=l39 lab=gl}
 C {lab_pin.sym} 8000 30 0 0 {name=l40 lab=gsh}
@@ -264,16 +265,11 @@ C {lab_pin.sym} 4780 840 0 0 {name=l153 lab=vbg}
 C {lab_pin.sym} 4820 810 0 0 {name=l154 lab=vbg}
 C {lab_pin.sym} 4820 870 0 0 {name=l155 lab=rg}
 C {lab_pin.sym} 4820 840 0 0 {name=l156 lab=vss}
-C {sg13g2_pr/rppd.sym} 5600 840 0 0 {name=RGS w=1e-6 l=15.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5600 840 0 0 {name=RGS w=1e-6 l=15.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5600 810 0 0 {name=l157 lab=rg}
 C {lab_pin.sym} 5600 870 0 0 {name=l158 lab=vss}
-T {RGS: 3.4 k: vb_gm 0.745 V at slow (row: 0.75 V), so cs = vb_gm - Vgs(pair) is 0.13 V there;
-the sink's 50 mV over Vdsat needs 0.14 V: out of reach at ss, 0.9 V (note)} 5540 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 6400 840 0 0 {name=RST w=0.5e-6 l=1153.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6400 810 0 0 {name=l159 lab=rst}
-C {lab_pin.sym} 6400 870 0 0 {name=l160 lab=vbg}
-T {RST: 600 k start-up feed of vbg (1 uA), from vdd through MPEN:
-no zero-current state of the local mirror} 6340 890 0 0 0.2 0.2 {}
+T {RGS: 4.1 k (15.7 um; 15.5 um with RST's 1 uA feed into vbg, which the start-up replaced): vb_gm 0.739 V at slow (row: 0.75 V), MPO 51 mV
+over its Vdsat there; cs = vb_gm - Vgs(pair) is 0.13 V at slow, and the sinks' 50 mV over Vdsat needs 0.14 V: out of reach at ss, 0.9 V (notes)} 5540 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6400 2000 0 0 {name=MIP3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6380 2000 0 0 {name=l901 lab=en}
 C {lab_pin.sym} 6420 1970 0 0 {name=l902 lab=vdd}
@@ -285,13 +281,34 @@ C {lab_pin.sym} 6980 2000 0 0 {name=l905 lab=en}
 C {lab_pin.sym} 7020 1970 0 0 {name=l906 lab=enbm}
 C {lab_pin.sym} 7020 2030 0 0 {name=l907 lab=vss}
 C {lab_pin.sym} 7020 2000 0 0 {name=l908 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7600 2000 0 0 {name=MPEN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7600 2000 0 0 {name=MSP l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7580 2000 0 0 {name=l909 lab=enbm}
 C {lab_pin.sym} 7620 1970 0 0 {name=l910 lab=vdd}
-C {lab_pin.sym} 7620 2030 0 0 {name=l911 lab=rst}
+C {lab_pin.sym} 7620 2030 0 0 {name=l911 lab=su}
 C {lab_pin.sym} 7620 2000 0 0 {name=l912 lab=vdd}
-T {MPEN: en low opens RST's feed (it drew 2.8 uA from vdd with en low, design review C6);
-at 1 uA its drop is a few mV} 7540 2050 0 0 0.2 0.2 {}
+T {Start-up of the local mirror (MPD, MPO, MNC, MVB): it has a zero-current state (vbg low, MNC off). MSP, MSN, MSD make su = en and not vbg;
+su high turns MSU on, which pulls MPD's gate pd down, so MPO lifts vbg until MSN pulls su back to vss and MSU is off.
+In place of a 600 k feed from vdd into vbg (RST, 1 uA at 1.3 V): that feed was taken by the gmin of ngspice's stepping on the drawn
+core's many nodes, the operating point fell to the transient fallback at 1.3 V, -40 C (note 'Simulation: the local mirror's start-up')
+MSP: pull-up of su, W/L 1/16, gate on enbm (off with en low): 0.9 to 2.4 uA at slow, tt, fast, all that flows once started} 7540 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7600 2400 0 0 {name=MSN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7580 2400 0 0 {name=l917 lab=vbg}
+C {lab_pin.sym} 7620 2370 0 0 {name=l918 lab=su}
+C {lab_pin.sym} 7620 2430 0 0 {name=l919 lab=vss}
+C {lab_pin.sym} 7620 2400 0 0 {name=l920 lab=vss}
+T {MSN: 1 um: with vbg at 0.7 V it holds su within a few mV of vss against MSP, so MSU is off} 7540 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8200 2400 0 0 {name=MSD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 8180 2400 0 0 {name=l921 lab=enbm}
+C {lab_pin.sym} 8220 2370 0 0 {name=l922 lab=su}
+C {lab_pin.sym} 8220 2430 0 0 {name=l923 lab=vss}
+C {lab_pin.sym} 8220 2400 0 0 {name=l924 lab=vss}
+T {MSD: en low holds su at vss (MOQ holds vbg low, MSN is off, MSP off): MSU stays off, nothing draws from vdd} 8140 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8800 2400 0 0 {name=MSU l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 8780 2400 0 0 {name=l925 lab=su}
+C {lab_pin.sym} 8820 2370 0 0 {name=l926 lab=pd}
+C {lab_pin.sym} 8820 2430 0 0 {name=l927 lab=vss}
+C {lab_pin.sym} 8820 2400 0 0 {name=l928 lab=vss}
+T {MSU: 0.5 um: tens of uA from pd while su is high, enough to start the mirror in well under a microsecond; off once started} 8740 2450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 8200 2000 0 0 {name=MOQ l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 8180 2000 0 0 {name=l913 lab=enbm}
 C {lab_pin.sym} 8220 1970 0 0 {name=l914 lab=vbg}

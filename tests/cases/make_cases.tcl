@@ -5,6 +5,9 @@
 #   ok_binary.bin          the same data as ok_ascii.txt, written as ngspice's binary format
 #   truncated_binary.bin   ok_binary.bin less its last 12 bytes
 #   nan_binary.bin         ok_binary.bin with one value replaced by NaN
+#   ok_complex_binary.bin  the same data as the hand-written ok_complex_ascii.txt, in ngspice's
+#                          binary form: each point's vectors as {re im} pairs of little-endian
+#                          doubles, the frequency scale too; its title names this script
 # Run from the project's root: tclsh tests/cases/make_cases.tcl. The files it writes are
 # committed; this script is their generator.
 
@@ -36,3 +39,12 @@ spit [file join $dir ok_binary.bin] "${head}Binary:\n$data"
 spit [file join $dir truncated_binary.bin] "${head}Binary:\n[string range $data 0 end-12]"
 set nan [lreplace $values 7 7 NaN]
 spit [file join $dir nan_binary.bin] "${head}Binary:\n[binary format q* $nan]"
+
+# Complex binary: the header of ok_complex_ascii.txt (its title naming this script), then per
+# point each vector's real part and imaginary part in that order. The real and imaginary parts
+# differ everywhere, so that a reader that swaps them reads other numbers.
+set cx [slurp [file join $dir ok_complex_ascii.txt]]
+set chead [string range $cx 0 [expr {[string first "Values:" $cx] - 1}]]
+set chead [regsub -line {^Title: .*$} $chead "Title: * written by tests/cases/make_cases.tcl from ok_complex_ascii.txt"]
+set cvalues {1.0e9 0.0 0.5 -0.25  2.0e9 0.0 0.25 -0.5}
+spit [file join $dir ok_complex_binary.bin] "${chead}Binary:\n[binary format q* $cvalues]"

@@ -1,5 +1,7 @@
 # A small configuration for the datasheet generator's tests (kind models), like
-# signoff/kahsep.toml: the core drawn and extracted, the reference a schematic.
+# signoff/kahsep.toml: the core drawn and extracted, the reference a schematic. The decks are
+# not here: the generator reads which cells each bench simulated from the run folders'
+# cells.spice (runs/mini/spec/BENCH/POINT/), as signoff writes them.
 include = "signoff/mini.limits.toml"
 
 [[cell]]
@@ -32,6 +34,11 @@ name = "ref_loop"
 cell = "ref_cgm"
 command = "tclsh benches/ref_loop.tcl"
 
+[[bench]]
+name = "model"
+cell = ["ref_cgm", "mixer_core"]
+command = "tclsh model/bench.tcl"
+
 [[spec]]
 name = "coil_q"
 figure = "coils.q_min"
@@ -62,3 +69,17 @@ min = 1.8
 max = 2.2
 unit = "mA"
 about = "quad tail current, 2.0 mA +-10%"
+
+[[spec]]
+name = "model_gain"
+figure = "model.cg_model_db"
+min = 0
+unit = "dB"
+about = "the model's conversion gain"
+
+[[spec]]
+name = "iip3"
+figure = "iip3.iip3_dbm"
+min = -20
+unit = "dBm"
+about = "input IP3, a bench not built"

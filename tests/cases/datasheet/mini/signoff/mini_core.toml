@@ -1,4 +1,5 @@
 # The drawn core of the datasheet generator's tests (kind analog), like signoff/mixer_core.toml.
+# Its deck is not here: the generator reads the cells its runs simulated from their cells.spice.
 kind = "analog"
 kit = "ihp-sg13g2"
 

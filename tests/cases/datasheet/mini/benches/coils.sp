@@ -1,4 +1,0 @@
-* Test bench: the coil models alone.
-.include spice/coils.spice
-Xc c 0 coil l=1.5n
-.end

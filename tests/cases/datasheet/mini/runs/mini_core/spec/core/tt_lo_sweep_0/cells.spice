@@ -1,0 +1,6 @@
+* The cells of bench core
+* mixer_core, extracted by Magic
+.subckt mixer_core gp gn lo_p lo_n if_p if_n ib vdd vss
+X0 if_p lo_p gp vss sg13_lv_nmos w=10u l=0.13u
+C0 if_p vss 1.2f
+.ends mixer_core

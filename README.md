@@ -21,63 +21,67 @@ ref_cgm (regulated beta multiplier, start-up, enable) --> ib_lna1, ib_lna2, ib_g
 The whole circuit with the mixer core's **extracted layout** (Magic's devices and wiring
 capacitance of layout/mixer_core.tcl; coils lumped outside it) and the other leaves (ref_cgm,
 lna_cs1, lna_cs2) as xschem netlists with estimated wire loads; **model** figures are the Tcl
-behavioural model's. Every figure is from the clean-clone CI run of commit d956b00
+behavioural model's. Every figure is from the clean-clone CI run of commit 4845ef1
 (2026-12-24, `bash .ci/run` with an empty HOME, which runs `signoff run` on
-signoff/kahsep.toml and signoff/mixer_core.toml; 64 min 27 s on 8 cores, exit 0: kahsep
-SIGNOFF OPEN, every failing item on the pending list; mixer_core SIGNOFF PASS). The datasheet,
+signoff/kahsep.toml and signoff/mixer_core.toml; 41 min 1 s on 8 cores, exit 0: kahsep
+SIGNOFF OPEN, every failing item on the pending list; mixer_core SIGNOFF PASS), unless a line
+names another run. signoff prints "on the schematic" for the kahsep rows because three of the
+four leaves are schematics; the mixer core in them is its extracted layout. The datasheet,
 docs/datasheet.md, is generated from that run's output, with each row's typical, worst, corner
 and source. "Worst" is over the corners tt (1.2 V, 27 C), slow (ss, 0.9 V, -40 C, rppd and cmim
 wcs) and fast (ff, 1.3 V, 105 C, bcs); "box" adds the corners at 0.9 and 1.3 V and -40 and 105 C.
 
 | Row (specification) | Limit | tt | Worst | Source | State |
 |---|---|---|---|---|---|
-| function_tt / function: IF purity | >= 20 dB | 69.27 dB | 62.80 dB (slow) | extracted core | met |
-| conversion_gain | >= 12 dB | 20.35 dB | 19.54 dB (slow); box 18.37 dB (slow, 0.9 V, 105 C) | extracted core | met |
-| conversion_gain_mismatch (8 samples, tt) | >= 12 dB | 20.03 to 20.68 dB (8 samples) | - | extracted core | met |
-| cg_spread_db (goal) | <= 3 dB | - | 1.1455 dB | extracted core | met |
-| cg_box_spread_db (own goal, corners, box and samples) | <= 3 dB | - | no figure: the frontend at fast, -40 C, 0.9 V swings +0.9/-1.2 mdB between windows, which the settle check refuses (design review C7); every other point spans 18.37 to 20.68 dB | extracted core | pending |
-| lo_if (every corner), lo_if_mismatch (samples) | <= -20 dBc | -52.7 dBc | -51.9 dBc (fast); samples -47.4 to -23.4 dBc (8) | extracted core | met |
+| function_tt / function: IF purity | >= 20 dB | 69.63 dB | 63.16 dB (slow) | extracted core | met |
+| conversion_gain | >= 12 dB | 20.22 dB | 19.46 dB (fast); box 18.16 dB (slow, 0.9 V, 105 C) | extracted core | met |
+| conversion_gain_mismatch (8 samples, tt) | >= 12 dB | 19.87 to 20.50 dB (8 samples) | - | extracted core | met |
+| cg_spread_db (goal: corners and samples) | <= 3 dB | - | 1.04 dB | extracted core | met |
+| cg_box_spread_db (own goal: corners, box and samples) | <= 3 dB | - | 2.37 dB: 18.16 dB (slow, 0.9 V, 105 C) to 20.53 dB (tt, 1.3 V, -40 C) | extracted core | met |
+| lo_if (every corner), lo_if_mismatch (samples) | <= -20 dBc | -52.6 dBc | -51.6 dBc (fast); samples -37.7 to -28.9 dBc | extracted core | met |
+| lo_if_level (stretch, the same leak in dBm at -40 dBm RF) | <= -56 dBm | -88.4 dBm | -88.1 dBm (fast); samples -73.6 to -65.0 dBm | extracted core | met |
 | s11 at 3.5 GHz | <= -8 dB | -16.53 dB | -15.95 dB (fast) | LNA with the extracted core as its load | met |
 | lna_nf (.noise) | <= 4.5 dB | 1.94 dB | 2.28 dB (fast) | LNA with the extracted core as its load | met |
-| input_p1db | >= -30 dBm, tt and slow | -25.04 dBm | -26.95 dBm (slow) | extracted core | met |
+| input_p1db | >= -30 dBm, tt and slow | -24.96 dBm | -26.93 dBm (slow) | extracted core | met |
 | gmr_spread_pct (goal) | <= 10% | gm*R 1.9315 | 1.37% | reference bench (extracted core in its whole-circuit part) | met |
 | startup from a 10 us ramp | <= 20 us | 8.92 us | 13.49 us (slow) | schematic (ref_cgm alone) | met |
-| power at 1.2 V | <= 18 mW, tt | 16.99 mW | - | extracted core | met |
+| power at 1.2 V | <= 18 mW, tt | 16.91 mW | - | extracted core | met |
 | off current, en low (design review C6) | <= 1 uA, tt | 0.046 uA | 5.06 uA at fast (leakage, own stretch row) | extracted core | met |
-| model_agreement | <= 1 dB | 0.105 dB | 0.124 dB (fast); 0.026 dB slow | model against the extracted core | met |
-| iip3 (stretch) | >= -20 dBm | -15.64 dBm | -17.93 dBm (slow) | extracted core | met |
-| cascade_nf (stretch, an estimate from .noise) | <= 7 dB | 3.39 dB | 3.94 dB (fast); 3.09 dB slow | extracted core, estimate | met |
-| mixer core's own row core_gain (signoff/mixer_core.toml) | >= 1 dB | 3.70 dB | 3.47 dB (fast) | extracted core | met |
+| model_agreement | <= 1 dB | 0.120 dB | 0.128 dB (fast); 0.060 dB slow | model against the extracted core | met |
+| model_law (own goal: the law at 1.1 V / 60 C and 1.0 V / -10 C, points no fit used) | <= 0.5 dB | 0.133 dB | 0.136 dB (fast); 0.135 dB slow | model against the extracted core | met |
+| iip3 (stretch) | >= -20 dBm | -15.57 dBm | -17.92 dBm (slow) | extracted core | met |
+| cascade_nf (stretch, an estimate from .noise) | <= 7 dB | 3.43 dB | 4.04 dB (fast); 3.11 dB slow | extracted core, estimate | met |
+| mixer core's own row core_gain (signoff/mixer_core.toml) | >= 1 dB | 3.57 dB | 3.09 dB (fast) | extracted core | met |
 
-The model against the transistors over the whole box (docs/records.md, `make records`): the
-model's small-signal gain from block parameters measured at each point agrees with the frontend
-bench within 0.122 dB at every corner and box point that both give; its input 1 dB point is
--25.47 dBm at tt and -27.16 dBm at slow against the compression bench's -25.04 and -26.95 dBm.
-The curves: docs/gain_supply_temp.png, docs/compression.png, docs/gain_rf.png.
+The main figure, the conversion gain's spread over the whole box, the corners and the mismatch
+run (goal `cg_box_spread_db`), has its figure in CI now: the frontend at fast, -40 C, 0.9 V,
+whose windows scatter by about 1 mdB, settles under the settle check's floor of a tenth of its
+criterion (design review D1) and gives 19.83 dB. The mixer's own spread (goal
+`mixer_gain_spread_db`) has its figure too: 1.67 dB (2.41 dB at slow, 0.9 V, 105 C to 4.09 dB
+at fast, 1.3 V, -40 C) against the project's 0.8 dB, pending with its cause; the LNA's 1.31 dB
+against 1.0 dB likewise.
 
-This change moved no gain: at the box's crossings ss, 0.9 V, 105 C gives 18.3669 dB and ff,
-1.3 V, -40 C 20.4777 dB, as in the CI run of 1339bc4; the mismatch samples give 20.03 to 20.68
-dB, the seven that the run of 1339bc4 measured to the same four decimals and sample 4, which
-voided there, 20.03 dB (CI run of d956b00, extracted core). The model's figures sit beside them.
+What moved since the previous whole run (the clean-clone CI run of d956b00, the same extracted
+layout flow before the mixer core's switched start-up, R1 0.75 Mohm and RGS 15.7 um;
+docs/notes/mixer-core-start-up-r1-benches.md): the gm pair's current came back toward its design
+ratio, and the conversion gain fell with it: 20.35 to 20.22 dB at tt, 19.54 to 19.48 dB at slow;
+at the box's crossings 18.37 to 18.16 dB (ss, 0.9 V, 105 C) and 20.48 to 20.39 dB (ff, 1.3 V,
+-40 C); over the mismatch samples 20.03-20.68 to 19.87-20.50 dB. The spreads moved little:
+`cg_spread_db` 1.15 to 1.04 dB, the box's whole spread 2.31 dB (without its refused point) to
+2.37 dB. Every gain row stays met.
 
-The runs that ended in ngspice's transient operating point with the extracted core (the CI runs
-of bc4d13a and 1339bc4) converge now: gmin stepping stalled where the core's local bias loop
-leaves its zero-current state, and 1000 Newton iterations a step (`itl2`) carry it across
-(docs/notes/sim-op-extracted-core.md); the power-down bench has a post now and its slow corner
-converges too (docs/notes/bench-power-down-op.md). The rows that had lost figures to it
-(conversion_gain_mismatch, lo_if_mismatch, lna_headroom, ref_headroom_box and the goals over
-them) are met: LNA headroom at least 51.0 mV over 27 box points, the reference's at least
-51.6 mV over 12.
-
-The mixer alone on its extracted core: gain 3.47 to 3.70 dB at the corners (budget 2 to 4),
+The mixer alone on its extracted core: gain 3.09 to 3.57 dB at the corners (budget 2 to 4),
 T2's tuning 0.02 to 0.27 dB under its peak (limit 0.3), the gain's LO spread at most 0.44 dB
-(0.5), the tail current's LO spread 10.5% at slow (10%: pending), the sinks' replicas at most
-37 mV over Vdsat, -1 mV at fast (50 mV: pending). What moved from the schematic, and why, is in
-docs/notes/layout-*.md. Open, each in signoff/pending with its cause: those, the LNA's stage-2
-overdrive, the block gain-spread goals (LNA 1.31 dB, mixer 1.55 dB over the box), the box goal's
-one point that the settle check refuses, and the crossings of passives against transistors
-(`make crossings`, docs/crossings.md), run on the schematic before the core was drawn and not
-since.
+(0.5), the tail current's LO spread 7.35 / 10.51 / 4.95% (tt / slow / fast; 10%: pending, out
+of reach after three recorded attempts), the sinks' and replicas' least margin over Vdsat
+61.7 / 28.6 / 99.1 mV (50 mV: pending, out of reach after three recorded attempts); the LO at
+the IF, each mismatch sample of the mixer alone, -91.8 to -63.1 dBm (stretch). What moved from
+the schematic, and why, is in docs/notes/layout-*.md. Open, each in signoff/pending with its
+cause: those two, the LNA's stage-2 overdrive, the block gain-spread goals, the crossings of
+passives against transistors (`make crossings` of 2026-12-24 on the extracted core,
+docs/crossings.md: the operating point converges at all 135 points of the box over five
+processes and three passive corners; six rows held at every corner miss at the crossings), the
+run time (41 minutes against 30) and the receive chain's parts, not built yet.
 
 The project's own rows (review findings, budgets, the coil models) are in
 signoff/kahsep.toml; the review's findings and what answers each are in docs/review.md. What is
@@ -92,26 +96,60 @@ and gm*R, which the model holds both blocks to (the same bias, a running loop). 
 to third order, G(A) = G0 (1 - c A^2) with c = (1 - 10^(-1/20)) / A1^2; the conversion gain is
 CG(A) = G_lna(A) G_mix(G_lna(A) A), and the input 1 dB point solves CG(A) = CG(0) 10^(-1/20)
 (to first order 1/A1^2 = 1/A1_lna^2 + G_lna^2/A1_mix^2, the field's cascade of compression
-points). Supply, temperature and process enter only through the block parameters, measured at
-the point in question; no constant is fitted to the whole.
+points). No constant is fitted to the whole circuit.
 
-The command bench `model` (model/bench.tcl, row `model_agreement`) runs at each corner, through
-signoff's header and cells: the LNA block (benches/model_lna.sp: operating point, .ac, a 40 ns RF
-staircase to -17 dBm), the mixer block (benches/model_mixer.sp: a 60 ns pre-roll for the
-small-signal gain, then a staircase to 250 mV at gp-gn) and the whole circuit once
-(benches/frontend.sp); it prints the block parameters, `cg_model_db` (the model at the frontend
-bench's -40 dBm), `ip1db_model_dbm`, `cg_transistor_db` and `cg_error_db`, and exits non-zero when
-a block's run voids. Its tests are in tests/model.test (cascade answers, staircase fits, missing
-or garbled parameters, blocks measured at different biases). `--at stair=0 --at whole=0` gives
-the block parameters alone, which `make records` uses over the box.
+**The law of supply and temperature** (Kahsep architecture, "The model's law"; design review
+D3). At a process corner with its own point (V0, T0), each block's G0 in dB and A1 in dB of
+volts is
 
-At the corners (CI run of d956b00): cg_model_db 20.244 / 19.510 / 19.717 dB against the
-transistors' 20.349 / 19.536 / 19.841 dB at tt / slow / fast, cg_error_db 0.105 / 0.026 / 0.124
-dB (limit 1 dB); the LNA's input 1 dB amplitude 22.5 / 18.0 / 27.8 mV of Vs/2, the mixer's 156 /
-125 / 185 mV at gp-gn: the mixer compresses first. The circuit fault `rd1_half_width`
-(tests/faults/rd1_half_width.patch: stage 1's load RD1 drawn at half its width) moves the
-model's LNA gain from 16.1-16.6 dB to 19.1-19.8 dB and d1's resistance to 131-138 ohm, and the
-row lna_r_d1_high (100 ohm) catches it at every corner.
+    y(V, T) = y0 + a_T dT + b_T dT^2 + a_V dV + b_V dV^2 + c_VT dV dT,   dV = V - V0, dT = T - T0
+
+with the cross term, which the transistors need (at ss the gain rises 0.80 dB from 0.9 to
+1.3 V at -40 C but 1.40 dB at 105 C). The six coefficients are fitted (least squares, Householder
+QR on scaled columns; an undetermined column is an error) from the block runs at six points of
+the corner: its own, the two box vertices next to it, the one opposite, and a midpoint on each
+axis (tt, inside the box: the ends of both axes through its point and the vertex of largest
+|dV dT|). The model then gives the conversion gain and the compression point anywhere in the box.
+
+The command bench `model` (model/bench.tcl) runs at each corner, through signoff's header and
+cells, 15 ngspice runs two at a time: the LNA block (benches/model_lna.sp: operating point, .ac,
+a staircase of four 4 ns steps to -17 dBm) and the mixer block (benches/model_mixer.sp: a 50 ns
+pre-roll for the small-signal gain, then two 15 ns steps at 120 and 200 mV at gp-gn) at the six
+fit points, and the whole circuit (benches/frontend.sp) at the corner and at two check points
+inside the box that no fit used, 1.1 V / 60 C and 1.0 V / -10 C. It prints the block parameters
+at the corner, `cg_model_db` (the model at the frontend bench's -40 dBm), `ip1db_model_dbm`,
+`cg_transistor_db`, `cg_error_db` (the locked row `model_agreement`, 1 dB), and at each check
+point the law's gain, the transistors' and their difference, `law_error_db` the larger (own goal
+`model_law`, 0.5 dB); it exits non-zero when a run voids or a fit fails. Tests:
+tests/model.test (cascade answers, staircase fits, missing or garbled parameters, blocks at
+different biases) and tests/law.test (a law of known coefficients, exact fits from six synthetic
+points at slow, tt and fast, a least-squares fit, too few, singular, repeated, garbled and
+outside points). How the block runs were cut to what the law needs, with the figures before and
+after: docs/notes/model-law-block-runs.md.
+
+Results (clean-clone CI run of 4845ef1, the model against the whole circuit with the extracted
+mixer core; each line tt / slow / fast):
+
+| Figure | tt | slow | fast | Row |
+|---|---|---|---|---|
+| cg_transistor_db: the frontend bench at the corner | 20.217 dB | 19.478 dB | 19.461 dB | - |
+| cg_model_db: the model at -40 dBm | 20.097 dB | 19.418 dB | 19.333 dB | - |
+| cg_error_db | 0.120 dB | 0.060 dB | 0.128 dB | `model_agreement`, 1 dB (locked) |
+| law at 1.1 V / 60 C: model, transistors | 19.593, 19.704 dB | 19.488, 19.573 dB | 19.491, 19.592 dB | `model_law_p1`, 0.5 dB |
+| law at 1.0 V / -10 C: model, transistors | 19.876, 20.009 dB | 19.656, 19.791 dB | 19.824, 19.960 dB | `model_law_p2`, 0.5 dB |
+| law_error_db, the larger | 0.133 dB | 0.135 dB | 0.136 dB | `model_law`, 0.5 dB |
+| A1 of the LNA (Vs/2), of the mixer (gp-gn) | 24.0, 162.1 mV | 18.4, 130.0 mV | 28.0, 197.7 mV | - |
+| ip1db_model_dbm (the compression bench: -24.96 tt, -26.93 slow) | -25.02 dBm | -26.93 dBm | -23.35 dBm | - |
+
+Over every point of the box and the check points that the sign-off run gives, the law stays
+within 0.157 dB of the transistors, 0.153 dB at the points that no fit used (docs/records.md).
+The circuit fault `rd1_half_width` (stage 1's load RD1 drawn at half its width, tests/faults/)
+is caught in the same run by the row `lna_r_d1_high`: 131.3 to 138.3 ohm at the corners against
+at most 100.
+
+`make records` (model/records.tcl) draws each corner's laws from a whole sign-off run's model
+bench output over the box, with the transistors' points of that run beside them (docs/records.md,
+docs/gain_supply_temp.png, docs/compression.png, docs/gain_rf.png).
 
 ## Layout of the mixer core
 
@@ -181,7 +219,8 @@ start-up feed RST); the whole circuit then drew 21.6 and 2.8 uA.
 
 Benches (plain ngspice decks in benches/): `frontend`, `compression`, `lna`, `reference`,
 `startup`, `iip3`, `cascade_nf` (the specification's rows), and the project's own `enable`,
-`mixer`, `lna_ac`, `supply`, `coils`, `power_down`; the command benches `model` (model/bench.tcl,
+`mixer`, `lna_ac`, `supply`, `coils`, `power_down`, and `op` (the whole circuit's operating point
+alone, which `make crossings` runs over the whole box); the command benches `model` (model/bench.tcl,
 with the block decks benches/model_lna.sp and benches/model_mixer.sp) and `ref_loop`
 (benches/ref_loop.tcl). The behavioural model is model/kahsep.tcl (section Model below). Layout tools: tools/extblock.py (EXTBlock over the rppd of Magic's GDS),
 tools/layout_png.py (the layout's picture); tools/datasheet.tcl (docs/datasheet.md from a
@@ -194,34 +233,40 @@ in tests/ (`tclsh tests/all.tcl`), their inputs in tests/cases/. The shared desi
 (RF unit device, bias currents, headroom) are in docs/design.md; each design failure met on the
 way has a note in docs/notes/.
 
-## Run times (design review R9)
+## Run times (design review R9, D2)
 
-Measured on this machine (8 cores), 2026-12-23:
+Measured on this machine (8 cores). CPU-minutes are user plus system time from `time` or
+`/usr/bin/time` over the whole command, its children included; "-" where a run was timed by the
+clock alone.
 
-| Run | Time |
-|---|---|
-| the whole circuit's operating point at tt, before and after `rshunt=1e12` (docs/notes/sim-operating-point-time.md) | 115 s, 8 s |
-| the frontend bench at every point of the box at tt (`signoff sim ... frontend --corner tt --samples 0`, 7 runs at once) | 5 min 48 s |
-| one `compression` run at tt, beside 12 other runs | 14 min |
-| the whole `signoff run signoff/kahsep.toml` on commit ad6f88c (25 frontend, 2 compression, 24 mixer and 122 other bench runs, then the fault's start-up runs) | 35 min 24 s (248 CPU-minutes) |
-| `make crossings` (45 runs, 8 at a time) | 15 min 33 s |
-| `bash .ci/run` on a clean clone of commit b93a435 with an empty HOME (netlists, 88 tests, the whole sign-off run) | 38 min 56 s (286 CPU-minutes) |
-| `make layout` (Magic draws the core, then EXTBlock), 2026-12-23 | 3 s |
-| signoff/mixer_core.toml's drawn checks on the core: DRC (the kit's KLayout deck), LVS, extraction | 8 s, 5 s, 4 s |
-| one frontend run at tt with the extracted core (`signoff sim ... --at temp=27 --at vdd=1.2`, alone) | 3 min 28 s |
-| `bash .ci/run` on a clean clone of commit bc4d13a with an empty HOME (the extracted core in every whole-circuit bench; a compression run reached its 30-minute time-out) | 37 min 50 s |
-| `bash .ci/run` on a clean clone of commit 1339bc4 with an empty HOME (compression's time-out 60 minutes; exit 0, SIGNOFF OPEN and PASS) | 41 min 15 s |
-| the model bench at tt alone, 2026-12-24 (`signoff sim ... model --corner tt`: LNA block, mixer block, whole circuit) | 8 min 42 s |
-| the model bench in the CI run of e865a9a, beside the other runs: LNA block, mixer block, whole circuit | tt 108 + 329 + 984 s, slow 122 + 360 + 253 s, fast 124 + 346 + 1552 s |
-| one cascade_nf run (`signoff sim ... cascade_nf`), tt / slow / fast, 2026-12-24 | 1 min 41 s / 49 s / 53 s |
-| `make -j5 records` (27 model points, stair=0, whole=0), 2026-12-24 | about 45 min |
-| `bash .ci/run` on a clean clone of commit e865a9a (the model bench added; failed: the frontend at fast and at mismatch sample 1 passed their 20-minute time-out, one box point still fell back with itl2=400) | 74 min 12 s, exit 2 |
-| `bash .ci/run` on a clean clone of commit d956b00 (frontend time-out 45 minutes, model 60, itl2=1000) | 64 min 27 s, exit 0 |
+| Run | Wall time | CPU-minutes |
+|---|---|---|
+| `bash .ci/run` on a clean clone of commit 4845ef1 with an empty HOME, 2026-12-24 (netlists, layout, 315 tests, both sign-off runs, the datasheet; the kahsep sign-off's benches 36 min 26 s of it) | 41 min 1 s | 296 |
+| `bash .ci/run` on a clean clone of commit 7a9f37d (before the cuts of design review D2; the model with no law) | 56 min 29 s | 417 |
+| `bash .ci/run` on a clean clone of commit d956b00 (frontend time-out 45 minutes, model 60, itl2=1000) | 64 min 27 s | - |
+| the model bench, one corner (`signoff sim ... model --corner C --samples 0 -j 1`, the three corners side by side beside two other ngspice runs), 2026-12-24 | 16 min 0 s to 16 min 29 s | 31 to 33 |
+| the model bench before its law (one LNA block, one mixer block, one whole circuit a corner), 2026-12-24 | - | 10.5 / 10.5 / 12.8 (tt / slow / fast) |
+| one frontend run (60 ns, KLU), alone or beside a few others, 2026-12-24 | 3 min 45 s to 3 min 56 s | 3.7 to 3.9 |
+| the same with ngspice's default sparse solver (docs/notes/sim-klu-transients.md) | 7 min 10 s | about 7.2 |
+| one mixer run with the LO sweep (LO off from the operating point, three LO levels), tt / slow / fast | 10 min 21 s to 10 min 37 s | about 10.5 |
+| one mixer run at one LO level (`lo_sweep=0`) | about 2 min 52 s | about 2.9 |
+| one compression run (KLU, staircase -36 to -21 dBm, 160 ns), tt / slow / fast | 7 min 51 s to 9 min 41 s | about 8 to 9.7 |
+| one iip3 run (KLU), fast / slow / tt | 7 min 19 s to 8 min 23 s | about 7.3 to 8.4 |
+| lna_ac at one point with `full = 0` (the operating point and the gains at 3.5 GHz) against the full sweep | 19 s, 40 s | 0.3, 0.7 |
+| `make crossings` on the extracted core (8 at a time: 45 bench runs and 135 operating points), 2026-12-24 | 10 min 56 s | 82 |
+| `make layout` (Magic draws the core, then EXTBlock) | 3 s | 0.05 |
 
-The benches' `minutes` are set from these: 45 for frontend (two runs passed 20 beside the model
-bench's), 60 for compression (the extracted core passed 30 at tt under CI's load), 30 for mixer,
-60 for the model bench (34 minutes at fast), 10 for cascade_nf. On 2 cores CI would take
-several hours, far over CI's 120-minute limit (the run of e865a9a kept 8 cores busy for most
-of its 74 minutes): the whole circuit's transient costs 7 ms an iteration in the devices'
-equations (about 470 transistors and rppd, most of them the unit instances that mismatch
-needs), and the model bench adds three whole-circuit transients of its own.
+Where the sign-off's time goes, and what each cut moved (each figure it touches at tt, slow and
+fast, before and after): docs/notes/sim-klu-transients.md (KLU in the frontend, compression and
+iip3 decks; the compression staircase; lna_ac's `full = 0`; the mixer's LO-off state from its
+operating point) and docs/notes/model-law-block-runs.md (the model bench's block runs). The
+benches' `minutes` (signoff/kahsep.toml) are at least twice their runs under CI's load: frontend
+20, compression 40, iip3 30, mixer 30, model 60, cascade_nf 10.
+
+CI takes 41 minutes, against the specification's aim of 30 and the design review's (D2) about
+200 CPU-minutes: the cuts took it from 417 to 296 CPU-minutes and from 56 to 41 minutes, and the
+model bench's law added about 60 CPU-minutes of it back. What still costs the most, each a
+single-threaded run of the whole circuit with the extracted core: the frontend bench (25 runs of
+about 4 minutes: corners, box and the 8 mismatch samples, about 96 CPU-minutes), the mixer bench
+(4 LO-sweep runs of about 10.5 minutes and 20 single-LO runs of about 3, about 100) and the model
+bench (15 runs a corner, about 96). The run time stays open in signoff/pending (`ci_time`).

@@ -29,3 +29,30 @@ resistance itself.
 **Fix.** Not made yet; the rows are listed in signoff/pending (`crossing_misses`). The headroom
 belongs to the stage designs: either the replicas and sinks sized for the ss-bcs current, or a
 reference whose current is held within a band over the passives' corner as well as gm*R.
+
+**Rerun on the drawn core.** `make crossings` of 2026-12-24 (commit a4c5557 with the pending
+list's changes, 180 runs, 8 at a time, 10 min 56 s; docs/crossings.md), the mixer core as its
+extracted layout. The conversion gain holds at every crossing: 18.33 to 20.05 dB (frontend runs
+of that record). The same rows miss, with the drawn core's figures, and one more:
+
+| Crossing | Row | Figure | Limit |
+|---|---|---|---|
+| ss, bcs, 0.9 V, 105 C | lna_headroom | 33.8 mV | >= 50 mV |
+| ss, bcs, 0.9 V, -40 C | lna_headroom | 45.3 mV | >= 50 mV |
+| ff, wcs, 1.3 V, 105 C | lna_headroom | 46.2 mV | >= 50 mV |
+| ss, bcs, 0.9 V | mixer_vdsat_margin | 35.3 mV at -40 C, 43.1 mV at 105 C | >= 50 mV |
+| ff, wcs, 1.3 V, -40 C | mixer_vdsat_margin | 44.5 mV | >= 50 mV |
+| ss, bcs, 0.9 V | mixer_bias_headroom | 0.763 V at -40 C, 0.780 V at 105 C | <= 0.75 V |
+| ss, bcs, 0.9 V, 105 C | supply_m2 | 5.52% | <= 5% |
+| ss, bcs, 0.9 V, -40 C | mixer_gain_top | 4.048 dB | <= 4 dB |
+| ff, wcs, 1.3 V | lna_r_d1_high | 101.8 ohm at -40 C, 100.09 ohm at 105 C | <= 100 ohm |
+
+The mixer's gain at the cold ss-bcs crossing is new: 4.048 dB against 3.49 dB in the
+schematic's record of 2026-12-23 (the mixer's gain rose with the drawn core and its retuned
+bias, 3.57 dB at tt now), and the reference's 27% more current at that crossing lifts the pair's
+and the quad's gm further.
+The cause of the others is the one above; the mixer's sink margin at the corners is out of reach
+with the pair at the RF unit's density (docs/notes/mixer-vdsat-margin-attempt1.md to 3). The
+whole circuit's operating point converges at all 135 points of the box with every process and
+passive corner (132 by gmin stepping, 3 by source stepping, no transient fallback). Still listed
+in signoff/pending (`crossing_misses`).

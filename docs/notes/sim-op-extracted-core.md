@@ -73,3 +73,8 @@ copy of the extracted core (frontend sample 4) with the 27 RST pieces at 1 um in
 (half the resistance), gmin stepping ran through with no stall at 50 iterations; vbg moved from
 0.737 to 0.742 V, so RGS would need retuning against the vb_gm limit of 0.75 V. A second MNC
 beside the first (8 um against MVB's 4 um) did not help (the branch then ended at 5.8e-8 S).
+
+**Since.** The fold of the gmin path is gone with its cause: the local mirror's start-up is a
+switched branch (MSP, MSN, MSD, MSU) in place of RST's feed, and the whole circuit's operating
+point converges by dynamic gmin stepping at every point of the box for the five processes and
+the three passive corners (note "Simulation: the local mirror's start-up"; docs/crossings.md).
