@@ -21,9 +21,9 @@ ref_cgm (regulated beta multiplier, start-up, enable) --> ib_lna1, ib_lna2, ib_g
 The whole circuit with the mixer core's **extracted layout** (Magic's devices and wiring
 capacitance of layout/mixer_core.tcl; coils lumped outside it) and the other leaves (ref_cgm,
 lna_cs1, lna_cs2) as xschem netlists with estimated wire loads; **model** figures are the Tcl
-behavioural model's. Every figure is from the clean-clone CI run of commit 4845ef1
+behavioural model's. Every figure is from the clean-clone CI run of commit 2c7a280
 (2026-12-24, `bash .ci/run` with an empty HOME, which runs `signoff run` on
-signoff/kahsep.toml and signoff/mixer_core.toml; 41 min 1 s on 8 cores, exit 0: kahsep
+signoff/kahsep.toml and signoff/mixer_core.toml; 46 min 50 s on 8 cores, exit 0: kahsep
 SIGNOFF OPEN, every failing item on the pending list; mixer_core SIGNOFF PASS), unless a line
 names another run. signoff prints "on the schematic" for the kahsep rows because three of the
 four leaves are schematics; the mixer core in them is its extracted layout. The datasheet,
@@ -127,7 +127,7 @@ points at slow, tt and fast, a least-squares fit, too few, singular, repeated, g
 outside points). How the block runs were cut to what the law needs, with the figures before and
 after: docs/notes/model-law-block-runs.md.
 
-Results (clean-clone CI run of 4845ef1, the model against the whole circuit with the extracted
+Results (clean-clone CI run of 2c7a280, the model against the whole circuit with the extracted
 mixer core; each line tt / slow / fast):
 
 | Figure | tt | slow | fast | Row |
@@ -241,7 +241,8 @@ clock alone.
 
 | Run | Wall time | CPU-minutes |
 |---|---|---|
-| `bash .ci/run` on a clean clone of commit 4845ef1 with an empty HOME, 2026-12-24 (netlists, layout, 315 tests, both sign-off runs, the datasheet; the kahsep sign-off's benches 36 min 26 s of it) | 41 min 1 s | 296 |
+| `bash .ci/run` on a clean clone of commit 2c7a280 with an empty HOME, 2026-12-24 (netlists, layout, 315 tests, both sign-off runs, the datasheet; the kahsep sign-off's benches 42 min 37 s of it), with other simulation and flow jobs of one thread each running beside it on the machine | 46 min 50 s | 299 |
+| the same tree in an earlier clean-clone run on a machine with nothing beside it (its commit, 4845ef1, was not kept; the figures of both runs are equal, digit for digit, in the datasheet) | 41 min 1 s | 296 |
 | `bash .ci/run` on a clean clone of commit 7a9f37d (before the cuts of design review D2; the model with no law) | 56 min 29 s | 417 |
 | `bash .ci/run` on a clean clone of commit d956b00 (frontend time-out 45 minutes, model 60, itl2=1000) | 64 min 27 s | - |
 | the model bench, one corner (`signoff sim ... model --corner C --samples 0 -j 1`, the three corners side by side beside two other ngspice runs), 2026-12-24 | 16 min 0 s to 16 min 29 s | 31 to 33 |

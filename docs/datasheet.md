@@ -7,7 +7,7 @@ the configurations `signoff/kahsep.toml` and `signoff/mixer_core.toml`, `signoff
 `spice/kahsep.spice`, `docs/pins.csv` and `docs/area.csv`. Do not edit it: change its inputs or the
 generator and generate it again.
 
-**Run:** the clean-clone CI run of commit 4845ef1 (2026-12-24, bash .ci/run with an empty HOME). Sign-off 1.6c: kahsep SIGNOFF OPEN,
+**Run:** the clean-clone CI run of commit 2c7a280 (2026-12-24, bash .ci/run with an empty HOME). Sign-off 1.6c: kahsep SIGNOFF OPEN,
 mixer_core SIGNOFF PASS.
 
 ## What it is
@@ -275,10 +275,10 @@ Every row of `signoff/pending`, with its reason as it stands there.
 - `kahsep:spec:lna_stage2_overdrive`: stage 2's overdrive Vgs - Vth is 0.118 V at slow against the architecture's 0.2 V: at the RF unit's density (12.5 uA/um) it is fixed near 0.12 V; three recorded attempts (docs/notes/lna-stage2-overdrive\*.md: denser units 0.192 V, denser units with heavier degeneration 0.206 V with the reference output starved and M2 in triode, a longer device 0.129 V) show it out of reach with a replica fed by a reference output; its effective overdrive 2\*Id\*(1/gm + RS2) is 0.224 V at slow
 - `kahsep:spec:mixer_vdsat_margin`: with the drawn core the gm sink MGS and its replicas MGR0/MGR1 set the least Vds - Vdsat: 61.7 mV at tt, 28.6 mV at slow, 99.1 mV at fast against 50 mV (the CI run in README "Results"). R1 0.75 Mohm saturated the gm replica's cascodes MCG, so the replicas follow the sink (fast was -1.0 mV, attempt 1); at slow cs = vb_gm - Vgs(pair) leaves about 0.13 V for the sink and vb_gm is held under the mirrors' 0.75 V (row mixer_bias_headroom). Three recorded attempts (docs/notes/mixer-vdsat-margin-attempt1.md to 3: the replica stack's top, 28.6 mV; vb_gm raised, MGR 47.7 mV with vb_gm over 0.75 V at every corner; the gm pair at half the unit density, 52.8 mV with T2's gain 1.5 dB higher and the mixer's other rows moved) show it out of reach with the pair at the RF unit's density: out_of_reach in signoff/kahsep.toml
 - `kahsep:spec:mixer_quad_lo_spread`: with the drawn core the quad's tail current moves 10.51% between the LO off and +3 dBm at slow against 10% (7.35% at tt, 4.95% at fast; the CI run in README "Results"): the tail's Vds follows the quad gates' LO peak, and the tail unit keeps about 0.6 of its current change per volt of Vds (docs/notes/mixer-tail-lo-spread.md). Three recorded attempts (docs/notes/mixer-quad-lo-spread-attempt1.md to 3: a quad replica driven by the LO held the tail within 3% but its gain did not settle; a tail unit of twice the length gave 9.9% on the schematic core at four times the gate area, with MPO under its 50 mV and the bias's settling thirty-fold slower; a cascoded tail sits in triode, as 0.9 V at slow leaves it no room under the quad) show it out of reach at 0.9 V: out_of_reach in signoff/kahsep.toml
-- `kahsep:goals:mixer_gain_spread_db`: the mixer's gain over the box spans 2.41 dB (slow, 0.9 V, 105 C) to 4.09 dB (fast, 1.3 V, -40 C) on the extracted core: 1.67 dB against the project's 0.8 dB (the clean-clone CI run of 4845ef1, README "Results"; the schematic 1.76 dB, the first cut 2.3 dB): the quad acts as a second transconductor on T2's coil-set secondary, so the gain goes as gm^2 and the reference's gm\*R drift counts twice (docs/notes/mixer-temperature-loss.md); a rppd across T2's primary that sets the node costs 5 to 7 dB of gain. The whole front end's spread, which the specification binds, is met: goal cg_box_spread_db 2.37 dB against 3 dB
-- `kahsep:goals:lna_gain_spread_db`: the LNA gain over the box spans 15.61 dB (fast, 0.9 V, 105 C) to 16.92 dB (slow, 1.3 V, 27 C) with the extracted core (lna_ac at 27 points of the box, the clean-clone CI run of 4845ef1, README "Results"): 1.31 dB against the project's 1.0 dB (first cut 2.23 dB); left: the cascode's RF load on d1 at 0.9 V (-0.55 dB), the reference's gm\*R over temperature (-0.37 dB at 105 C), the matched input's sqrt(fT) over process (docs/notes/lna-gain-spread.md).
+- `kahsep:goals:mixer_gain_spread_db`: the mixer's gain over the box spans 2.41 dB (slow, 0.9 V, 105 C) to 4.09 dB (fast, 1.3 V, -40 C) on the extracted core: 1.67 dB against the project's 0.8 dB (the clean-clone CI run of 2c7a280, README "Results"; the schematic 1.76 dB, the first cut 2.3 dB): the quad acts as a second transconductor on T2's coil-set secondary, so the gain goes as gm^2 and the reference's gm\*R drift counts twice (docs/notes/mixer-temperature-loss.md); a rppd across T2's primary that sets the node costs 5 to 7 dB of gain. The whole front end's spread, which the specification binds, is met: goal cg_box_spread_db 2.37 dB against 3 dB
+- `kahsep:goals:lna_gain_spread_db`: the LNA gain over the box spans 15.61 dB (fast, 0.9 V, 105 C) to 16.92 dB (slow, 1.3 V, 27 C) with the extracted core (lna_ac at 27 points of the box, the clean-clone CI run of 2c7a280, README "Results"): 1.31 dB against the project's 1.0 dB (first cut 2.23 dB); left: the cascode's RF load on d1 at 0.9 V (-0.55 dB), the reference's gm\*R over temperature (-0.37 dB at 105 C), the matched input's sqrt(fT) over process (docs/notes/lna-gain-spread.md).
 - `crossing_misses`: at the crossings of passives against transistors on the extracted core (\`make crossings\` of 2026-12-24 on a4c5557, docs/crossings.md, outside CI) six rows held at every corner miss. At ss with bcs passives the low reference resistor raises the reference current to 48.2 uA at -40 C and 62.0 uA at 105 C (37.9 and 49.1 uA at the slow corner's wcs points), so every stage carries more current in the same 0.9 V: lna_headroom 45.3 mV at -40 C and 33.8 mV at 105 C (limit 50; also 46.2 mV at ff, wcs, 105 C, 1.3 V), mixer_vdsat_margin 35.3 and 43.1 mV (limit 50; also 44.5 mV at ff, wcs, -40 C, 1.3 V; the row is out of reach at the corners too), mixer_bias_headroom 0.763 and 0.780 V (limit 0.75), supply_m2 5.52% at 105 C (limit 5%), and mixer_gain_top 4.048 dB at -40 C (the mixer's 2 to 4 dB budget; 3.49 dB in the schematic's record of 2026-12-23). At ff with wcs passives lna_r_d1_high reads 101.8 ohm at -40 C and 100.09 ohm at 105 C, 1.3 V (limit 100), from the rppd's high sheet resistance. Rows the sign-off holds at fewer corners (power, off_current and mixer_quad_current at tt, lna_stage2_overdrive at slow) are listed there too and are not misses. Not mended yet (docs/notes/crossings-passives-against-transistors.md). The operating point converges at all 135 points of the box (five processes by wcs, bcs and typical passives): 132 by gmin stepping, 3 by source stepping, none by the transient fallback
-- `ci_time`: a clean clone's .ci/run of 4845ef1 took 41 min 1 s on 8 cores (296 CPU-minutes, user plus system; the kahsep sign-off's benches 36 min 26 s of it) against the specification's aim of 30 minutes and the design review's (D2) about 200 CPU-minutes (README "Run times"; the run of 7a9f37d took 56 min 29 s and 417). What costs the most, each run one thread of the extracted core's 227 MOS and 50 rppd in the whole circuit: the frontend bench (25 runs of about 230 s: corners, box and the 8 mismatch samples), the mixer bench (4 LO-sweep runs of about 630 s and 20 single-LO runs of about 170 s over the box and the samples) and the model bench (15 runs a corner, 31 to 33 CPU-minutes a corner: its law's 12 block runs and 3 whole-circuit runs). Left: fewer whole-circuit points where a block run answers the row, or the law's fit runs shared with the box benches
+- `ci_time`: a clean clone's .ci/run of 2c7a280 took 46 min 50 s on 8 cores with other jobs beside it (299 CPU-minutes, user plus system; the kahsep sign-off's benches 42 min 37 s of it; the same tree 41 min 1 s and 296 on a quiet machine) against the specification's aim of 30 minutes and the design review's (D2) about 200 CPU-minutes (README "Run times"; the run of 7a9f37d took 56 min 29 s and 417). What costs the most, each run one thread of the extracted core's 227 MOS and 50 rppd in the whole circuit: the frontend bench (25 runs of about 230 s: corners, box and the 8 mismatch samples), the mixer bench (4 LO-sweep runs of about 630 s and 20 single-LO runs of about 170 s over the box and the samples) and the model bench (15 runs a corner, 31 to 33 CPU-minutes a corner: its law's 12 block runs and 3 whole-circuit runs). Left: fewer whole-circuit points where a block run answers the row, or the law's fit runs shared with the box benches
 - `if_pga`: the IF programmable-gain amplifier (Kahsep architecture, "Beyond the specification: the receive chain"; design review E1, E2, E4): not built yet; the specification names it as later work
 - `pga_ctrl`: its gain logic in SystemVerilog, with its reset test, self-checking bench and the kit's OpenROAD flow: not built yet
 - `pga_ctrl_fault`: the planted logic fault of the gain logic, caught by a named row: not built yet

@@ -54,13 +54,13 @@ README's Results, unless a line names another run.
 | Finding | Fix | Test or run | Result |
 |---|---|---|---|
 | D1: the settle check refused settled runs, so the main figure had no figure in CI | The settle check's noise floor is a tenth of the bench's settle criterion (0.005 dB of 0.05 dB): moves under it count as the integration's noise whatever their signs; a move over it must shrink (docs/notes/meas-settle-noise.md) | tcltest `figures.test`: the floor read from the criterion, the three windows 19.93655, 19.93748, 19.93624 dB settle, the drift 18.0, 18.0005, 18.04 dB refused, a growing alternation above the floor refused, one move under the floor both ways round; the frontend at every corner, box point and sample (goal `cg_box_spread_db`, CI) | The tests pass (`tclsh tests/all.tcl`: 315 run, 0 failed). Every corner, box point and sample gives its gain; the frontend at fast, -40 C, 0.9 V gives 19.83 dB. `cg_box_spread_db` 2.37 dB (18.16 dB at slow, 0.9 V, 105 C to 20.53 dB at tt, 1.3 V, -40 C; limit 3): met. `mixer_gain_spread_db` has its figure, 1.67 dB against the project's 0.8 dB: pending with its cause. |
-| D2: CI took 56 minutes and 417 CPU-minutes | `.option klu` in the frontend, compression and iip3 transients (not in .ac or .noise decks; docs/notes/sim-klu-transients.md); the compression staircase -36 to -21 dBm in 160 ns; the mixer bench's LO-off state from its operating point, not a fourth transient; `lna_ac` without its full-band sweep; benches' `minutes` at least twice their timed runs; each cut recorded with the figures it moved | A clean-clone `.ci/run` on 8 cores, timed with `time` (README, "Run times") | 41 min 1 s and 296 CPU-minutes (the run of 4845ef1; 56 min 29 s and 417 before): **open** against 30 minutes and about 200 CPU-minutes, pending `ci_time` with what still costs the most (frontend, mixer and model benches, about 100 CPU-minutes each). KLU: the frontend at tt 311 s against 497 s, the gain equal to 0.001 dB (the design review's measurement, "Review of the drawn core", D2); the other cuts' figures before and after at tt, slow and fast in docs/notes/sim-klu-transients.md and docs/notes/model-law-block-runs.md. |
+| D2: CI took 56 minutes and 417 CPU-minutes | `.option klu` in the frontend, compression and iip3 transients (not in .ac or .noise decks; docs/notes/sim-klu-transients.md); the compression staircase -36 to -21 dBm in 160 ns; the mixer bench's LO-off state from its operating point, not a fourth transient; `lna_ac` without its full-band sweep; benches' `minutes` at least twice their timed runs; each cut recorded with the figures it moved | A clean-clone `.ci/run` on 8 cores, timed with `time` (README, "Run times") | 46 min 50 s and 299 CPU-minutes with other jobs beside it (the run of 2c7a280; the same tree 41 min 1 s and 296 on a quiet machine; 56 min 29 s and 417 before): **open** against 30 minutes and about 200 CPU-minutes, pending `ci_time` with what still costs the most (frontend, mixer and model benches, about 100 CPU-minutes each). KLU: the frontend at tt 311 s against 497 s, the gain equal to 0.001 dB (the design review's measurement, "Review of the drawn core", D2); the other cuts' figures before and after at tt, slow and fast in docs/notes/sim-klu-transients.md and docs/notes/model-law-block-runs.md. |
 | D3: the model had no supply or temperature law | The law of the architecture, "The model's law", in model/kahsep.tcl (equations 7 to 9): each block's G0 and A1 in dB with quadratic terms in dV and dT and a cross term dV·dT, fitted inside the model bench from the corner's block runs at its own point, the box vertices next to it and opposite it and a midpoint on each axis (docs/notes/model-law-block-runs.md) | tcltest `law.test` (a law with known coefficients, a fit from synthetic points with a known answer, too few or garbled points refused); the model bench at tt, slow and fast: the model against the frontend bench at 1.1 V / 60 C and 1.0 V / -10 C, points no fit used (own goals `model_law`, `model_law_p1`, `model_law_p2`, at most 0.5 dB, CI); the locked `model_agreement` at the corners; `make records` draws the law's curves with the transistor points | The tests pass. The law at the check points: within 0.133 / 0.135 / 0.136 dB of the transistors at tt / slow / fast (limit 0.5): met; `model_agreement` 0.120 / 0.060 / 0.128 dB (limit 1). Over every box point of the run, within 0.157 dB (docs/records.md, docs/gain_supply_temp.png). |
 | D4: the operating point failed off the corners | The mixer core's local mirror starts from a switched start-up (MSP, MSN, MSD, MSU) in place of a resistor feed, R1 0.75 Mohm, RGS 15.7 um (docs/notes/sim-local-mirror-start-up.md, docs/notes/mixer-core-start-up-r1-benches.md); bench `op`: the whole circuit's operating point alone, voided on a transient fallback or failed stepping | `make crossings` (outside CI): bench `op` at every point of the box (0.9, 1.2, 1.3 V by -40, 27, 105 C) for tt, ss, ff, sf, fs with wcs, bcs and typical passives, 135 runs; docs/crossings.md | All 135 points converge with no transient fallback: 132 by gmin stepping, 3 by source stepping (tt-wcs 27 C 0.9 V, ff-typ -40 C 0.9 V, sf-bcs 105 C 0.9 V); reference gm*R 1.879 to 1.963 over them (`make crossings` of 2026-12-24). Every point of the CI run's benches gives its figure. |
 | D5: the drawn core's margins were open | Three recorded attempts each (docs/notes/mixer-vdsat-margin-attempt1.md to 3, docs/notes/mixer-quad-lo-spread-attempt1.md to 3); the LO at the IF also printed in dBm at the frontend's -40 dBm RF (stretch rows `lo_if_level`, `lo_if_level_mismatch` and `mixer_lo_if_level`, printed) | Rows `mixer_vdsat_margin`, `mixer_quad_lo_spread` at every corner (CI, `out_of_reach` with their attempts); the frontend's and the mixer's `lo_if_dbm` at every corner and sample (CI) | Three attempts each, recorded; both rows **open** and `out_of_reach`: the sinks' least margin 61.7 / 28.6 / 99.1 mV (tt / slow / fast; the replicas no longer in triode at fast, -1.0 mV before), the tail's LO spread 7.35 / 10.51 / 4.95%. The LO at the IF in dBm at -40 dBm RF: -88.4 / -88.7 / -88.1 dBm at the corners, -73.6 to -65.0 dBm over the 8 samples; the mixer alone -91.8 to -63.1 dBm over its samples (stretch, -56 dBm). |
 | D6: the crossings were not rerun on the drawn core | `make crossings` on the extracted core | docs/crossings.md; pending `crossing_misses` | 180 runs on the extracted core (commit a4c5557 with the pending list's changes, 10 min 56 s), every run with its figures. The gain holds at every crossing (18.33 to 20.05 dB); six rows held at every corner miss at the crossings of passives against transistors (headroom of the LNA and of the mixer's sinks, vb_gm, stage 2's supply move, the mixer's gain top, R_d1 at ff-wcs): **open**, pending `crossing_misses` with their figures (docs/notes/crossings-passives-against-transistors.md). |
 | D7: four slips of 36 passed the tests | A known-answer case for each | tcltest `slips.test`: the DFT window's start interpolated on a coarse grid (the mean of a ramp 0 to 3 over 0.5 to 2.0 s is 1.5), the frontend's last whole window counted (four in 60 ns, a rounding under, at and over; three in 59.5 ns), a binary complex raw file read as {re im} in order, a layout with no parasitics key read as the schematic by the datasheet (`datasheet.test`); `figures.test` `settle-one-under` | The tests pass on the project's code (315 run, 0 failed). Each slip, applied to a scratch copy on 2026-12-24, fails its case (docs/notes/meas-slips-drawn-core.md); the datasheet's case is tests/datasheet.test `ds-sources-layout-no-parasitics`. |
-| D8: the documents | docs/datasheet.md names its run by date and commit and its sources relative to the project; doc/design_review.rst moved into docs/ (docs/review-plan-cases.md); tools/datasheet.tcl cut from 1,530 to 1,093 lines, reading signoff's report.json and spec/values.csv (spec/table.md is not read: its Row column holds a row's words, not its name) | `make datasheet` from the CI run; tcltest `datasheet.test` | docs/datasheet.md generated from the CI run of 4845ef1 names no machine path; one docs/ tree; the datasheet tests pass. |
+| D8: the documents | docs/datasheet.md names its run by date and commit and its sources relative to the project; doc/design_review.rst moved into docs/ (docs/review-plan-cases.md); tools/datasheet.tcl cut from 1,530 to 1,093 lines, reading signoff's report.json and spec/values.csv (spec/table.md is not read: its Row column holds a row's words, not its name) | `make datasheet` from the CI run; tcltest `datasheet.test` | docs/datasheet.md generated from the CI run of 2c7a280 names no machine path; one docs/ tree; the datasheet tests pass. |
 
 ## The review of the receive-chain plan (E1 to E5)
 

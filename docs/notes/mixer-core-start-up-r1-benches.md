@@ -38,7 +38,7 @@ stays inside its 2 to 4 dB budget (3.09 to 3.57 dB). The start-up itself moves n
 mismatch runs: the whole sign-off run gives them. The gain at fast falls about 0.4 dB in the
 frontend too, where the box's spread goal (cg_box_spread_db) has its top at ff, 1.3 V, -40 C.
 
-**The whole run.** The clean-clone CI run of 4845ef1 (2026-12-24, extracted core) gives the
+**The whole run.** The clean-clone CI run of 2c7a280 (2026-12-24, extracted core) gives the
 frontend's gain at the points not run above: 19.478 dB at slow (19.54 in the run of d956b00),
 19.461 dB at fast; at the box's crossings 18.162 dB (ss, 0.9 V, 105 C; 18.367 before) and
 20.389 dB (ff, 1.3 V, -40 C; 20.478 before); over the 8 mismatch samples 19.869 to 20.500 dB
