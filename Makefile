@@ -22,6 +22,11 @@ PYTHON_EXE ?= python3
 HOME ?= /tmp
 
 CELLS := ref_cgm lna_cs1 lna_cs2 mixer_core
+
+# The receive chain's blocks bring their own rules (mk/*.mk): the IF PGA's leaf (CELLS +=,
+# PORTS_if_pga), the gain logic's simulation and flow, the chain's top.
+include $(wildcard mk/*.mk)
+
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 # Port order of each leaf, as the architecture's table of blocks and ports gives it.

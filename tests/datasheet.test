@@ -119,11 +119,11 @@ test ds-views {a layout with parasitics is extracted; a layout with no parasitic
         {name B schematic b.spice layout b.gds}
         {name c schematic c.spice}}}
 } -result {a extracted b schematic c schematic}
-test ds-views-project {the project's configurations: the mixer core extracted, the other leaves schematics; the core's own run includes ref_cgm's schematic} -body {
+test ds-views-project {the project's configurations: the mixer core extracted, the other leaves (the IF PGA's too) schematics; the core's own run includes ref_cgm's schematic} -body {
     set doc [::kahsep::ds::toml_read signoff/kahsep.toml $::root]
     set cdoc [::kahsep::ds::toml_read signoff/mixer_core.toml $::root]
     list [::kahsep::ds::cell_views $doc] [::kahsep::ds::cell_views $cdoc] [::kahsep::ds::included_leaves $cdoc]
-} -result {{ref_cgm schematic lna_cs1 schematic lna_cs2 schematic mixer_core extracted} {mixer_core extracted} ref_cgm}
+} -result {{if_pga schematic ref_cgm schematic lna_cs1 schematic lna_cs2 schematic mixer_core extracted} {mixer_core extracted} ref_cgm}
 
 proc mini_source {bench {root ""}} {
     if {$root eq ""} {
@@ -194,6 +194,30 @@ test ds-sources-no-runs {a bench with no run folder holding a cells.spice fails}
 } -body {
     mini_source refalone $d
 } -returnCodes error -match glob -result {bench refalone: no run folder*holds a cells.spice*}
+# A bench of the logic (a command bench with no cell and no_corners) takes its source words from
+# the bench sources file; one that the file does not name can't be placed.
+test ds-sources-logic {a logic bench's source from the bench sources file} -setup {
+    set d [mini_copy logic]
+    set fh [open [file join $d signoff mini.toml] a]
+    puts $fh "\n\[\[bench\]\]\nname = \"logic_tb\"\ncommand = \"true\"\nno_corners = \"a logic simulation\"\n"
+    close $fh
+    set ::kahsep::ds::bench_sources [dict create logic_tb "logic: RTL (Icarus)"]
+} -body {
+    mini_source logic_tb $d
+} -cleanup {
+    unset ::kahsep::ds::bench_sources
+} -result {logic: RTL (Icarus)}
+test ds-sources-logic-unnamed {a logic bench that the bench sources file does not name fails} -setup {
+    set d [mini_copy logic2]
+    set fh [open [file join $d signoff mini.toml] a]
+    puts $fh "\n\[\[bench\]\]\nname = \"logic_tb\"\ncommand = \"true\"\nno_corners = \"a logic simulation\"\n"
+    close $fh
+    set ::kahsep::ds::bench_sources [dict create]
+} -body {
+    mini_source logic_tb $d
+} -cleanup {
+    unset ::kahsep::ds::bench_sources
+} -returnCodes error -match glob -result {bench logic_tb: a command bench with no cell key and no line in the bench sources file*}
 test ds-sources-command-unknown-cell {a command bench naming a cell the configuration lacks fails} -setup {
     set d [mini_copy badcell]
     edit [file join $d signoff mini.toml] "cell = \"ref_cgm\"" "cell = \"ref_xyz\""

@@ -58,7 +58,7 @@ README's Results, unless a line names another run.
 | D3: the model had no supply or temperature law | The law of the architecture, "The model's law", in model/kahsep.tcl (equations 7 to 9): each block's G0 and A1 in dB with quadratic terms in dV and dT and a cross term dV·dT, fitted inside the model bench from the corner's block runs at its own point, the box vertices next to it and opposite it and a midpoint on each axis (docs/notes/model-law-block-runs.md) | tcltest `law.test` (a law with known coefficients, a fit from synthetic points with a known answer, too few or garbled points refused); the model bench at tt, slow and fast: the model against the frontend bench at 1.1 V / 60 C and 1.0 V / -10 C, points no fit used (own goals `model_law`, `model_law_p1`, `model_law_p2`, at most 0.5 dB, CI); the locked `model_agreement` at the corners; `make records` draws the law's curves with the transistor points | The tests pass. The law at the check points: within 0.133 / 0.135 / 0.136 dB of the transistors at tt / slow / fast (limit 0.5): met; `model_agreement` 0.120 / 0.060 / 0.128 dB (limit 1). Over every box point of the run, within 0.157 dB (docs/records.md, docs/gain_supply_temp.png). |
 | D4: the operating point failed off the corners | The mixer core's local mirror starts from a switched start-up (MSP, MSN, MSD, MSU) in place of a resistor feed, R1 0.75 Mohm, RGS 15.7 um (docs/notes/sim-local-mirror-start-up.md, docs/notes/mixer-core-start-up-r1-benches.md); bench `op`: the whole circuit's operating point alone, voided on a transient fallback or failed stepping | `make crossings` (outside CI): bench `op` at every point of the box (0.9, 1.2, 1.3 V by -40, 27, 105 C) for tt, ss, ff, sf, fs with wcs, bcs and typical passives, 135 runs; docs/crossings.md | All 135 points converge with no transient fallback: 132 by gmin stepping, 3 by source stepping (tt-wcs 27 C 0.9 V, ff-typ -40 C 0.9 V, sf-bcs 105 C 0.9 V); reference gm*R 1.879 to 1.963 over them (`make crossings` of 2026-12-24). Every point of the CI run's benches gives its figure. |
 | D5: the drawn core's margins were open | Three recorded attempts each (docs/notes/mixer-vdsat-margin-attempt1.md to 3, docs/notes/mixer-quad-lo-spread-attempt1.md to 3); the LO at the IF also printed in dBm at the frontend's -40 dBm RF (stretch rows `lo_if_level`, `lo_if_level_mismatch` and `mixer_lo_if_level`, printed) | Rows `mixer_vdsat_margin`, `mixer_quad_lo_spread` at every corner (CI, `out_of_reach` with their attempts); the frontend's and the mixer's `lo_if_dbm` at every corner and sample (CI) | Three attempts each, recorded; both rows **open** and `out_of_reach`: the sinks' least margin 61.7 / 28.6 / 99.1 mV (tt / slow / fast; the replicas no longer in triode at fast, -1.0 mV before), the tail's LO spread 7.35 / 10.51 / 4.95%. The LO at the IF in dBm at -40 dBm RF: -88.4 / -88.7 / -88.1 dBm at the corners, -73.6 to -65.0 dBm over the 8 samples; the mixer alone -91.8 to -63.1 dBm over its samples (stretch, -56 dBm). |
-| D6: the crossings were not rerun on the drawn core | `make crossings` on the extracted core | docs/crossings.md; pending `crossing_misses` | 180 runs on the extracted core (commit a4c5557 with the pending list's changes, 10 min 56 s), every run with its figures. The gain holds at every crossing (18.33 to 20.05 dB); six rows held at every corner miss at the crossings of passives against transistors (headroom of the LNA and of the mixer's sinks, vb_gm, stage 2's supply move, the mixer's gain top, R_d1 at ff-wcs): **open**, pending `crossing_misses` with their figures (docs/notes/crossings-passives-against-transistors.md). |
+| D6: the crossings were not rerun on the drawn core | `make crossings` on the extracted core | docs/crossings.md; pending `crossing_misses` | 180 runs on the extracted core (commit a4c5557 (a commit that was not kept: its work is in 2c7a280, and the commits between it and that one changed documents and pending rows, by their messages) with the pending list's changes, 10 min 56 s), every run with its figures. The gain holds at every crossing (18.33 to 20.05 dB); six rows held at every corner miss at the crossings of passives against transistors (headroom of the LNA and of the mixer's sinks, vb_gm, stage 2's supply move, the mixer's gain top, R_d1 at ff-wcs): **open**, pending `crossing_misses` with their figures (docs/notes/crossings-passives-against-transistors.md). |
 | D7: four slips of 36 passed the tests | A known-answer case for each | tcltest `slips.test`: the DFT window's start interpolated on a coarse grid (the mean of a ramp 0 to 3 over 0.5 to 2.0 s is 1.5), the frontend's last whole window counted (four in 60 ns, a rounding under, at and over; three in 59.5 ns), a binary complex raw file read as {re im} in order, a layout with no parasitics key read as the schematic by the datasheet (`datasheet.test`); `figures.test` `settle-one-under` | The tests pass on the project's code (315 run, 0 failed). Each slip, applied to a scratch copy on 2026-12-24, fails its case (docs/notes/meas-slips-drawn-core.md); the datasheet's case is tests/datasheet.test `ds-sources-layout-no-parasitics`. |
 | D8: the documents | docs/datasheet.md names its run by date and commit and its sources relative to the project; doc/design_review.rst moved into docs/ (docs/review-plan-cases.md); tools/datasheet.tcl cut from 1,530 to 1,093 lines, reading signoff's report.json and spec/values.csv (spec/table.md is not read: its Row column holds a row's words, not its name) | `make datasheet` from the CI run; tcltest `datasheet.test` | docs/datasheet.md generated from the CI run of 2c7a280 names no machine path; one docs/ tree; the datasheet tests pass. |
 

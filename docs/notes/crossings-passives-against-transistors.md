@@ -30,7 +30,7 @@ resistance itself.
 belongs to the stage designs: either the replicas and sinks sized for the ss-bcs current, or a
 reference whose current is held within a band over the passives' corner as well as gm*R.
 
-**Rerun on the drawn core.** `make crossings` of 2026-12-24 (commit a4c5557 with the pending
+**Rerun on the drawn core.** `make crossings` of 2026-12-24 (commit a4c5557 (a commit that was not kept: its work is in 2c7a280, and the commits between it and that one changed documents and pending rows, by their messages) with the pending
 list's changes, 180 runs, 8 at a time, 10 min 56 s; docs/crossings.md), the mixer core as its
 extracted layout. The conversion gain holds at every crossing: 18.33 to 20.05 dB (frontend runs
 of that record). The same rows miss, with the drawn core's figures, and one more:
