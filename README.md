@@ -81,7 +81,7 @@ cause: those two, the LNA's stage-2 overdrive, the block gain-spread goals, the 
 passives against transistors (`make crossings` of 2026-12-24 on the extracted core,
 docs/crossings.md: the operating point converges at all 135 points of the box over five
 processes and three passive corners; six rows held at every corner miss at the crossings), the
-run time (41 minutes against 30) and the receive chain's parts, not built yet.
+run time (41 minutes against 30) and the LO buffer, not built yet. The receive chain's IF PGA and gain logic are built (section The receive chain).
 
 The project's own rows (review findings, budgets, the coil models) are in
 signoff/kahsep.toml; the review's findings and what answers each are in docs/review.md. What is
@@ -172,6 +172,74 @@ conversion gain on the extracted core, at least 1 dB, every corner); the planted
 `quad_gates_straight` (the cross-quad's sn-side gates wired straight, tests/faults/) fails its
 LVS. What the drawing changed and why: docs/notes/layout-*.md.
 
+## The receive chain (kahsep_rx)
+
+Beyond the specification (Kahsep architecture, "Beyond the specification: the receive chain";
+design review E1 to E5): the front end `kahsep`, unchanged, feeds an IF programmable-gain
+amplifier `if_pga` (0 to 21 dB in 3 dB steps, a thermometer code g1..g7), set by the gain logic
+`pga_ctrl` on its own supply dvdd. The LO buffer is not built: the chain takes its LO from the
+bench.
+
+```
+kahsep_rx: rf_in --[kahsep front end]-- if_p/if_n --[if_pga]-- out_p/out_n --> next stage (2 kohm || 200 fF a side)
+           lo_p/lo_n (from outside; the LO buffer is not built)   ^ g1..g7 thermometer, level-shifted into vdd
+           clk, rst_n, gain_set[2:0], ld --[pga_ctrl, dvdd]-------+  gain_now[2:0]
+           ref_cgm (second instance) --ib_gm--> if_pga ib
+```
+
+| Cell | File | Ports (order) |
+|---|---|---|
+| `if_pga` | xschem/if_pga.sch | `in_p in_n out_p out_n g1 g2 g3 g4 g5 g6 g7 ib en vdd vss` |
+| `pga_ctrl` | rtl/pga_ctrl.sv, rtl/pga_ctrl_cg.sv (the flow's clock gate: flow/pga_ctrl/pga_ctrl_cg.v) | `clk rst_n gain_set[2:0] ld g[6:0] gain_now[2:0]` |
+| `kahsep_rx` | spice/kahsep_rx.spice | `rf_in lo_p lo_n out_p out_n clk rst_n gain_set2 gain_set1 gain_set0 ld gain_now2 gain_now1 gain_now0 en vdd dvdd vss` |
+
+- **if_pga** (schematic): three fixed AC-coupled, cascoded, rppd-loaded stages (12, 6 and 6 RF
+  units a side; one stage gives about 10 dB at 0.9 V, so 21 dB and the losses take three: E1),
+  biased by a tail replica from a second ref_cgm's ib_gm, so that each stage's gain is gm*R held
+  by the constant-gm loop. The gain is switched at the input: the 2 kohm rppd load that the front
+  end is specified into (E4) is a tapped ladder, 1 kohm a side to vss, a tap a code, its switches
+  NMOS with source and drain at 0 V and their gates level-shifted into vdd inside the cell (E2;
+  no dvdd pin, no static current in either state). Switched degeneration was not used: at 0.9 V
+  the tail units' own resistance (20 to 38 kohm) shunts it (docs/notes/pga-switched-degeneration.md).
+- **pga_ctrl**: on `ld` it takes gain_set and steps the thermometer code one bit a clock toward
+  it; a new `ld` retargets; every output from a flop; reset asserts asynchronously and releases
+  through two flops; all flops sit behind one clock gate enabled only by ld, a ramp short of its
+  target or a reset not yet released, so that the idle logic's clock pins stand still (E2).
+  Benches: `pga_ctrl_tb` (self-checking, against a separate reference model, tb/pga_ctrl_ref.svh,
+  on the RTL and on the kit's cells), `pga_ctrl_reset` (no unknown output), `pga_ctrl_flow` (the
+  kit's stock ORFS flow by flow/pga_ctrl/run.sh: routed, DRC, OpenSTA at slow_1p08V_125C and
+  fast_1p32V_m40C with a 5% derate, the idle current from a gate-level VCD). Planted fault:
+  tests/faults/pga_ctrl_therm_reversed.patch (g filled from the wrong end), caught by
+  `pga_ctrl_failures`. `make pga-ctrl-tb`, `make pga-ctrl-reset`, `make pga-ctrl-flow`,
+  `make pga-ctrl-cosim` (what d_cosim loads).
+- **kahsep_rx** and its bench `chain`: the front end, if_pga with its reference, the logic in
+  Icarus through ngspice's d_cosim, its outputs through the kit's sg13g2_buf_1 on dvdd; one
+  transient at -60 dBm RF steps the code 0 to 7, each held two clock periods (62.5 ns), gain by
+  10 ns DFT windows at the end of each hold with the settle check; a second session with en low
+  and the clock running gives each supply's off current (docs/notes/chain-run-cost.md,
+  docs/notes/chain-cosim-one-analysis.md). At tt, slow and fast only (E5).
+
+Results (own rows, not locked; schematic of if_pga, the mixer core extracted in the chain; the
+clean-clone CI run of fcdad3b, 2026-12-24, had not ended when this was written, so these are
+`signoff sim` runs of the same tree of 2026-12-24, one bench at one corner):
+- Chain gain, codes 0 to 7 (RF source EMF/2 to out, 300 MHz, -60 dBm): tt 20.92, 23.92, 26.92,
+  29.91, 32.90, 35.88, 38.86, 41.83 dB (the PGA before its second attempt, whose code-7 gain at
+  tt is the same to 0.01 dB); slow 19.44 ... 40.40 dB; fast 19.93 ... 40.80 dB. Spread over the
+  three corners 1.43 to 1.58 dB a code (goal 3 dB); every step 2.9 to 3.1 dB, monotonic. Power at
+  tt 21.0 mW (28); off current with en low and the clock running at tt 0.090 uA on vdd, 0.0012 uA
+  on dvdd, plus the logic's idle 0.700 uA from its flow (goal rx_off_dvdd_ua, 1 uA). One chain
+  run takes 36 to 38 minutes of one core (docs/notes/chain-run-cost.md).
+- if_pga alone (the pga bench over the whole box and 8 samples): codes at tt 0.66 to 21.66 dB,
+  within 1 dB of nominal (met); steps 2.87 to 3.16 dB everywhere (met); common-mode move 0 mV
+  (met); not met (signoff/pending): each code within 0.3 dB of tt (1.66 dB below at fast and
+  slow, 105 C, 0.9 V; 0.70 dB above in sample 3), bandwidth at code 7 548.5 MHz at slow (600),
+  1 dB point at 0.9 V 196.3 mV (300), noise 3.03 nV/rtHz at tt (2.5), current 2.67 mA at tt (2.0).
+- pga_ctrl (`signoff sim` of its three benches): 0 failures in 236,040 checks (RTL and cells),
+  0 unknowns in 19,396 reset-test samples, routed with 0 DRC and antenna violations, slack at
+  slow_1p08V_125C setup 22.35 ns / hold 0.465 ns, at fast_1p32V_m40C 23.74 / 0.161 ns with a 5%
+  derate, idle current 0.700 uA at tt; 92 cells. The planted fault (g filled from the wrong end)
+  gave 67,300 failures on a patched copy.
+
 ## Commands
 
 Set-up and the main run (netlists from xschem, the layout, then both sign-offs; see "Run times"):
@@ -247,6 +315,9 @@ clock alone.
 | `bash .ci/run` on a clean clone of commit d956b00 (frontend time-out 45 minutes, model 60, itl2=1000) | 64 min 27 s | - |
 | the model bench, one corner (`signoff sim ... model --corner C --samples 0 -j 1`, the three corners side by side beside two other ngspice runs), 2026-12-24 | 16 min 0 s to 16 min 29 s | 31 to 33 |
 | the model bench before its law (one LNA block, one mixer block, one whole circuit a corner), 2026-12-24 | - | 10.5 / 10.5 / 12.8 (tt / slow / fast) |
+| one chain run (503.75 ns with the logic in d_cosim, then a 1 us off run; reltol 1e-3, KLU), tt / slow / fast, beside other runs, 2026-12-24 (docs/notes/chain-run-cost.md) | 35 min 44 s / 35 min 40 s / 38 min 15 s | 35.3 / 35.2 / 38.2 |
+| one pga run (all eight codes, .noise, the compression transients), one core, 2026-12-24 | about 55 s | about 0.9 |
+| the gain logic's flow bench (ORFS, OpenSTA at two corners, the idle VCD), 2026-12-24 | 48 s | 0.95 |
 | one frontend run (60 ns, KLU), alone or beside a few others, 2026-12-24 | 3 min 45 s to 3 min 56 s | 3.7 to 3.9 |
 | the same with ngspice's default sparse solver (docs/notes/sim-klu-transients.md) | 7 min 10 s | about 7.2 |
 | one mixer run with the LO sweep (LO off from the operating point, three LO levels), tt / slow / fast | 10 min 21 s to 10 min 37 s | about 10.5 |

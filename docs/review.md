@@ -66,13 +66,13 @@ README's Results, unless a line names another run.
 
 The *Kahsep design review*, "Review of the receive-chain plan", found five cases in the plan for
 the receive chain (the IF programmable-gain amplifier, its gain logic and the LO buffer). The
-architecture holds their fixes; the chain is not built yet (signoff/pending: `if_pga`,
-`pga_ctrl`, `pga_ctrl_fault`, `lo_buf`, `kahsep_rx`).
+architecture holds their fixes. The IF PGA, its gain logic and the chain's top are built; the LO
+buffer is not (signoff/pending: `lo_buf`, `kahsep_rx_grid`). Figures: `signoff sim` runs of 2026-12-24 on the tree of fcdad3b (schematic of if_pga; README, "The receive chain").
 
 | Finding | Fix | Test or run | Result |
 |---|---|---|---|
-| E1: one degenerated pair cannot give 21 dB at 0.9 V | Two stages or a feedback amplifier, with a stability row | The PGA's bench, first at code 7, 0.9 V, 105 C | Not built yet |
-| E2: the PGA's switches hang on two independent supplies | Switches referred to vss, gates level-shifted into vdd inside the PGA; vdd and dvdd swept apart; the logic idle once at its code | The PGA's bench over vdd by dvdd; the chain's off current with the clock running | Not built yet |
+| E1: one degenerated pair cannot give 21 dB at 0.9 V | Three fixed AC-coupled, cascoded rppd-loaded stages (12, 6, 6 RF units a side), the gain switched by a tapped input ladder; no feedback, so no stability row | The pga bench (benches/pga.sp), first at code 7, 0.9 V, 105 C at tt, slow and fast; then every code over the box (vdd 0.9/1.3 x dvdd 1.08/1.32 x -40/105 C) at each corner and 8 mismatch samples | Three stages give 21.66 dB at code 7 at tt and 20.24 dB at slow, 105 C, 0.9 V (first run: 19.14 / 19.37 / 19.57 dB at slow / tt / fast, 0.9 V, 105 C, with the first switches); steps 2.87 to 3.16 dB over the box (met); the spread to tt, bandwidth, 1 dB point, noise and current are pending with figures (signoff/pending, docs/notes/pga-*.md) |
+| E2: the PGA's switches hang on two independent supplies | Tap switches with source and drain at 0 V, gates level-shifted into vdd inside if_pga (no dvdd pin); vdd and dvdd swept apart in the PGA's rows; the logic behind one clock gate, idle once at its code | The pga bench over vdd by dvdd; the chain bench's off run (en low, clock running); the flow bench's idle current | Gains equal at dvdd 1.08 and 1.32 V at every vdd (to 0.01 dB); codes 0 and 7 differ by at most 110 nA of supply current; chain off current at tt 0.090 uA on vdd and 0.0012 uA on dvdd, with the logic idle at 0.700 uA from its flow (28.0 uA with the clock gate held open): goal rx_off_dvdd_ua under 1 uA |
 | E3: the LO buffer cannot give the drive the quad was signed off with | Rows at the quad gates: at least 0.4 V peak differential and edges of at most 50 ps at slow from -10 dBm, up to 6 mA | The LO buffer's bench, loaded by the extracted quad | Not built yet |
-| E4: the chain's budgets did not close on the measured front end | PGA codes within 0.3 dB of their tt values, the buffer within 0.2 dB, the PGA's input 2 kohm of rppd, the chain at -60 dBm, the LO leak in dBm | The chain's bench; the PGA's bench | The leak in dBm is built on the front end: stretch rows `lo_if_level` and `lo_if_level_mismatch` (D5); the rest not built yet |
+| E4: the chain's budgets did not close on the measured front end | The PGA's input is 2 kohm of rppd, a tapped ladder, 1 kohm a side; codes held to their tt values by goals; the chain bench at -60 dBm | The pga bench's input impedance at 300 MHz; the pga goals pga_above_tt_cK_db and pga_below_tt_cK_db; the chain bench | The PGA's input at 300 MHz, tt: 2.19 kohm and 330 fF a side at code 7, 2.05 kohm and 93 fF at code 0, which moves the front end's IF voltage by -0.03 to +0.10 dB (computed from the impedance, within the 0.2 dB); the chain's spread over tt, slow and fast 1.43 to 1.58 dB a code (3 dB); the PGA's codes within 0.3 dB of tt: not met (pending) |
 | E5: the law and the cost did not close | The law's cross term and fit points (built: D3); the chain's transient in CI at three corners only, the PGA's codes over the box from PGA-only runs | The model bench (D3); the chain's bench | The law: D3. The chain's cost: not built yet |
