@@ -541,6 +541,27 @@ proc ::kahsep::ds::top_ports {path top} {
     error "$path: no .subckt $top"
 }
 
+# A top subcircuit's ports and the function of each from a pins file (pin,function): every port
+# has one, and every pin named is a port. Returns {ports functions}.
+proc ::kahsep::ds::pin_functions {file top pins} {
+    set ports [top_ports $file $top]
+    set fn [dict create]
+    foreach p [read_csv $pins {pin function}] {
+        dict set fn [dict get $p pin] [dict get $p function]
+    }
+    foreach p $ports {
+        if {![dict exists $fn $p]} {
+            error "$pins gives no function of the pin $p of $top"
+        }
+    }
+    foreach p [dict keys $fn] {
+        if {$p ni $ports} {
+            error "$pins names $p, which is no pin of $top in $file"
+        }
+    }
+    return [list $ports $fn]
+}
+
 # ---- the rows ----
 
 proc ::kahsep::ds::limit_text {row unit} {
@@ -857,40 +878,11 @@ proc ::kahsep::ds::main {argv} {
     set crows [build_rows $cdoc $cdir $crep $cvals $pending $cname]
     set goals [build_goals $doc $rep $rows $pending $name]
     set cgoals [build_goals $cdoc $crep $crows $pending $cname]
-    # pins
+    # pins of the front end's top and of the receive chain's
     set top_file spice/kahsep.spice
-    set ports [top_ports $top_file kahsep]
-    set pinfn [dict create]
-    foreach p [read_csv [dict get $o pins] {pin function}] {
-        dict set pinfn [dict get $p pin] [dict get $p function]
-    }
-    foreach p $ports {
-        if {![dict exists $pinfn $p]} {
-            error "[dict get $o pins] gives no function of the pin $p of kahsep"
-        }
-    }
-    foreach p [dict keys $pinfn] {
-        if {$p ni $ports} {
-            error "[dict get $o pins] names $p, which is no pin of kahsep in $top_file"
-        }
-    }
-    # the receive chain's top and its pins
+    lassign [pin_functions $top_file kahsep [dict get $o pins]] ports pinfn
     set rx_file spice/kahsep_rx.spice
-    set rx_ports [top_ports $rx_file kahsep_rx]
-    set rxfn [dict create]
-    foreach p [read_csv [dict get $o rx-pins] {pin function}] {
-        dict set rxfn [dict get $p pin] [dict get $p function]
-    }
-    foreach p $rx_ports {
-        if {![dict exists $rxfn $p]} {
-            error "[dict get $o rx-pins] gives no function of the pin $p of kahsep_rx"
-        }
-    }
-    foreach p [dict keys $rxfn] {
-        if {$p ni $rx_ports} {
-            error "[dict get $o rx-pins] names $p, which is no pin of kahsep_rx in $rx_file"
-        }
-    }
+    lassign [pin_functions $rx_file kahsep_rx [dict get $o rx-pins]] rx_ports rxfn
     # the drawn core: its area (width and height where given) from the sign-off
     set ccell {}
     foreach c [tables $cdoc cell] {
