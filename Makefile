@@ -36,6 +36,7 @@ PORTS_lna_cs2    := d1 d2 ib en vdd vss
 PORTS_mixer_core := gp gn vb_gm dp dn sp sn tail lo_p lo_n if_p if_n ib_gm ib_quad en vdd vss
 
 .PHONY: all netlist layout layout-png test signoff datasheet records check clean
+.DEFAULT_GOAL := all
 all: netlist
 
 netlist: $(NETLISTS)

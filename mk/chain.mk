@@ -1,6 +1,6 @@
 # The receive chain kahsep_rx (spice/kahsep_rx.spice) and its bench chain (benches/chain.sp).
 #
-#   make chain-tt    the chain bench at tt alone, as the sign-off runs it (about 40 minutes of one
+#   make chain-tt    the chain bench at tt alone, as the sign-off runs it (about 35 minutes of one
 #                    core: docs/notes/chain-run-cost.md), into build/chain/tt
 #
 # The bench loads the gain logic's compiled RTL through d_cosim (build/pga_ctrl/pga_ctrl.vvp,

@@ -5,9 +5,10 @@ each held two 32 MHz clock periods: 503.75 ns of the whole front end (extracted 
 PGA and its reference, the buffers and the logic in d_cosim. Its first full run, at the frontend
 bench's tolerances (reltol 3e-4, steps of 4 ps at most) with an off current taken from 60 ns of
 the same transient after en fell, took 2486 s of one core at tt (564 ns, 192 607 time points,
-1.0 GB; a scratch PGA that stood in for if_pga, which was not in the project yet, 2026-12-24, with the
-machine loaded by a CI run for its first 20 minutes), and its off current did not settle: vdd's
-current after en fell went from 13.5 mA to 0.26 mA in 56 ns and kept falling.
+1.0 GB; a scratch PGA that stood in for if_pga, which was not in the project yet, 2026-12-24,
+with the machine loaded by other runs for its first 20 minutes), and its off current did not
+settle: vdd's current after en fell, less the stand-in's own 2 mA, went from 13.5 mA to 0.26 mA
+in 56 ns and kept falling.
 
 **Causes.**
 - ngspice cuts the transient's trtol from 7 to 1 when the circuit holds an XSPICE device ("Reducing
@@ -23,7 +24,7 @@ current after en fell went from 13.5 mA to 0.26 mA in 56 ns and kept falling.
 
 **What was measured.** 135 ns of the deck (codes 0 and 1 with their windows), tt, one ngspice
 run at a time, the machine's load about 2 on 8 cores, the scratch PGA, `signoff sim` on a
-scratch configuration (runs /work/runs/c/vA to vG, 2026-12-24). Gains from the three windows
+scratch configuration, 2026-12-24. Gains from the three windows
 ending 1 ns before each code change.
 
 | run | reltol | step limit | trtol | CPU time | time points | code 0 windows (dB), settle | code 1 windows (dB), settle |
@@ -53,7 +54,21 @@ ending 1 ns before each code change.
 current is no longer the same transient's tail: a second ngspice session of the same deck (the
 main run's last command, `ngspice -b -D chain_off`, since d_cosim's Icarus runs once a process)
 starts from the operating point with en low and the RF and LO at rest, the clock running, the
-logic loaded to code 7 as in the main run, 1 us at steps of up to 1 ns: 5 499 time points. At
-tt with if_pga's schematic it read 0.0898 uA on vdd and 0.0012 uA on dvdd over its last 200 ns
-window (the windows before it 0.0919 uA; `signoff sim` on a scratch configuration whose main
-run was cut to 2 ns, run /work/runs/c/q2, 79 s for both sessions and the two operating points).
+logic loaded to code 7 as in the main run, 1 us at steps of up to 1 ns (about 5 500 time points).
+
+**What it costs now.** `signoff sim signoff/kahsep.toml chain --corner C --samples 0 -j 1`,
+if_pga's schematic as netlisted on 2026-12-24 (build/xschem/if_pga.spice), extracted mixer core,
+one run at a time on 8 cores (other work raised the load to about 10 for a few minutes of the tt
+run), 2026-12-24:
+
+| corner | CPU time (user) | wall | main run's time points | off run's |
+|---|---|---|---|---|
+| tt | 2106 s | 35 min 44 s | 155 251 | 5 499 |
+| slow | 2097 s | 35 min 40 s | 153 403 | 5 502 |
+| fast | 2192 s | 38 min 15 s | 155 737 | 5 514 |
+
+The off run's figures, from its last 200 ns window: vdd 0.0898 / 0.0011 / 7.51 uA and dvdd
+0.0012 / 0.0001 / 0.104 uA at tt / slow / fast (the row holds tt; fast is leakage at 105 C, as
+the front end's 5.06 uA there). The chain's transient is the longest single run of the
+sign-off: three corners add about 107 CPU-minutes, and each run took 36 to 38 minutes alone, so
+the chain by itself holds CI past the specification's 30-minute aim.
