@@ -526,7 +526,8 @@ proc ::kahsep::ds::read_csv {path header} {
 proc ::kahsep::ds::top_ports {path top} {
     set text [regsub -all {\n\+} [slurp $path] " "]
     foreach line [split $text \n] {
-        set t [string trim $line]
+        # words by white space, not a Tcl list: a line may hold a quote or a brace
+        set t [regexp -all -inline {\S+} $line]
         if {[string tolower [lindex $t 0]] eq ".subckt" && [lindex $t 1] eq $top} {
             set ports {}
             foreach p [lrange $t 2 end] {
