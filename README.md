@@ -309,6 +309,7 @@ clock alone.
 
 | Run | Wall time | CPU-minutes |
 |---|---|---|
+| `bash .ci/run` on a clean clone of commit fcdad3b with an empty HOME, 2026-12-25 (the receive chain added: the pga bench over the box and samples, the logic's three benches, the chain at three corners; both sign-offs complete, kahsep SIGNOFF OPEN, mixer_core SIGNOFF PASS; exit 2: its last step, the datasheet, failed on a quote in spice/kahsep_rx.spice, mended in 46e4c79, whose whole CI was not run) | 71 min 12 s | 435 |
 | `bash .ci/run` on a clean clone of commit 2c7a280 with an empty HOME, 2026-12-24 (netlists, layout, 315 tests, both sign-off runs, the datasheet; the kahsep sign-off's benches 42 min 37 s of it), with other simulation and flow jobs of one thread each running beside it on the machine | 46 min 50 s | 299 |
 | the same tree in an earlier clean-clone run on a machine with nothing beside it (its commit, 4845ef1, was not kept; the figures of both runs are equal, digit for digit, in the datasheet) | 41 min 1 s | 296 |
 | `bash .ci/run` on a clean clone of commit 7a9f37d (before the cuts of design review D2; the model with no law) | 56 min 29 s | 417 |
